@@ -1,0 +1,84 @@
+* ============================================================================
+* lna_cancel.spice  --  noise-cancelling path and its replicas
+* ============================================================================
+
+.subckt lna_cancel x y rfout vb2 vcas vb3 vbp2 vbp2r fs fs_b vdd vss
+
+* ----------------------------------------------------------------------------
+* Common-source path from X
+* ----------------------------------------------------------------------------
+
+* coupling from X
+* 2 x 5.96 pF, five times M2's cascoded input or more; bottom plates face g2 to keep Cx low
+XC2A  x    g2   cap_cmim w=63u l=63u
+XC2B  x    g2   cap_cmim w=63u l=63u
+* 3.84 kohm with 11.9 pF puts the high-pass corner near 3.5 MHz
+XR2   vb2  g2   vss  rsil w=0.5u l=284u
+
+* fast-settle switch FS2
+* transmission gate, because at ss_cold both ends sit near 0.6 V
+XFS2N vb2  fs   g2   vss  sg13_lv_nmos w=4u l=0.13u ng=2
+XFS2P vb2  fs_b g2   vdd  sg13_lv_pmos w=8u l=0.13u ng=2
+
+* M2a and cascode M2b
+* raw gm2 near 125 mS at 9.6 mA; 5 um fingers
+XM2A  z2   g2   vss  vss  sg13_lv_nmos w=800u l=0.13u ng=160
+XM2B  rfout vcas z2  vss  sg13_lv_nmos w=800u l=0.13u ng=160
+
+* ----------------------------------------------------------------------------
+* Source follower from Y
+* ----------------------------------------------------------------------------
+
+* coupling from Y
+* 3.04 pF against the follower's bootstrapped gate
+XC3   y    g3   cap_cmim w=45u l=45u
+* 6 kohm with 3 pF puts the corner near 9 MHz
+XR3   vb3  g3   vss  rsil w=0.5u l=440u
+
+* fast-settle switch FS3
+* transmission gate; g3 sits near vdd, where the PMOS does the work
+XFS3N vb3  fs   g3   vss  sg13_lv_nmos w=2u l=0.13u ng=1
+XFS3P vb3  fs_b g3   vdd  sg13_lv_pmos w=4u l=0.13u ng=1
+
+* follower M3
+* gm3 near 1/6 of the effective gm2; width sets rfout near vdd - 0.7 V
+XM3   vdd  g3   rfout vss sg13_lv_nmos w=60u l=0.13u ng=12
+
+* ----------------------------------------------------------------------------
+* PMOS source at rfout
+* ----------------------------------------------------------------------------
+
+* M5 carries I2 - I3 + load, about 7.7 mA
+* 20 ohm of degeneration cuts its noise share to about 0.08
+XM5   rfout vbp2 s5  vdd  sg13_lv_pmos w=640u l=0.13u ng=128
+XR5   vdd  s5   vss  rsil w=20u l=56u
+
+* ----------------------------------------------------------------------------
+* Replicas, 1/40 of the output branch
+* ----------------------------------------------------------------------------
+
+* vb2 replica
+* wide-swing diode: M2r gate from the cascode's drain, so M2r sees M2a's Vds
+XM2AR z2r  vb2  vss  vss  sg13_lv_nmos w=20u l=0.13u ng=4
+XM2BR vb2  vcas z2r  vss  sg13_lv_nmos w=20u l=0.13u ng=4
+
+* vbp2 replica
+* sinks I2/40; the bias adds I3/40 at vbp2r, so M5r takes the rest
+XM2AQ z2q  vb2  vss  vss  sg13_lv_nmos w=20u l=0.13u ng=4
+XM2BQ vbp2r vcas z2q vss  sg13_lv_nmos w=20u l=0.13u ng=4
+XM5R  vbp2r vbp2r s5r vdd sg13_lv_pmos w=16u l=0.13u ng=4
+XR5R  vdd  s5r  vss  rsil w=0.5u l=56u
+
+* ----------------------------------------------------------------------------
+* Estimated wire loads
+* ----------------------------------------------------------------------------
+
+* MIM bottom plates, 0.2 fF per 1000 um2 is not modelled by the kit
+CBP2  g2   vss  160f
+CBP3  g3   vss  40f
+CWZ2  z2   vss  60f
+CWO   rfout vss 120f
+CWG5  vbp2 vss  30f
+CWS5  s5   vss  40f
+
+.ends lna_cancel

@@ -1,0 +1,26 @@
+* ============================================================================
+* lna_ctrl.spice  --  control buffers and power-down clamps
+* ============================================================================
+
+.subckt lna_ctrl pd_in fs_in pd pd_b fs fs_b vbp vb2 vcas vbp2 vdd vss
+
+* control buffers
+XBPD  pd   pd_in vdd vss sg13g2_buf_2
+XIPD  pd_b pd    vdd vss sg13g2_inv_2
+XBFS  fs   fs_in vdd vss sg13g2_buf_2
+XIFS  fs_b fs    vdd vss sg13g2_inv_2
+
+* power-down clamps
+* each holds its line at the rail that turns its devices off
+XCBP  vbp  pd_b vdd  vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XCBP2 vbp2 pd_b vdd  vdd sg13_lv_pmos w=4u l=0.13u ng=1
+XCB2  vb2  pd   vss  vss sg13_lv_nmos w=2u l=0.13u ng=1
+XCCS  vcas pd   vss  vss sg13_lv_nmos w=1u l=0.13u ng=1
+
+* estimated wire loads
+CWPD  pd   vss  20f
+CWPDB pd_b vss  20f
+CWFS  fs   vss  40f
+CWFSB fs_b vss  40f
+
+.ends lna_ctrl
