@@ -36,10 +36,11 @@ XMO2  vb2  pb   vdd  vdd  sg13_lv_pmos w=48u l=1u ng=24
 XMO3  vbp2r pb  vdd  vdd  sg13_lv_pmos w=10u l=1u ng=5
 
 * vcas
-* a long diode sits 0.25 V above M2b's Vgs, which leaves M2a about 0.2 V
-XMOC  vcas pb   vdd  vdd  sg13_lv_pmos w=2u  l=1u ng=1
-XMNC  vcas vcas vss  vss  sg13_lv_nmos w=1u  l=8u ng=1
-* the diode is 30 kohm, so M2b's gate needs its own AC ground
+* a long diode sits 0.3 V above M2b's Vgs, which leaves M2a about 0.2 V
+* 40 uA slews the 3 pF decoupling in about 60 ns on wake-up
+XMOC  vcas pb   vdd  vdd  sg13_lv_pmos w=8u  l=1u ng=4
+XMNC  vcas vcas vss  vss  sg13_lv_nmos w=4u  l=8u ng=4
+* the diode is 7 kohm, so M2b's gate needs its own AC ground
 XCCS  vcas vss  cap_cmim w=45u l=45u
 
 * vbp, M4 replica at 1/20

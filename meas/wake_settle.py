@@ -17,8 +17,8 @@ import numpy as np
 
 TRAN_FILE         = "wake_tran.dat"
 REF_FILE          = "wake_ref.dat"
-TRAN_COLUMNS      = ("time", "vin", "vout", "ready")
-REF_COLUMNS       = ("gain_ref_db", "vout_ref", "t_release", "vdd", "f_tone")
+TRAN_COLUMNS      = ("time", "vin", "vout", "ready", "vin_ref", "vout_ref")
+REF_COLUMNS       = ("t_release", "vdd", "f_tone")
 
 FINAL_SPAN        = 200e-9
 WINDOW_TARGET     = 20e-9
@@ -27,6 +27,7 @@ BIAS_BAND         = 0.02
 STEPS_PER_PERIOD  = 8
 MIN_WINDOW_POINTS = 8
 MIN_TONE_V        = 1e-9
+MIN_BIAS_V        = 1e-6
 
 
 class MeasureError(Exception):
@@ -35,10 +36,12 @@ class MeasureError(Exception):
 
 @dataclass
 class Record:
-    time:  np.ndarray
-    vin:   np.ndarray
-    vout:  np.ndarray
-    ready: np.ndarray
+    time:     np.ndarray
+    vin:      np.ndarray
+    vout:     np.ndarray
+    ready:    np.ndarray
+    vin_ref:  np.ndarray
+    vout_ref: np.ndarray
 
 
 @dataclass
@@ -134,26 +137,39 @@ def read_record(directory):
     if (steps < 0).any():
         index = int(np.flatnonzero(steps < 0)[0]) + 1
         raise MeasureError(f"{path.name} time runs backwards at row {index}")
-    return Record(time, columns["vin"], columns["vout"], columns["ready"])
+    return Record(*(columns[name] for name in TRAN_COLUMNS))
 
 
-def read_reference(directory):
+def read_settings(directory):
     path = directory / REF_FILE
     keys, data = read_table(path)
     if len(data) != 1:
         raise MeasureError(f"{path.name} holds {len(data)} data rows "
                            f"instead of one")
     columns = pick_columns(path, keys, data, REF_COLUMNS)
-    reference = Reference(*(float(columns[name][0]) for name in REF_COLUMNS))
+    release, vdd, frequency = (float(columns[name][0]) for name in REF_COLUMNS)
 
-    if reference.frequency <= 0:
+    if frequency <= 0:
         raise MeasureError(f"{path.name} f_tone is not positive")
-    if reference.vdd <= 0:
+    if vdd <= 0:
         raise MeasureError(f"{path.name} vdd is not positive")
-    if reference.vout == 0:
-        raise MeasureError(f"{path.name} vout_ref is zero, which leaves "
-                           f"the relative bias band empty")
-    return reference
+    return release, vdd, frequency
+
+
+# The final values come from an enabled copy of the circuit in the same
+# transient, which never powers down, so a slow drift of the woken copy
+# cannot hide in its own late window.
+def reference_values(record, release, vdd, frequency):
+    end = float(record.time[-1])
+    span = round(FINAL_SPAN * frequency) / frequency
+    copy = Record(record.time, record.vin_ref, record.vout_ref, record.ready,
+                  record.vin_ref, record.vout_ref)
+    gain_db = window_gain_db(copy, end - span, end, frequency, drift=False)
+    vout = window_mean(copy, end - span, end)
+    if abs(vout) < MIN_BIAS_V:
+        raise MeasureError("the enabled copy's output bias is zero, which "
+                           "leaves the relative bias band empty")
+    return Reference(gain_db, vout, release, vdd, frequency)
 
 
 def check_coverage(record, reference):
@@ -295,9 +311,11 @@ def figure(name, value):
 
 
 def measure(directory):
-    reference = read_reference(directory)
+    settings = read_settings(directory)
     record = read_record(directory)
+    reference = Reference(float("nan"), float("nan"), *settings)
     check_coverage(record, reference)
+    reference = reference_values(record, *settings)
 
     release = reference.release
     end = float(record.time[-1])

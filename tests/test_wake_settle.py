@@ -29,7 +29,7 @@ GAIN_REF_DB = 15.0
 VOUT_REF    = 0.6
 AMPLITUDE   = 5e-3
 WINDOW_US   = 17 / F_TONE * 1e6
-TRAN_NAMES  = ("time", "v(vin)", "v(vout)", "v(ready)")
+TRAN_NAMES  = ("time", "v(vin)", "v(vout)", "v(ready)", "vin_ref", "vout_ref")
 FIGURE      = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
@@ -84,21 +84,25 @@ def write_table(path, names, columns):
 
 def write_case(directory, seed=1, gain=constant(db(GAIN_REF_DB)),
                bias=constant(VOUT_REF), ready=ramps([(RELEASE + 250e-9, 1)]),
-               frequency=F_TONE, extra=None, names=TRAN_NAMES, order=(0, 1, 2, 3),
-               reference=None):
+               frequency=F_TONE, extra=None, names=TRAN_NAMES,
+               order=(0, 1, 2, 3, 4, 5), reference=None):
     time = time_grid(seed)
     carrier = 2 * np.pi * frequency * time + 0.3
     vin = AMPLITUDE * np.sin(carrier)
     vout = bias(time) + AMPLITUDE * gain(time) * np.sin(carrier + 2.0)
     if extra is not None:
         vout = vout + extra(time)
-    columns = (time, vin, vout, ready(time))
-    write_table(directory / "wake_tran.dat", [names[i] for i in order],
-                [columns[i] for i in order])
 
+    # enabled copy, steady from the start
     values = {"gain_ref_db": GAIN_REF_DB, "vout_ref": VOUT_REF,
               "t_release": RELEASE, "vdd": VDD, "f_tone": frequency}
     values.update(reference or {})
+    vout_copy = values.pop("vout_ref") + AMPLITUDE * db(
+        values.pop("gain_ref_db")) * np.sin(carrier + 2.0)
+
+    columns = (time, vin, vout, ready(time), vin, vout_copy)
+    write_table(directory / "wake_tran.dat", [names[i] for i in order],
+                [columns[i] for i in order])
     write_table(directory / "wake_ref.dat", list(values),
                 [np.array([value]) for value in values.values()])
     return directory
@@ -151,8 +155,8 @@ def test_settling_record_gives_every_figure(tmp_path, capsys):
     assert figures["bias_settle_us"] == pytest.approx(
         expected_bias_settle_us(0.0, 100e-9), abs=WINDOW_US)
     assert figures["ready_us"] == pytest.approx(0.2505, abs=1e-6)
-    assert figures["gain_final_db"] == GAIN_REF_DB
-    assert figures["bias_final_v"] == VOUT_REF
+    assert figures["gain_final_db"] == pytest.approx(GAIN_REF_DB, abs=1e-5)
+    assert figures["bias_final_v"] == pytest.approx(VOUT_REF, abs=1e-5)
 
 
 @pytest.mark.parametrize("frequency", [868e6, 875e6])
@@ -174,7 +178,7 @@ def test_inverting_gain_has_the_same_magnitude(tmp_path, capsys):
 
 
 def test_swapped_signals_give_negative_gain(tmp_path, capsys):
-    names = ("time", "v(vout)", "v(vin)", "v(ready)")
+    names = ("time", "v(vout)", "v(vin)", "v(ready)", "vin_ref", "vout_ref")
     write_case(tmp_path, names=names)
     result = run(tmp_path, capsys)
     assert result.code == 0, result.err
@@ -182,11 +186,11 @@ def test_swapped_signals_give_negative_gain(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("names", [
-    ("TIME", "V(VIN)", "V(VOUT)", "V(READY)"),
-    ("time", "vin", "vout", "ready"),
+    ("TIME", "V(VIN)", "V(VOUT)", "V(READY)", "VIN_REF", "VOUT_REF"),
+    ("time", "vin", "vout", "ready", "v(vin_ref)", "v(vout_ref)"),
 ])
 def test_columns_are_found_by_name(tmp_path, capsys, names):
-    write_case(tmp_path, names=names, order=(3, 2, 0, 1))
+    write_case(tmp_path, names=names, order=(3, 5, 2, 0, 4, 1))
     result = run(tmp_path, capsys)
     assert result.code == 0, result.err
     assert result.figures["gain_db"] == pytest.approx(GAIN_REF_DB, abs=1e-6)
