@@ -1,4 +1,6 @@
-# kerf-lna -- project Makefile. Add targets below; keep each one plain.
+# ============================================================================
+# Makefile  --  kerf-lna builds and logic testbench
+# ============================================================================
 
 IVERILOG ?= /usr/local/bin/iverilog
 VVP      ?= /usr/local/bin/vvp
@@ -10,16 +12,14 @@ BUILD    := build
 
 all: rtl logic
 
-# Wake-up sequencer, compiled for ngspice's d_cosim (simulation="ivlng").
-# ivlng runs the .vvp in the libvvp that ships beside it and takes the
-# first root module as the device: -s keeps that root alone. Its inputs
-# and then its outputs, each in declaration order, are the d_cosim vectors.
+# sequencer for d_cosim
+# ivlng takes the first root module as the device, so -s keeps lna_wake alone.
 rtl: $(BUILD)/lna_wake.vvp
 
 $(BUILD)/lna_wake.vvp: rtl/lna_wake.sv | $(BUILD)
 	$(IVERILOG) $(IVFLAGS) -s lna_wake -o $@ $<
 
-# Self-checking Icarus bench for the sequencer.
+# sequencer testbench
 logic: $(BUILD)/lna_wake_tb.vvp
 	$(VVP) -n $<
 

@@ -1,16 +1,6 @@
-// lna_wake -- wake-up sequencer for the kerf-lna power-down control.
-//
-// Power-down request: pd_req high OR rst_n low.
-//   request rises : pd = 1, fs = 1, ready = 0 at once, no clock needed
-//                   (every flop is set/reset asynchronously by req_n).
-//   request falls : pd falls on the 2nd clk rising edge (two-flop
-//                   synchroniser), fs falls SETTLE_CYCLES edges after pd,
-//                   ready rises READY_CYCLES edges after fs.
-// Every output is a flop output. The only path into the asynchronous pins
-// is req_n = rst_n & ~pd_req; clk reaches no output through logic.
-// SETTLE_CYCLES below 1 is taken as 1 (fs can fall at the earliest one
-// edge after pd, as pd itself is a flop); READY_CYCLES may be 0.
-// Clock in use: 32 MHz.
+// ============================================================================
+// lna_wake.sv  --  wake-up sequencer for kerf-lna power-down
+// ============================================================================
 
 `timescale 1ns/1ps
 
@@ -30,11 +20,12 @@ module lna_wake #(
     localparam int R  = (READY_CYCLES < 0) ? 0 : READY_CYCLES;
     localparam int CW = (S + R < 2) ? 1 : $clog2(S + R);
 
-    // Active-low asynchronous power-down request.
+    // Every flop is set or cleared at once by the request, so pd asserts
+    // with the clock stopped. Nothing from clk reaches an output through logic.
     logic req_n;
     assign req_n = rst_n & ~pd_req;
 
-    // Two-flop release synchroniser: set at once, cleared by 2 clk edges.
+    // release synchroniser
     logic [1:0] sync;
     always_ff @(posedge clk or negedge req_n) begin
         if (!req_n) sync <= 2'b11;
@@ -42,7 +33,7 @@ module lna_wake #(
     end
     assign pd = sync[1];
 
-    // Cycles counted since pd fell: before edge j after pd's edge it holds j-1.
+    // settle and ready counter
     logic [CW-1:0] cnt;
     always_ff @(posedge clk or negedge req_n) begin
         if (!req_n) begin
