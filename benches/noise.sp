@@ -14,6 +14,11 @@ VPD   pd    0     0
 VFS   fs    0     0
 
 .control
+* follower current, which the replica ratios set
+op
+let i3_ma = @n.xdut.xcore.xcancel.xm3.nsg13_lv_nmos[ids]*1e3
+print i3_ma
+
 noise v(rfout) vin lin 45 300meg 960meg 1
 setplot noise1
 
