@@ -10,7 +10,7 @@ BUILD    := build
 
 .PHONY: all rtl logic clean
 
-all: rtl logic
+all: rtl $(BUILD)/lna_wake_tb.vvp
 
 # sequencer for d_cosim
 # ivlng takes the first root module as the device, so -s keeps lna_wake alone.
