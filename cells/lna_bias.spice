@@ -36,7 +36,7 @@ XMO2  vb2  pb   vdd  vdd  sg13_lv_pmos w=48u l=1u ng=24
 XMO3  vbp2r pb  vdd  vdd  sg13_lv_pmos w=10u l=1u ng=5
 
 * vcas
-* a long diode sits 0.3 V above M2b's Vgs, which leaves M2a about 0.2 V
+* a long diode sits 0.3 V above M2b's Vgs, which leaves M2a 0.3 V at tt and 0.15 V at ss_cold
 * 40 uA slews the 3 pF decoupling in about 60 ns on wake-up
 XMOC  vcas pb   vdd  vdd  sg13_lv_pmos w=8u  l=1u ng=4
 XMNC  vcas vcas vss  vss  sg13_lv_nmos w=4u  l=8u ng=4

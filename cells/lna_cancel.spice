@@ -21,7 +21,7 @@ XFS2N vb2  fs   g2   vss  sg13_lv_nmos w=4u l=0.13u ng=2
 XFS2P vb2  fs_b g2   vdd  sg13_lv_pmos w=8u l=0.13u ng=2
 
 * M2a and cascode M2b
-* raw gm2 near 125 mS at 9.6 mA; 5 um fingers
+* raw gm2 near 125 mS at 10 mA; 5 um fingers
 XM2A  z2   g2   vss  vss  sg13_lv_nmos w=800u l=0.13u ng=160
 XM2B  rfout vcas z2  vss  sg13_lv_nmos w=800u l=0.13u ng=160
 
@@ -73,7 +73,7 @@ XR5R  vdd  s5r  vss  rsil w=0.5u l=56u
 * Estimated wire loads
 * ----------------------------------------------------------------------------
 
-* MIM bottom plates, 0.2 fF per 1000 um2 is not modelled by the kit
+* MIM bottom plates, which the kit does not model, at 20 aF/um2 of plate
 CBP2  g2   vss  160f
 CBP3  g3   vss  40f
 CWZ2  z2   vss  60f

@@ -26,7 +26,7 @@ to vss was added, after which the same bench gave 14.5 dB.
 The noise bench at tt gave 3.7 dB at 300 MHz in the same netlist. The noise
 shares showed the bias devices (the vbp mirror, the M4 replica and its
 resistor) above M1. vbp carried the replica's noise, multiplied by the mirror
-ratio of 20, into node Y, where cancellation is close but not exact. A 1 kohm
+ratio of 20, into node Y, where cancellation is close but not exact. A 2 kohm
 rsil and 5 pF cmim filter was put between the replica and M4's gate. The NF at
 300 MHz fell to 2.5 dB.
 

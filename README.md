@@ -83,9 +83,10 @@ pytest, and the sequencer build) before its work.
 | `tools/kerf.sh test` | pytest, the sequencer testbench and `signoff run` on each configuration in signoff/ |
 
 CI runs `.ci/run`, which calls `tools/kerf.sh test` with an empty HOME after
-removing build/. The whole sign-off run took 2 min 19 s of wall time on 8
-cores, and the wake bench at tt took about 90 s of it on one thread. The time
-of the whole CI run is printed as its last line.
+removing build/, and prints its own wall time as its last line. On a clean
+clone of commit 194e0b5 with 8 cores, CI took 153 s and the sign-off run
+within it about 2 min. The wake bench at tt takes about 90 s on one thread
+and is the longest run.
 
 ## 4. Files
 
