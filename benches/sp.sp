@@ -17,7 +17,7 @@ CLOAD rfout 0     250f
 * ports
 * each port is AC-coupled, because a port's 50 ohm would otherwise pull the DC-coupled rfout
 VP1   p1    0     dc 0 ac 1 portnum=1 z0=50
-CP1   p1    rfin  100p
+CP1   p1    rfin  10n
 VP2   p2    0     dc 0 ac 1 portnum=2 z0=50
 CP2   p2    rfout 10n
 
