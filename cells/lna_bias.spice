@@ -9,6 +9,7 @@
 * ----------------------------------------------------------------------------
 
 * K = 4, so gm of MN1 is held near 1/R_B
+* R_B near 3 kohm sets 42 uA; 1 um channels for matching and output resistance
 XMN1  nb   nb   vss  vss  sg13_lv_nmos w=4u  l=1u ng=2
 XMN2  pb   nb   sb   vss  sg13_lv_nmos w=16u l=1u ng=8
 XRB   sb   vss  vss  rsil w=0.5u l=212u
@@ -22,6 +23,7 @@ XMS2  st   nb   vss  vss  sg13_lv_nmos w=2u   l=0.13u ng=1
 XMS3  pb   st   vss  vss  sg13_lv_nmos w=1u   l=0.5u ng=1
 
 * power-down switches
+* minimum width is enough, because none carries current once the bias is off
 XMQ1  pb   pd_b vdd  vdd  sg13_lv_pmos w=2u l=0.13u ng=1
 XMQ2  nb   pd   vss  vss  sg13_lv_nmos w=2u l=0.13u ng=1
 XMQ3  st   pd   vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1
@@ -49,6 +51,7 @@ XM4R  vbpr vbpr s4r  vdd  sg13_lv_pmos w=6u  l=0.13u ng=2
 XR4R  vdd  s4r  vss  rsil w=0.5u l=140u
 
 * vb3 near vdd in operation, at vss in power-down
+* vb3 carries no DC current, so small switches serve
 XMB3P vb3  pd   vdd  vdd  sg13_lv_pmos w=2u l=0.13u ng=1
 XMB3N vb3  pd   vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1
 

@@ -17,11 +17,13 @@ XR2   vb2  g2   vss  rsil w=0.5u l=284u
 
 * fast-settle switch FS2
 * transmission gate, because at ss_cold both ends sit near 0.6 V
+* a few hundred ohm shorts R2 well inside the 250 ns hold
 XFS2N vb2  fs   g2   vss  sg13_lv_nmos w=4u l=0.13u ng=2
 XFS2P vb2  fs_b g2   vdd  sg13_lv_pmos w=8u l=0.13u ng=2
 
 * M2a and cascode M2b
 * raw gm2 near 125 mS at 10 mA; 5 um fingers
+* M2b as wide as M2a keeps its Vdsat near 0.15 V at ss_cold
 XM2A  z2   g2   vss  vss  sg13_lv_nmos w=800u l=0.13u ng=160
 XM2B  rfout vcas z2  vss  sg13_lv_nmos w=800u l=0.13u ng=160
 
@@ -37,6 +39,7 @@ XR3   vb3  g3   vss  rsil w=0.5u l=440u
 
 * fast-settle switch FS3
 * transmission gate; g3 sits near vdd, where the PMOS does the work
+* half of FS2, because C3 is a quarter of C2
 XFS3N vb3  fs   g3   vss  sg13_lv_nmos w=2u l=0.13u ng=1
 XFS3P vb3  fs_b g3   vdd  sg13_lv_pmos w=4u l=0.13u ng=1
 
