@@ -5,7 +5,7 @@
 .subckt lna_bias vbp vb2 vcas vb3 vbp2 vbp2r pd pd_b vdd vss
 
 * ----------------------------------------------------------------------------
-* Beta multiplier, 40 uA
+* Beta multiplier, 42 uA
 * ----------------------------------------------------------------------------
 
 * K = 4, so gm of MN1 is held near 1/R_B
@@ -42,7 +42,7 @@ XMO3  vbp2r pb  vdd  vdd  sg13_lv_pmos w=10u l=1u ng=5
 * 40 uA slews the 3 pF decoupling in about 60 ns on wake-up
 XMOC  vcas pb   vdd  vdd  sg13_lv_pmos w=8u  l=1u ng=4
 XMNC  vcas vcas vss  vss  sg13_lv_nmos w=4u  l=8u ng=4
-* the diode is 7 kohm, so M2b's gate needs its own AC ground
+* the diode is about 9 kohm, so M2b's gate needs its own AC ground
 XCCS  vcas vss  cap_cmim w=45u l=45u
 
 * vbp, M4 replica at 1/20

@@ -17,7 +17,8 @@ XR2   vb2  g2   vss  rsil w=0.5u l=284u
 
 * fast-settle switch FS2
 * transmission gate, because at ss_cold both ends sit near 0.6 V
-* a few hundred ohm shorts R2 well inside the 250 ns hold
+* at ss_cold only the NMOS conducts, about 4.3 kohm, which still settles C2 in
+* about 25 ns, well inside the 250 ns hold
 XFS2N vb2  fs   g2   vss  sg13_lv_nmos w=4u l=0.13u ng=2
 XFS2P vb2  fs_b g2   vdd  sg13_lv_pmos w=8u l=0.13u ng=2
 
@@ -51,7 +52,7 @@ XM3   vdd  g3   rfout vss sg13_lv_nmos w=60u l=0.13u ng=12
 * PMOS source at rfout
 * ----------------------------------------------------------------------------
 
-* M5 carries I2 - I3 + load, about 7.7 mA
+* M5 carries I2 - I3 + load, about 7.6 mA
 * 20 ohm of degeneration cuts its noise share to about 0.08
 XM5   rfout vbp2 s5  vdd  sg13_lv_pmos w=640u l=0.13u ng=128
 XR5   vdd  s5   vss  rsil w=20u l=56u

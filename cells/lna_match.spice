@@ -13,7 +13,7 @@ XM1   y    x    vss  vss  sg13_lv_nmos w=130u l=0.13u ng=26
 XRF   y    x    vss  rsil w=1u l=35.2u
 
 * current-source load
-* 100 ohm in the source holds gm4 near 0.3 gm1 and leaves M4 0.37 V at ss_cold
+* 100 ohm in the source holds gm4 near 0.3 gm1 and leaves M4 0.39 V at ss_cold
 XM4   y    vbp  s4   vdd  sg13_lv_pmos w=120u l=0.13u ng=24
 XR4   vdd  s4   vss  rsil w=5u l=70u
 

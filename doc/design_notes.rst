@@ -15,8 +15,8 @@ that moment.
 ====================================
 
 With the whole bias in place, the ac bench at tt gave 12.1 dB of gain where the
-core with ideal bias sources had given 14.6 dB. vcas came from a diode of about
-30 kohm, so M2b's gate followed its source and drain through roughly 1 pF of
+core with ideal bias sources had given 14.6 dB. vcas came from a diode estimated
+at about 30 kohm, so M2b's gate followed its source and drain through roughly 1 pF of
 gate capacitance, and the cascode lost its grounded gate. A 3 pF cmim from vcas
 to vss was added, after which the same bench gave 14.5 dB.
 
