@@ -5,14 +5,20 @@
 .subckt lna_bias vbp vb2 vcas vb3 vbp2 vbp2r pd pd_b vdd vss
 
 * ----------------------------------------------------------------------------
-* Beta multiplier, 42 uA
+* Beta multiplier
 * ----------------------------------------------------------------------------
 
 * K = 4, so gm of MN1 is held near 1/R_B
-* R_B near 3 kohm sets 42 uA; 1 um channels for matching and output resistance
+* 1 um channels for matching and output resistance
 XMN1  nb   nb   vss  vss  sg13_lv_nmos w=4u  l=1u ng=2
 XMN2  pb   nb   sb   vss  sg13_lv_nmos w=16u l=1u ng=8
-XRB   sb   vss  vss  rsil w=0.5u l=212u
+
+* R_B, about 3 kohm in two kits of poly
+* With rsil alone every gm fell with its +3100 ppm/K, and with rppd alone
+* (+170 ppm/K) gm1 rose with temperature. The rsil share of about a third
+* holds gm1 within a few percent from -40 to 85 C.
+XRBS  sb   sb2  vss  rsil w=0.5u l=77.4u
+XRBP  sb2  vss  vss  rppd w=2u   l=14.2u
 XMP1  pb   pb   vdd  vdd  sg13_lv_pmos w=8u  l=1u ng=4
 XMP2  nb   pb   vdd  vdd  sg13_lv_pmos w=8u  l=1u ng=4
 
@@ -38,15 +44,17 @@ XMO2  vb2  pb   vdd  vdd  sg13_lv_pmos w=48u l=1u ng=24
 XMO3  vbp2r pb  vdd  vdd  sg13_lv_pmos w=10u l=1u ng=5
 
 * vcas
-* a long diode sits 0.3 V above M2b's Vgs, which leaves M2a 0.3 V at tt and 0.15 V at ss_cold
-* 40 uA slews the 3 pF decoupling in about 60 ns on wake-up
-XMOC  vcas pb   vdd  vdd  sg13_lv_pmos w=8u  l=1u ng=4
-XMNC  vcas vcas vss  vss  sg13_lv_nmos w=4u  l=8u ng=4
-* the diode is about 9 kohm, so M2b's gate needs its own AC ground
+* A minimum-length diode run four times as dense as M2b tracks M2b's Vgs over
+* temperature, so M2a keeps about its saturation voltage at every corner. The
+* long diode it replaces left M2b in triode at ss_hot and M2a at ss_cold.
+XMOC  vcas pb   vdd  vdd  sg13_lv_pmos w=16u l=1u    ng=8
+XMNC  vcas vcas vss  vss  sg13_lv_nmos w=1u  l=0.13u ng=1
+* M2b's gate needs its own AC ground
 XCCS  vcas vss  cap_cmim w=45u l=45u
 
 * vbp, M4 replica at 1/20
-XMON  vbpr nb   vss  vss  sg13_lv_nmos w=8u  l=1u ng=4
+* its feed sets M1 near 2 mA, so gm1 is near 23 mS and Zin near 45 ohm
+XMON  vbpr nb   vss  vss  sg13_lv_nmos w=11u l=1u ng=5
 XM4R  vbpr vbpr s4r  vdd  sg13_lv_pmos w=6u  l=0.13u ng=2
 XR4R  vdd  s4r  vss  rsil w=0.5u l=140u
 
