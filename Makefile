@@ -31,3 +31,19 @@ $(BUILD):
 
 clean:
 	rm -f $(BUILD)/lna_wake.vvp $(BUILD)/lna_wake_tb.vvp
+
+# ----------------------------------------------------------------------------
+# Runs outside CI
+# ----------------------------------------------------------------------------
+
+# VIEW is schematic, extracted or both; extracted fails until the core is drawn
+VIEW   ?= both
+PYTHON ?= python3
+
+.PHONY: crossings mismatch-hot
+
+crossings:
+	$(PYTHON) tools/crossings.py crossings --view $(VIEW)
+
+mismatch-hot:
+	$(PYTHON) tools/crossings.py mismatch-hot --view $(VIEW)
