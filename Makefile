@@ -60,8 +60,8 @@ PYTHON ?= python3
 
 .PHONY: crossings mismatch-hot
 
-crossings:
+crossings: ## ac, noise and sp at the crossings outside CI (VIEW=schematic|extracted|both)
 	$(PYTHON) tools/crossings.py crossings --view $(VIEW)
 
-mismatch-hot:
+mismatch-hot: ## the ten mismatch samples of the noise bench at ss_hot (VIEW as above)
 	$(PYTHON) tools/crossings.py mismatch-hot --view $(VIEW)
