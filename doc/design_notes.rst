@@ -76,3 +76,117 @@ co-simulator has no ports, and the run ends with pd stuck low. Under signoff
 the file is linked into the run folder and a missing file stops the run. The
 wake bench is run only through signoff, and the Makefile builds the file before
 any bench.
+
+8. Start-up bench that could not fail
+=====================================
+
+The start-up bench ramped the supply over 20 us and read the supply current.
+A beta multiplier in ngspice starts from leakage on such a ramp, so the row
+passed with or without the start-up device. The bench now also holds a second
+copy of the macro and board on a supply that is up from t = 0, with nb at 0 V
+and pb at vdd, the zero-current state of the loop. idd_ma is the lesser of the
+two currents (idd_ramp_ma and idd_zero_ma).
+
+The first form set that state with .ic and uic. Every node without an .ic then
+started at 0 V, and the first step drove pb to 0.13 V within 0.2 ns at
+ss_cold, so the circuit without MS3 started at every corner. The bench now
+uses .ic without uic. The two nodes are held only in the operating point,
+every other node starts at its level for that state, and the loop is let go
+at t = 0.
+
+The known answer is the planted fault tests/faults/startup_device_missing.patch,
+which removes MS3. The table gives idd_ma at each corner from
+``signoff sim signoff/kerf_lna.toml startup --corner C`` with the bench of
+commit 366ad0b, on the schematic, for the circuit as drawn and for a copy with
+the fault applied.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Circuit as drawn
+     - Without MS3
+   * - tt
+     - 12.58 mA
+     - 12.58 mA
+   * - ss_cold
+     - 9.58 mA
+     - 0.242 mA
+   * - ss_hot
+     - 9.17 mA
+     - 9.17 mA
+   * - ff_cold
+     - 18.31 mA
+     - 0.388 mA
+   * - ff_hot
+     - 17.36 mA
+     - 17.36 mA
+
+In the two failing corners the ramped copy still started (9.60 mA and
+18.31 mA), so only the zero-current copy tells the stuck bias apart. With the
+same bench run to 500 us, the faulted copy stayed at 0.242 mA at ss_cold and
+started from leakage after about 45 us at ff_cold. In the circuit as drawn
+the zero-current copy reached 2 mA 51 ns after t = 0 at ss_cold.
+
+9. Wake from a short power-down
+===============================
+
+The wake bench started from the enabled operating point, because a d_cosim
+bridge gives 0 V there, and held power-down for only 507 ns. Node X then sat
+at 0.30 V at tt and 0.41 V at ss_cold at release, against 0.05 V after a long
+power-down. The DC block and C2, which hang on X, were short of their
+power-down charge by as much, so their recharge from a long power-down was
+never run.
+
+The sequencer's pd and fs now pass through kit OR gates (sg13g2_or2_1) whose
+other input is a bench pulse that is high at t = 0 and falls at 50 ns, while
+the sequencer holds both lines high. The operating point is therefore the long
+power-down state. pd_req is released 1 ns after the clock edge at 100 ns. The
+run prints X, pd and fs at t = 0 and the least level of pd and fs before
+release. At tt X is 0.049 V at t = 0 and 0.045 V at release, and at ss_cold
+0.088 V and 0.083 V, and pd and fs stay within 2 mV of vdd.
+
+The table compares the two start states, each from
+``signoff sim signoff/kerf_lna.toml wake --corner C`` on the schematic, the
+new one with the bench of commit e51d7fc and the old one with that of commit
+366ad0b.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, old
+     - tt, new
+     - ss_cold, old
+     - ss_cold, new
+   * - gain_db
+     - 14.29 dB
+     - 14.29 dB
+     - 13.27 dB
+     - 13.27 dB
+   * - gain_settle_us
+     - 0.196 us
+     - 0.196 us
+     - 0.255 us
+     - 0.274 us
+   * - bias_settle_us
+     - 0.215 us
+     - 0.215 us
+     - 0.313 us
+     - 0.333 us
+   * - ready_us
+     - 0.437 us
+     - 0.437 us
+     - 0.437 us
+     - 0.437 us
+
+At ss_cold X must now climb 0.51 V instead of 0.18 V, and it reaches its final
+0.595 V about one 20 ns window later, so both settling times grow by one
+window. At tt the change stays within the window. Both rows keep more than
+0.6 us of margin.
+
+The shorter lead-in removes 21% of the time points but less of the run time,
+because the steps after release cost the most. At tt the new deck took 88 s
+of wall time against 101 s for the old one when each ran alone, and 119 s
+against 124 s when they ran side by side. The new deck took 98 s at ss_cold.
+Run times on this machine vary by a quarter from run to run.
