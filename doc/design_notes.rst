@@ -190,3 +190,56 @@ because the steps after release cost the most. At tt the new deck took 88 s
 of wall time against 101 s for the old one when each ran alone, and 119 s
 against 124 s when they ran side by side. The new deck took 98 s at ss_cold.
 Run times on this machine vary by a quarter from run to run.
+
+10. Noise source at 317 K
+=========================
+
+The noise bench gave its 50 ohm source ``temp=16.85`` to set it at 290 K.
+ngspice-45 makes a resistor's noise at its instance temperature plus
+300.15 K, so the source sat at 317 K at every corner and every NF figure was
+high by 0.093 in F (2.58 dB printed at tt, 3.08 dB at ss_hot). The source
+resistor is now silent (``noisy=0``) and the bench computes
+F = 1 + inoise^2/(4 k 290 RS). The same lines were run in plain ngspice on two
+decks with known answers, tests/cases/noise_matched.sp (a silent 50 ohm source
+into a silent 50 ohm load, 0.000 dB) and tests/cases/noise_attenuator.sp (a
+matched 6.02 dB pi pad at 290 K, 6.021 dB at every point from 300 to
+960 MHz). tests/test_noise_formula.py runs both and checks that they carry the
+bench's own lines. On the first circuit the corrected bench gave 2.35 dB at
+tt (``signoff sim signoff/kerf_lna.toml noise --corner tt``, commit 3a5eaaf,
+schematic).
+
+11. gm falling with temperature
+===============================
+
+With R_B in rsil alone, gm1 was 19.2 mS at tt, 21.2 mS at tt and -40 C and
+17.8 mS at tt and 85 C (sp bench with ``--at temp=-40,27,85``, commit
+3a5eaaf, schematic), and 14.1 mS at ss_hot, where S11 was -8.0 dB. With R_B
+in rppd alone the slope turned over, 17.5, 18.9 and 19.8 mS. R_B is now about
+a third rsil and two thirds rppd in series, which gave 22.5, 22.9 and 22.6 mS
+over the same temperatures once M1's feed had been raised (commit 15bfc39).
+
+12. Cascode bias that did not track
+===================================
+
+After R_B was changed, the sp and ac benches gave 12.6 dB of least gain at
+ss_cold and 12.4 dB at the ss_hot crossing with bcs passives. An operating
+point at each corner showed that the long vcas diode (4 um by 8 um) moved
+against M2b's own Vgs: M2b had 0.09 V of drain voltage against 0.19 V of
+saturation voltage at ss_hot, while M2a had 0.13 V against 0.14 V at ss_cold.
+vcas now comes from a minimum-length diode, 1 um wide at 80 uA, which runs
+about four times as dense as M2b and tracks it. M2a's drain voltage became
+0.20, 0.19 and 0.17 V at tt, ss_hot and ss_cold, the least gain at the five
+corners rose to 13.71 dB (ss_cold) and at the crossings to 13.03 dB
+(ss_hot_bcs), as doc/crossings.rst records for commit 15bfc39.
+
+13. Gain low in its window
+==========================
+
+The first circuit sat at 14.24 to 14.65 dB at tt and 13.13 dB at ss_hot. M1's
+feed was widened from 8 um to 11 um, which raised M1 to 2.0 mA and gm1 to
+22.9 mS, and the gain at tt to 14.54 to 14.96 dB with supply power of
+15.35 mW (power bench at tt, commit 15bfc39, schematic). A wider follower, tried
+first, raised rfout by 40 mV but lowered the gain by 0.4 dB and raised NF at
+ss_hot to 2.86 dB, because gm3 grew against gm2, and it was dropped. Doubling
+M5's degeneration raised I3 through the replica's end resistance and lowered
+the gain at the ss_hot crossing to 12.0 dB, and it was dropped too.
