@@ -9,23 +9,26 @@
 * ----------------------------------------------------------------------------
 
 * K = 4, so gm of MN1 is held near 1/R_B
-* 1 um channels for matching and output resistance
-XMN1  nb   nb   vss  vss  sg13_lv_nmos w=4u  l=1u ng=2
-XMN2  pb   nb   sb   vss  sg13_lv_nmos w=16u l=1u ng=8
+* 1 um channels for matching and output resistance; widths keep MN2 and the
+* mirrors out of triode at 1.08 V and 85 C, where the loop current is highest
+XMN1  nb   nb   vss  vss  sg13_lv_nmos w=8u  l=1u ng=4
+XMN2  pb   nb   sb   vss  sg13_lv_nmos w=32u l=1u ng=16
 
-* R_B, about 3 kohm in two kits of poly
+* R_B, about 2.4 kohm in two kinds of poly
 * With rsil alone every gm fell with its +3100 ppm/K, and with rppd alone
 * (+170 ppm/K) gm1 rose with temperature. The rsil share of about a third
 * holds gm1 within a few percent from -40 to 85 C.
-XRBS  sb   sb2  vss  rsil w=0.5u l=77.4u
-XRBP  sb2  vss  vss  rppd w=2u   l=14.2u
-XMP1  pb   pb   vdd  vdd  sg13_lv_pmos w=8u  l=1u ng=4
-XMP2  nb   pb   vdd  vdd  sg13_lv_pmos w=8u  l=1u ng=4
+XRBS  sb   sb2  vss  rsil w=0.5u l=61.9u
+XRBP  sb2  vss  vss  rppd w=2u   l=11.4u
+XMP1  pb   pb   vdd  vdd  sg13_lv_pmos w=16u  l=1u ng=8
+XMP2  nb   pb   vdd  vdd  sg13_lv_pmos w=16u  l=1u ng=8
 
 * start-up
-* MS1 is weak, so st falls as soon as MN1 conducts and MS3 lets go of pb
-XMS1  st   pd   vdd  vdd  sg13_lv_pmos w=0.5u l=8u ng=1
-XMS2  st   nb   vss  vss  sg13_lv_nmos w=2u   l=0.13u ng=1
+* MS1 is weak and MS2 wide, so st falls as soon as MN1 conducts and MS3 lets
+* go of pb. With MS2 at 2 um, st stayed near 0.4 V at ss_cold and MS3 added
+* to the loop current.
+XMS1  st   pd   vdd  vdd  sg13_lv_pmos w=0.5u l=16u ng=1
+XMS2  st   nb   vss  vss  sg13_lv_nmos w=8u   l=0.13u ng=1
 XMS3  pb   st   vss  vss  sg13_lv_nmos w=1u   l=0.5u ng=1
 
 * power-down switches
@@ -39,22 +42,24 @@ XMQ3  st   pd   vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1
 * ----------------------------------------------------------------------------
 
 * vb2 feed, I2/40 into the wide-swing replica
-XMO2  vb2  pb   vdd  vdd  sg13_lv_pmos w=48u l=1u ng=24
+XMO2  vb2  pb   vdd  vdd  sg13_lv_pmos w=96u l=1u ng=48
 * vbp2r feed, I3/40 into the output-branch replica
-XMO3  vbp2r pb  vdd  vdd  sg13_lv_pmos w=10u l=1u ng=5
+XMO3  vbp2r pb  vdd  vdd  sg13_lv_pmos w=20u l=1u ng=10
 
 * vcas
-* A minimum-length diode run four times as dense as M2b tracks M2b's Vgs over
+* A minimum-length diode run about six times as dense as M2b tracks M2b's Vgs over
 * temperature, so M2a keeps about its saturation voltage at every corner. The
 * long diode it replaces left M2b in triode at ss_hot and M2a at ss_cold.
-XMOC  vcas pb   vdd  vdd  sg13_lv_pmos w=16u l=1u    ng=8
+XMOC  vcas pb   vdd  vdd  sg13_lv_pmos w=32u l=1u    ng=16
 XMNC  vcas vcas vss  vss  sg13_lv_nmos w=1u  l=0.13u ng=1
-* M2b's gate needs its own AC ground
-XCCS  vcas vss  cap_cmim w=45u l=45u
+* M2b's gate needs its own AC ground, and 6 pF keeps the diode's noise
+* below 30 MHz, since it reaches rfout through M2a's output conductance
+XCCS  vcas vss  cap_cmim w=63u l=63u
 
 * vbp, M4 replica at 1/20
-* its feed sets M1 near 2 mA, so gm1 is near 23 mS and Zin near 45 ohm
-XMON  vbpr nb   vss  vss  sg13_lv_nmos w=11u l=1u ng=5
+* its feed sets M1 near 1.8 mA; the stage's drops then leave this feed and M4
+* in saturation at 1.08 V and 85 C
+XMON  vbpr nb   vss  vss  sg13_lv_nmos w=18u l=1u ng=8
 XM4R  vbpr vbpr s4r  vdd  sg13_lv_pmos w=6u  l=0.13u ng=2
 XR4R  vdd  s4r  vss  rsil w=0.5u l=140u
 
