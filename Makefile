@@ -31,3 +31,23 @@ $(BUILD):
 
 clean:
 	rm -f $(BUILD)/lna_wake.vvp $(BUILD)/lna_wake_tb.vvp
+
+# ----------------------------------------------------------------------------
+# Drawn core
+# ----------------------------------------------------------------------------
+
+PYTHON_EXE ?= python3
+
+.PHONY: layout layout-plot
+
+layout: $(BUILD)/gds/lna_core.gds
+
+$(BUILD)/gds/lna_core.gds: layout/lna_core.py | $(BUILD)/gds
+	$(PYTHON_EXE) layout/lna_core.py $@
+
+# the plot is committed, so it is made on request only
+layout-plot: $(BUILD)/gds/lna_core.gds
+	$(PYTHON_EXE) layout/plot_layout.py $< doc/plots/lna_core_layout.png 1600
+
+$(BUILD)/gds:
+	mkdir -p $@
