@@ -16,51 +16,53 @@ import sg13g2_pycell_lib  # noqa: F401, registers the library SG13_dev
 # Device sizes, from cells/lna_match.spice and cells/lna_cancel.spice
 # ----------------------------------------------------------------------------
 
-# MOS: total width and fingers as in the netlist; parts is the number of
-# PCell instances that share them, which LVS merges back into one device.
-#          kind     w (um)   l (um)  ng    parts
+# MOS: total width and fingers as in the netlist. A device is drawn as parts
+# PCell instances that share its fingers, and LVS merges them again.
+#          kind     w (um)   l (um)   ng   parts
 MOS = {
-    "M1":   ("nmos",  130.0,  0.13,   26,   1),
-    "M4":   ("pmos",  120.0,  0.13,   24,   1),
-    "M2A":  ("nmos",  800.0,  0.13,  160,   8),
-    "M2B":  ("nmos",  800.0,  0.13,  160,   8),
-    "M2AR": ("nmos",   20.0,  0.13,    4,   2),
-    "M2BR": ("nmos",   20.0,  0.13,    4,   2),
-    "M2AQ": ("nmos",   20.0,  0.13,    4,   2),
-    "M2BQ": ("nmos",   20.0,  0.13,    4,   2),
-    "M3":   ("nmos",   60.0,  0.13,   12,   1),
-    "M5":   ("pmos",  640.0,  0.13,  128,   8),
-    "M5R":  ("pmos",   16.0,  0.13,    4,   2),
-    "FS2N": ("nmos",    4.0,  0.13,    2,   1),
-    "FS2P": ("pmos",    8.0,  0.13,    2,   1),
-    "FS3N": ("nmos",    2.0,  0.13,    1,   1),
-    "FS3P": ("pmos",    4.0,  0.13,    1,   1),
+    "M1":   ("nmos",  130.0,   0.13,   26,   1),
+    "M4":   ("pmos",  120.0,   0.13,   24,   1),
+    "M2A":  ("nmos",  800.0,   0.13,  160,   8),
+    "M2B":  ("nmos",  800.0,   0.13,  160,   8),
+    "M2AR": ("nmos",   20.0,   0.13,    4,   2),
+    "M2BR": ("nmos",   20.0,   0.13,    4,   2),
+    "M2AQ": ("nmos",   20.0,   0.13,    4,   2),
+    "M2BQ": ("nmos",   20.0,   0.13,    4,   2),
+    "M3":   ("nmos",   60.0,   0.13,   12,   1),
+    "M5":   ("pmos",  640.0,   0.13,  128,   8),
+    "M5R":  ("pmos",   16.0,   0.13,    4,   2),
+    "FS2N": ("nmos",    4.0,   0.13,    2,   1),
+    "FS2P": ("pmos",    8.0,   0.13,    2,   1),
+    "FS3N": ("nmos",    2.0,   0.13,    1,   1),
+    "FS3P": ("pmos",    4.0,   0.13,    1,   1),
 }
 
-# rsil: total width and length; series segments share the length, parallel
-# segments share the width.
-#          w (um)   l (um)  segments  joined
+# rsil: total width and length as in the netlist. Series segments share the
+# length and parallel segments the width. Each extra series segment adds two
+# contact ends to the simulated value (9 ohm at 0.5 um), so only the long
+# bias resistors are folded.
+#          w (um)   l (um)   segments   joined
 RES = {
-    "RF":   (1.0,    35.2,    1,     "series"),
-    "R4":   (5.0,    70.0,    1,     "series"),
-    "R2":   (0.5,   284.0,    8,     "series"),
-    "R3":   (0.5,   440.0,   10,     "series"),
-    "R5":   (20.0,   56.0,    4,     "parallel"),
-    "R5R":  (0.5,    56.0,    1,     "series"),
+    "RF":   ( 1.0,    35.2,     1,      "series"),
+    "R4":   ( 5.0,    70.0,     1,      "series"),
+    "R2":   ( 0.5,   284.0,     8,      "series"),
+    "R3":   ( 0.5,   440.0,    10,      "series"),
+    "R5":   (20.0,    56.0,     4,      "parallel"),
+    "R5R":  ( 0.5,    56.0,     1,      "series"),
 }
 
 # cmim plates
 #          w (um)   l (um)
 CAP = {
-    "C2A":  (63.0,   63.0),
-    "C2B":  (63.0,   63.0),
-    "C3":   (45.0,   45.0),
+    "C2A":  (63.0,    63.0),
+    "C2B":  (63.0,    63.0),
+    "C3":   (45.0,    45.0),
 }
 
-# column order of the matched rows, read left to right
-# A, R and Q are parts of M2A/M2B, M2AR/M2BR and M2AQ/M2BQ; M and R are parts
-# of M5 and M5R; D is a dummy. Both orders are mirror-symmetric, so every
-# device has its centroid in the middle of its row.
+# Column order of the matched rows, left to right. A, R and Q are parts of
+# M2A/M2B, M2AR/M2BR and M2AQ/M2BQ; M and R are parts of M5 and M5R; D is a
+# dummy. Both orders are mirror images of themselves, so every device has its
+# centroid in the middle of its row.
 ORDER_M2 = "DAARAQAAQARAAD"
 ORDER_M5 = "DMMRMMMMRMMD"
 
@@ -88,22 +90,23 @@ LAYERS = {
     "TopVia2":   (133, 0),
     "TopMetal2": (134, 0),
 }
-PIN, TEXT = 2, 25
+PIN = 2
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 
-# cut above each metal: size, space, enclosure below, enclosure above
-# Via1 to Via4 take the wide-array space everywhere, which is never wrong.
+# cut above each metal: size, space, enclosure below and above
+# Via1 to Via4 take the space of large arrays everywhere, which is never wrong.
+#                 cut        size   space  below  above
 CUTS = {
-    "Metal1":    ("Via1",    0.19, 0.29, 0.05, 0.05),
-    "Metal2":    ("Via2",    0.19, 0.29, 0.05, 0.05),
-    "Metal3":    ("Via3",    0.19, 0.29, 0.05, 0.05),
-    "Metal4":    ("Via4",    0.19, 0.29, 0.05, 0.05),
-    "Metal5":    ("TopVia1", 0.42, 0.42, 0.10, 0.42),
-    "TopMetal1": ("TopVia2", 0.90, 1.06, 0.50, 0.50),
+    "Metal1":    ("Via1",    0.19,  0.29,  0.05,  0.05),
+    "Metal2":    ("Via2",    0.19,  0.29,  0.05,  0.05),
+    "Metal3":    ("Via3",    0.19,  0.29,  0.05,  0.05),
+    "Metal4":    ("Via4",    0.19,  0.29,  0.05,  0.05),
+    "Metal5":    ("TopVia1", 0.42,  0.42,  0.10,  0.42),
+    "TopMetal1": ("TopVia2", 0.90,  1.06,  0.50,  0.50),
 }
 
-GAP = 0.50          # between PCell instances in a row
+GAP    = 0.50       # between PCell instances in a row
 SD_OFF = 0.15       # first source/drain strip centre from the Activ edge
 
 layout = db.Layout()
@@ -116,63 +119,70 @@ layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
 # Shapes
 # ----------------------------------------------------------------------------
 
-def grid(value):
+def snap(value):
+    # the kit's 5 nm grid
+    return round(value * 200) / 200
+
+
+def nm(value):
     return int(round(value * 200)) * 5
 
 
 def rect(name, x1, y1, x2, y2):
-    top.shapes(layer[name]).insert(
-        db.Box(grid(min(x1, x2)), grid(min(y1, y2)), grid(max(x1, x2)), grid(max(y1, y2))))
-    return (min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+    box = (min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+    top.shapes(layer[name]).insert(db.Box(*[nm(v) for v in box]))
+    return box
 
 
 def cut_positions(size, pitch, low, high):
-    # cuts on a grid common to the whole cell where the span allows, so that
-    # arrays of overlapping stacks coincide; centred otherwise
+    # On a grid common to the whole cell where the span holds two cuts or
+    # more, so that the arrays of overlapping stacks coincide; centred else.
     first = math.ceil((low - 1e-6) / pitch)
     last = math.floor((high - size + 1e-6) / pitch)
-    if last - first >= 1:
+    if last > first:
         return [k * pitch for k in range(first, last + 1)]
     count = max(1, int((high - low - size) / pitch + 1e-6) + 1)
-    start = (low + high - size - (count - 1) * pitch) / 2
+    start = snap((low + high - size - (count - 1) * pitch) / 2)
     return [start + k * pitch for k in range(count)]
 
 
-def cuts(name, size, space, x1, y1, x2, y2):
-    pitch = size + space
-    for x in cut_positions(size, pitch, x1, x2):
-        for y in cut_positions(size, pitch, y1, y2):
+def cuts(name, x1, y1, x2, y2):
+    size, space = (0.19, 0.29) if name.startswith("Via") else CUT_SIZES[name]
+    for x in cut_positions(size, size + space, x1, x2):
+        for y in cut_positions(size, size + space, y1, y2):
             rect(name, x, y, x + size, y + size)
 
 
+CUT_SIZES = {cut: (size, space) for cut, size, space, below, above in CUTS.values()}
+
+
+def via(name, x1, x2, y1, y2):
+    # cuts where a track crosses a bar, inside both by 0.05 um
+    cuts(name, x1 + 0.05, y1 + 0.05, x2 - 0.05, y2 - 0.05)
+
+
 def stack(lower, upper, x1, y1, x2, y2):
-    # metal on every layer from lower to upper, cut arrays between them
+    # the same rectangle on every metal from lower to upper, cuts between
     first, last = METALS.index(lower), METALS.index(upper)
     for index in range(first, last + 1):
         rect(METALS[index], x1, y1, x2, y2)
     for index in range(first, last):
         name, size, space, below, above = CUTS[METALS[index]]
         margin = max(below, above)
-        cuts(name, size, space, x1 + margin, y1 + margin, x2 - margin, y2 - margin)
+        cuts(name, x1 + margin, y1 + margin, x2 - margin, y2 - margin)
     return (x1, y1, x2, y2)
 
 
 def port(net, metal, x1, y1, x2, y2):
     rect(metal, x1, y1, x2, y2)
-    number = LAYERS[metal][0]
-    pin = layout.layer(number, PIN)
-    top.shapes(pin).insert(db.Box(grid(x1), grid(y1), grid(x2), grid(y2)))
-    top.shapes(pin).insert(db.Text(net, db.Trans(grid((x1 + x2) / 2), grid((y1 + y2) / 2))))
-
-
-def name_net(net, metal, x, y):
-    text = layout.layer(LAYERS[metal][0], TEXT)
-    top.shapes(text).insert(db.Text(net, db.Trans(grid(x), grid(y))))
+    pin = layout.layer(LAYERS[metal][0], PIN)
+    top.shapes(pin).insert(db.Box(nm(x1), nm(y1), nm(x2), nm(y2)))
+    top.shapes(pin).insert(db.Text(net, db.Trans(nm((x1 + x2) / 2), nm((y1 + y2) / 2))))
 
 
 def pcell(name, params, x, y, rotation=0):
     cell = layout.create_cell(name, "SG13_dev", params)
-    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(rotation, False, grid(x), grid(y))))
+    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(rotation, False, nm(x), nm(y))))
     return cell
 
 
@@ -180,20 +190,25 @@ def um(value):
     return "%gu" % value
 
 
+def clear(what, low, high):
+    if low < high:
+        raise ValueError("%s: %.2f um short" % (what, high - low))
+
+
 # ----------------------------------------------------------------------------
 # Transistors
 # ----------------------------------------------------------------------------
 
 class Mos:
-    """One PCell instance; strips are numbered from 0, sources even."""
+    # one PCell instance, its strips numbered from 0 with the sources even
 
     def __init__(self, kind, x, y, finger, length, ng):
-        self.kind, self.x, self.y = kind, x, y
+        self.kind, self.x, self.y = kind, snap(x), snap(y)
         self.finger, self.length, self.ng = finger, length, ng
         self.pitch = 0.38 + length
         self.width = 0.30 + self.pitch * ng
-        self.top = y + finger
-        pcell(kind, {"w": um(finger * ng), "l": um(length), "ng": str(ng)}, x, y)
+        self.top = self.y + finger
+        pcell(kind, {"w": um(finger * ng), "l": um(length), "ng": str(ng)}, self.x, self.y)
 
     def strip(self, k):
         return self.x + SD_OFF + self.pitch * k
@@ -213,31 +228,30 @@ class Mos:
         return self.y if side == "bottom" else self.top
 
     def out(self, side, distance):
-        sign = -1 if side == "bottom" else 1
-        return self.edge(side) + sign * distance
+        return self.edge(side) + (-distance if side == "bottom" else distance)
 
     def gate(self, side, metal="Metal2"):
-        # poly strap beyond the fingers, one contact a finger, Metal1 bar and
-        # Via1 to a Metal2 bar of the same size
+        # poly strap past the finger ends, a contact on each finger, then a
+        # Metal1 bar with a Metal2 bar over it
         first, last = self.gate_centre(0), self.gate_centre(self.ng - 1)
         rect("GatPoly", first - 0.15, self.out(side, 0.18), last + 0.15, self.out(side, 0.53))
         bar = rect("Metal1", first - 0.13, self.out(side, 0.20), last + 0.13, self.out(side, 0.56))
         for i in range(self.ng):
             c = self.gate_centre(i)
             rect("Cont", c - 0.08, self.out(side, 0.30), c + 0.08, self.out(side, 0.46))
-            if metal != "Metal1":
+            if metal == "Metal2":
                 rect("Via1", c - 0.095, self.out(side, 0.285), c + 0.095, self.out(side, 0.475))
-        if metal != "Metal1":
+        if metal == "Metal2":
             rect("Metal2", *bar)
         return bar
 
     def band(self, which, y1, y2):
-        # Via1 on every strip of one kind over y1..y2, under one Metal2 bar
+        # Via1 on every strip of one kind over y1 to y2, one Metal2 bar over all
         ks = self.strips(which)
         for k in ks:
             c = self.strip(k)
             rect("Metal1", c - 0.105, y1, c + 0.105, y2)
-            cuts("Via1", 0.19, 0.29, c - 0.095, y1 + 0.05, c + 0.095, y2 - 0.05)
+            cuts("Via1", c - 0.095, y1 + 0.05, c + 0.095, y2 - 0.05)
         return rect("Metal2", self.strip(ks[0]) - 0.155, y1, self.strip(ks[-1]) + 0.155, y2)
 
     def extend(self, which, side, to):
@@ -246,7 +260,7 @@ class Mos:
             rect("Metal1", c - 0.08, self.edge(side), c + 0.08, to)
 
     def dummy(self, side):
-        # gate and every strip joined in Metal1 on one side
+        # gate and every strip joined in Metal1
         bar = self.gate(side, metal="Metal1")
         self.extend("all", side, self.out(side, 0.30))
         return rect("Metal1", self.strip(0) - 0.08, bar[1], self.strip(self.ng) + 0.08, bar[3])
@@ -264,24 +278,49 @@ def mos_width(name):
     return 0.30 + (0.38 + length) * ng
 
 
+def dummy_width(name):
+    return 0.30 + (0.38 + MOS[name][2]) * 2
+
+
+def row_width(order, widths):
+    return sum(widths[letter] for letter in order) + GAP * (len(order) - 1)
+
+
+def tracks(col, count, width):
+    # Metal3 tracks spread evenly over a column
+    if count == 1:
+        c = snap(col.x + col.width / 2)
+        return [(c - width / 2, c + width / 2)]
+    span = col.width - 0.6 - width
+    starts = [snap(col.x + 0.3 + span * i / (count - 1)) for i in range(count)]
+    return [(s, s + width) for s in starts]
+
+
+def check_order(order, letters):
+    for letter, name in letters.items():
+        if order.count(letter) != MOS[name][4]:
+            raise ValueError("%s holds %d parts of %s, the table %d"
+                             % (order, order.count(letter), name, MOS[name][4]))
+
+
 # ----------------------------------------------------------------------------
 # Passives
 # ----------------------------------------------------------------------------
 
 def transform(rotation, x, y, box):
-    t = db.DCplxTrans(1, 90 * rotation, False, x, y)
-    b = t * db.DBox(*box)
+    b = db.DCplxTrans(1, 90 * rotation, False, x, y) * db.DBox(*box)
     return (b.left, b.bottom, b.right, b.top)
 
 
-def rsil(name, x, y, rotation=0, pitch=None):
-    # returns the heads of the chain's two ends, then every head
+def rsil(name, x, y, rotation=0):
+    # heads at the two ends of the chain, then the heads of every segment
     width, length, segments, joined = RES[name]
+    x, y = snap(x), snap(y)
     if joined == "series":
         w, l = width, length / segments
     else:
         w, l = width / segments, length
-    pitch = pitch or w + 1.0
+    pitch = w + 1.0
     params = {"w": um(w), "l": um(l), "NumberOfSegments": segments,
               "SegmentConnection": "Serial" if joined == "series" else "Parallel",
               "SegmentSpacing": um(pitch)}
@@ -292,17 +331,17 @@ def rsil(name, x, y, rotation=0, pitch=None):
         low = (left + 0.02, -0.33, left + w - 0.02, -0.07)
         high = (left + 0.02, l + 0.07, left + w - 0.02, l + 0.33)
         heads.append((transform(rotation, x, y, low), transform(rotation, x, y, high)))
-    start = heads[0][0]
     if joined == "parallel":
         end = heads[0][1]
     else:
         end = heads[-1][1] if segments % 2 else heads[-1][0]
-    return start, end, heads
+    return heads[0][0], end, heads
 
 
 def cmim(name, x, y):
     # top plate (TopMetal1) and bottom plate (Metal5) as the PCell draws them
     w, l = CAP[name]
+    x, y = snap(x), snap(y)
     cell = pcell("cmim", {"w": um(w), "l": um(l)}, x, y)
     plates = []
     for metal in ("TopMetal1", "Metal5"):
@@ -312,96 +351,76 @@ def cmim(name, x, y):
 
 
 def ptap(x, y, w, l):
+    x, y = snap(x), snap(y)
     pcell("ptap1", {"w": um(w), "l": um(l)}, x, y)
     return rect("Metal1", x + 0.08, y + 0.11, x + w - 0.08, y + l - 0.11)
 
 
 def ntap(x, y, w, l):
-    pcell("ntap1", {"w": um(w), "l": um(l)}, x, y)
-    return rect("Metal1", x + 0.08, y + 0.11, x + w - 0.08, y + l - 0.11)
+    # at least 1 um wide, for the buried n layer the PCell draws (NBL.a)
+    x, y = snap(x), snap(y)
+    pcell("ntap1", {"w": um(max(w, 1.0)), "l": um(l)}, x, y)
+    return rect("Metal1", x + 0.08, y + 0.11, x + max(w, 1.0) - 0.08, y + l - 0.11)
 
 
 # ----------------------------------------------------------------------------
-# Matching stage: M1, R_F, M4, R4
+# Matching stage: M1, R_F, M4
 # ----------------------------------------------------------------------------
 
 def draw_match(x0, y0):
-    # M1 at x0, y0; R_F and the X line run to the right, toward the pin
-    kind, finger1, length1, ng1 = mos_part("M1")
-    m1 = Mos(kind, x0, y0, finger1, length1, ng1)
-    x_line = m1.gate("bottom")
+    # X runs along the bottom of M1 to R_F, which rises beside M1 and M4
+    kind, finger, length, ng = mos_part("M1")
+    m1 = Mos(kind, x0, y0, finger, length, ng)
+    m1.gate("bottom")
     m1.extend("D", "top", m1.top + 1.25)
-    vss_band = m1.band("S", y0 + 0.25, m1.top - 0.25)
+    m1.band("S", m1.y + 0.25, m1.y + 2.25)
 
     # Y rail between M1 and M4
-    rail_y1, rail_y2 = m1.top + 0.25, m1.top + 1.25
-    strap_x1 = m1.x + m1.width + 0.35
-    rect("Metal1", m1.strip(1) - 0.08, rail_y1, strap_x1 + 1.0, rail_y2)
+    rail = (m1.top + 0.25, m1.top + 1.25)
+    strap_x = snap(m1.x + m1.width + 0.35)
+    rect("Metal1", m1.strip(1) - 0.08, rail[0], strap_x + 1.0, rail[1])
 
-    kind, finger4, length4, ng4 = mos_part("M4")
-    m4 = Mos(kind, x0, m1.top + 1.55, finger4, length4, ng4)
-    m4.extend("D", "bottom", rail_y1 + 0.5)
-    s4_band = m4.band("S", m4.y + 0.25, m4.top - 0.25)
-    vbp_bar = m4.gate("top")
-    well_tap = ntap(x0, m4.top + 1.0, m4.width, 1.0)
-    rect("NWell", x0 - 0.31, m4.y - 0.31, x0 + m4.width + 0.31, well_tap[3] + 0.35)
+    kind, finger, length, ng = mos_part("M4")
+    m4 = Mos(kind, x0, m1.top + 1.55, finger, length, ng)
+    m4.extend("D", "bottom", rail[0] + 0.5)
+    s4_band = m4.band("S", m4.top - 2.25, m4.top - 0.25)
+    vbp = m4.gate("top")
+    well_tap = ntap(m4.x, m4.top + 1.0, m4.width, 1.0)
+    rect("NWell", m4.x - 0.31, m4.y - 0.31, m4.x + m4.width + 0.31, well_tap[3] + 0.35)
 
-    # R_F from the X line up to the end of the Y strap
-    rf_x = strap_x1 + 1.0 + 0.6
-    rf_low, rf_high, _ = rsil("RF", rf_x, y0 - 0.25)
-    cx = (rf_low[0] + rf_low[2]) / 2
-    rect("Via1", cx - 0.095, y0 - 0.545, cx + 0.095, y0 - 0.355)
-    rect("Metal2", x_line[0], y0 - 0.56, rf_low[2] + 0.5, y0 - 0.20)
+    # R_F from the X line up beside the Y strap
+    rf_low, rf_high, _ = rsil("RF", strap_x + 1.6, m1.y - 0.25)
+    c = snap((rf_low[0] + rf_low[2]) / 2)
+    rect("Via1", c - 0.095, m1.y - 0.545, c + 0.095, m1.y - 0.355)
+    x_line = rect("Metal2", m1.x - 2.4, m1.y - 0.56, rf_low[2] + 0.5, m1.y - 0.20)
 
-    # Y strap in Metal3 beside R_F
-    stack("Metal1", "Metal3", strap_x1, rail_y1, strap_x1 + 1.0, rail_y2)
-    top_y1, top_y2 = rf_high[1] - 0.15, rf_high[3] + 0.15
-    rect("Metal1", strap_x1, top_y1, rf_high[2], top_y2)
-    stack("Metal1", "Metal3", strap_x1, top_y1, strap_x1 + 1.0, top_y2)
-    y_strap = rect("Metal3", strap_x1, rail_y1, strap_x1 + 1.0, top_y2)
+    # Y strap in Metal3 from the rail to the top of R_F
+    stack("Metal1", "Metal3", strap_x, rail[0], strap_x + 1.0, rail[1])
+    head = (rf_high[1] - 0.15, rf_high[3] + 0.15)
+    rect("Metal1", strap_x, head[0], rf_high[2], head[1])
+    stack("Metal1", "Metal3", strap_x, head[0], strap_x + 1.0, head[1])
+    y_strap = rect("Metal3", strap_x, rail[0], strap_x + 1.0, head[1])
 
-    # substrate ties under the X line, joined to the M1 sources
-    sub_tap = ptap(x0, y0 - 2.2, m1.width, 1.0)
-    for k in (len(m1.strips("S")) // 4, 3 * len(m1.strips("S")) // 4):
-        c = m1.strip(m1.strips("S")[k])
-        stack("Metal2", "Metal3", c - 0.2, y0 + 0.25, c + 0.2, y0 + 1.0)
-        rect("Metal3", c - 0.2, sub_tap[1], c + 0.2, y0 + 1.0)
+    # substrate tie under the X line, joined to the M1 sources
+    sub_tap = ptap(m1.x, m1.y - 2.2, m1.width, 1.0)
+    sources = m1.strips("S")
+    for k in (sources[len(sources) // 4], sources[3 * len(sources) // 4]):
+        c = m1.strip(k)
+        stack("Metal2", "Metal3", c - 0.2, m1.y + 0.25, c + 0.2, m1.y + 1.0)
+        rect("Metal3", c - 0.2, sub_tap[1], c + 0.2, m1.y + 1.0)
         stack("Metal1", "Metal3", c - 0.2, sub_tap[1], c + 0.2, sub_tap[3])
 
-    return {"m1": m1, "m4": m4, "x_line": (x_line[0], y0 - 0.56, rf_low[2] + 0.5, y0 - 0.20),
-            "y_strap": y_strap, "vbp": vbp_bar, "s4_band": s4_band, "well_tap": well_tap,
-            "sub_tap": sub_tap, "vss_band": vss_band}
+    return {"m1": m1, "x_line": x_line, "y_strap": y_strap, "vbp": vbp,
+            "s4_band": s4_band, "well_tap": well_tap, "sub_tap": sub_tap}
 
 
 # ----------------------------------------------------------------------------
-# Common-source path and PMOS source: rows M2A, M2B and M5 with replicas
+# Common-source path: M2A under the cascode M2B, replicas among them
 # ----------------------------------------------------------------------------
-
-def check_order(order, letters):
-    for letter, name in letters.items():
-        if order.count(letter) != MOS[name][4]:
-            raise ValueError("%s holds %d parts of %s, the table %d"
-                             % (order, order.count(letter), name, MOS[name][4]))
-
-
-def tracks(col, count, width):
-    # evenly spread Metal3 tracks over a column
-    if count == 1:
-        c = col.x + col.width / 2
-        return [(c - width / 2, c + width / 2)]
-    span = col.width - 0.6 - width
-    return [(col.x + 0.3 + span * i / (count - 1), col.x + 0.3 + span * i / (count - 1) + width)
-            for i in range(count)]
-
-
-def via_at(cut, x1, x2, y1, y2):
-    # one column of cuts where a track crosses a bar
-    name, size, space = {"Via1": ("Via1", 0.19, 0.29), "Via2": ("Via2", 0.19, 0.29),
-                         "Via3": ("Via3", 0.19, 0.29), "Via4": ("Via4", 0.19, 0.29)}[cut]
-    cuts(name, size, space, x1 + 0.05, y1 + 0.05, x2 - 0.05, y2 - 0.05)
-
 
 def draw_cascode(xc, yc):
+    # Each column holds one part of a lower device under the same part of its
+    # cascode, their drain and source strips joined by a Metal1 rail.
     lower = {"A": "M2A", "R": "M2AR", "Q": "M2AQ"}
     upper = {"A": "M2B", "R": "M2BR", "Q": "M2BQ"}
     check_order(ORDER_M2, lower)
@@ -415,10 +434,10 @@ def draw_cascode(xc, yc):
         raise ValueError("the M2 rows need one finger width")
     parts["D"] = ("nmos", finger, length, 2)
 
-    # heights in the M2 rows
-    rail_y1 = yc + finger + 0.25
-    rail_y2 = rail_y1 + 2.5
-    yb = rail_y2 + 0.25
+    # heights
+    xc, yc = snap(xc), snap(yc)
+    rail = (yc + finger + 0.25, yc + finger + 2.75)
+    yb = rail[1] + 0.25
     yt = yb + finger
     band_a = (yc + 0.25, yc + 3.00)
     band_b = (yt - 2.25, yt - 0.25)
@@ -426,9 +445,9 @@ def draw_cascode(xc, yc):
     vb2_high = (yt + 0.90, yt + 1.30)
     vbp2r_line = (yt + 1.70, yt + 2.10)
     out_rail = (yt + 2.50, yt + 3.70)
-    z2_line = (rail_y1 + 0.10, rail_y1 + 0.60)
-    z2r_line = (rail_y1 + 0.90, rail_y1 + 1.35)
-    z2q_line = (rail_y1 + 1.80, rail_y1 + 2.25)
+    z2_line = (rail[0] + 0.10, rail[0] + 0.60)
+    z2r_line = (rail[0] + 0.90, rail[0] + 1.35)
+    z2q_line = (rail[0] + 1.80, rail[0] + 2.25)
 
     x = xc
     columns = []
@@ -451,51 +470,50 @@ def draw_cascode(xc, yc):
             rect("Metal2", x1, band_a[0], x2, yt - 0.25)
             continue
 
-        # lower device: gate at the bottom, drains up into the rail
+        # lower part: gate at the bottom, drains up into the rail
         bar = a.gate("bottom")
-        a.extend("D", "top", rail_y1 + 0.5)
+        a.extend("D", "top", rail[0] + 0.5)
         a.band("S", *band_a)
         if letter == "A":
             for t1, t2 in tracks(a, 3, 1.0):
                 g2_stacks.append(stack("Metal2", "Metal5", t1, bar[1], t2, bar[3]))
         else:
-            c = (x1 + x2) / 2
+            c = snap((x1 + x2) / 2)
             rect("Metal2", c - 0.2, vb2_low[0], c + 0.2, bar[3])
-            via_at("Via2", c - 0.2, c + 0.2, *vb2_low)
+            via("Via2", c - 0.2, c + 0.2, *vb2_low)
 
-        # rail that joins the two devices of the column
-        rect("Metal1", a.strip(0) - 0.08, rail_y1, a.strip(a.ng) + 0.08, rail_y2)
+        # rail of the column, tied to the line of its kind
+        rect("Metal1", a.strip(0) - 0.08, rail[0], a.strip(a.ng) + 0.08, rail[1])
         if letter == "A":
-            cuts("Via1", 0.19, 0.29, a.strip(0), z2_line[0] + 0.05, a.strip(a.ng), z2_line[1] - 0.05)
+            cuts("Via1", a.strip(0), z2_line[0] + 0.05, a.strip(a.ng), z2_line[1] - 0.05)
         else:
             rect("Metal2", x1 + 0.1, z2r_line[0], x2 - 0.1, z2q_line[1])
-            cuts("Via1", 0.19, 0.29, x1 + 0.15, z2r_line[0] + 0.05, x2 - 0.15, z2q_line[1] - 0.05)
-            line = z2r_line if letter == "R" else z2q_line
-            via_at("Via2", x1 + 0.15, x2 - 0.15, *line)
+            cuts("Via1", x1 + 0.15, z2r_line[0] + 0.05, x2 - 0.15, z2q_line[1] - 0.05)
+            via("Via2", x1 + 0.15, x2 - 0.15, *(z2r_line if letter == "R" else z2q_line))
 
-        # upper device: sources down into the rail, gate on top
-        b.extend("S", "bottom", rail_y2 - 0.5)
+        # upper part: sources down into the rail, gate on top
+        b.extend("S", "bottom", rail[1] - 0.5)
         band = b.band("D", *band_b)
         rect("Metal2", x1 + 0.1, band[1], x2 - 0.1, band[3])
         b.gate("top")
         if letter == "A":
             for t1, t2 in tracks(b, 5, 0.6):
                 rect("Metal3", t1, band_b[0], t2, out_rail[1])
-                via_at("Via2", t1, t2, *band_b)
-                via_at("Via2", t1, t2, out_rail[0], out_rail[1])
+                via("Via2", t1, t2, *band_b)
+                via("Via2", t1, t2, *out_rail)
         else:
             (t1, t2), = tracks(b, 1, 0.4)
             line = vb2_high if letter == "R" else vbp2r_line
             rect("Metal3", t1, band_b[0], t2, line[1])
-            via_at("Via2", t1, t2, *band_b)
-            via_at("Via3", t1, t2, *line)
+            via("Via2", t1, t2, *band_b)
+            via("Via3", t1, t2, *line)
 
-    # lines along the M2 rows
-    first = columns[1][1]
-    last = columns[-2][1]
+    # lines along the rows
     def span(letter):
         cols = [a for l, a, b in columns if l == letter]
         return cols[0].x, cols[-1].x + cols[-1].width
+
+    first, last = columns[1][2], columns[-2][2]
     stack("Metal2", "Metal5", xc - 2.2, band_a[0], x_end + 2.2, band_a[1])
     rect("Metal2", span("A")[0], z2_line[0], span("A")[1], z2_line[1])
     rect("Metal3", span("R")[0] + 0.1, z2r_line[0], span("R")[1] - 0.1, z2r_line[1])
@@ -505,37 +523,40 @@ def draw_cascode(xc, yc):
     rect("Metal4", xc - 3.2, vb2_high[0], span("R")[1], vb2_high[1])
     rect("Metal3", xc - 3.2, vb2_low[0], max(span("R")[1], span("Q")[1]), vb2_low[1])
     rect("Metal3", xc - 3.2, vb2_low[0], xc - 2.6, vb2_high[1])
-    via_at("Via3", xc - 3.2, xc - 2.6, *vb2_high)
-    rect("Metal1", xc - 0.3, out_rail[0], x_end + 0.3, out_rail[1])
+    via("Via3", xc - 3.2, xc - 2.6, *vb2_high)
     stack("Metal1", "Metal2", xc - 0.3, out_rail[0], x_end + 0.3, out_rail[1])
 
-    # substrate ties under the rows, joined to the sources at both ends
+    # substrate tie under the rows, joined to the sources at both ends
     sub_tap = ptap(xc - 2.2, yc - 3.2, x_end - xc + 4.4, 1.0)
     for t1 in (xc - 2.2, x_end + 0.8):
         rect("Metal1", t1, yc - 3.2, t1 + 1.4, band_a[1])
         rect("Metal2", t1, yc - 3.2, t1 + 1.4, band_a[1])
-        cuts("Via1", 0.19, 0.29, t1 + 0.05, yc - 3.05, t1 + 1.35, yc - 2.35)
-        cuts("Via1", 0.19, 0.29, t1 + 0.05, band_a[0] + 0.05, t1 + 1.35, band_a[1] - 0.05)
+        cuts("Via1", t1 + 0.05, yc - 3.05, t1 + 1.35, yc - 2.35)
+        cuts("Via1", t1 + 0.05, band_a[0] + 0.05, t1 + 1.35, band_a[1] - 0.05)
 
     return {"columns": columns, "x_end": x_end, "yt": yt, "g2_stacks": g2_stacks,
             "vb2_low": vb2_low, "vb2_high": vb2_high, "vbp2r_line": vbp2r_line,
             "out_rail": out_rail, "vcas": vcas, "sub_tap": sub_tap, "band_a": band_a}
 
 
-def draw_source(xm, yt, lines):
-    # M5 row above the output rail, its lines, then R5R and R5
+# ----------------------------------------------------------------------------
+# PMOS source: M5 with M5R among its parts, R5 and R5R above
+# ----------------------------------------------------------------------------
+
+def draw_source(xm, rows):
     main, replica = mos_part("M5"), mos_part("M5R")
     check_order(ORDER_M5, {"M": "M5", "R": "M5R"})
     finger = main[1]
     parts = {"M": main, "R": replica, "D": ("pmos", finger, main[2], 2)}
-    yp = lines["out_rail"][1] + 0.30
+    out_rail = rows["out_rail"]
+    yp = out_rail[1] + 0.30
     ytop = yp + finger
     band_s = (ytop - 2.25, ytop - 0.25)
     well_tap_y = ytop + 1.0
     s5r_line = (ytop + 2.40, ytop + 2.80)
-    s5_bus = (ytop + 3.20, ytop + 5.20)
+    s5_bus = (ytop + 3.20, ytop + 6.20)
 
-    x = xm
+    x = snap(xm)
     columns = []
     for letter in ORDER_M5:
         kind, f, l, ng = parts[letter]
@@ -544,7 +565,7 @@ def draw_source(xm, yt, lines):
     x_end = x - GAP
 
     # R5R's s5r riser comes down over the row, so no s5 track may lie there
-    xo = (xm + x_end) / 2 + RES["R5R"][1] / 2
+    xo = snap((columns[0][1].x + x_end) / 2 + RES["R5R"][1] / 2)
     riser = (xo - RES["R5R"][1] - 2.13, xo - RES["R5R"][1] - 1.13)
 
     for letter, m in columns:
@@ -553,7 +574,7 @@ def draw_source(xm, yt, lines):
             bar = m.dummy("top")
             rect("Metal1", bar[0], bar[1], bar[2], well_tap_y + 0.5)
         elif letter == "M":
-            m.extend("D", "bottom", lines["out_rail"][1] - 0.6)
+            m.extend("D", "bottom", out_rail[1] - 0.6)
             m.band("S", *band_s)
             bar = m.gate("top")
             slots = tracks(m, 7, 0.5)
@@ -563,27 +584,30 @@ def draw_source(xm, yt, lines):
                 if t2 > riser[0] - 0.3 and t1 < riser[1] + 0.3:
                     continue
                 rect("Metal3", t1, band_s[0], t2, s5_bus[1])
-                via_at("Via2", t1, t2, *band_s)
-                via_at("Via3", t1, t2, *s5_bus)
+                via("Via2", t1, t2, *band_s)
+                via("Via3", t1, t2, *s5_bus)
         else:
-            rf = m.finger
-            d_band = m.band("D", yp + 0.25, yp + rf / 2 - 0.25)
-            s_band = m.band("S", yp + rf / 2 + 0.25, yp + rf - 0.25)
+            d_band = m.band("D", yp + 0.25, yp + m.finger / 2 - 0.25)
+            s_band = m.band("S", yp + m.finger / 2 + 0.25, yp + m.finger - 0.25)
             rect("Metal2", x1 + 0.1, d_band[1], x2 - 0.1, d_band[3])
             bar = m.gate("top")
             rect("Metal2", x1 + 0.1, bar[1], x2 - 0.1, bar[3])
             (a1, a2), (b1, b2) = (x1 + 0.15, x1 + 0.55), (x2 - 0.55, x2 - 0.15)
-            # vbp2r crosses the output rail in Metal4, over the rfout tracks
-            rect("Metal4", a1, lines["vbp2r_line"][0], a2, d_band[3])
-            rect("Metal3", a1, d_band[1], a2, bar[3])
-            via_at("Via3", a1, a2, d_band[1], d_band[3])
-            via_at("Via2", a1, a2, d_band[1], d_band[3])
-            via_at("Via2", a1, a2, bar[1], bar[3])
-            rect("Metal3", b1, s_band[1], b2, s5r_line[1])
-            via_at("Via2", b1, b2, s_band[1], s_band[3])
-            via_at("Via3", b1, b2, *s5r_line)
 
-    # lines along the M5 row
+            # diode: vbp2r comes up in Metal4 over the rfout tracks, then
+            # Metal3 joins drain and gate
+            rect("Metal4", a1, rows["vbp2r_line"][0], a2, d_band[3])
+            rect("Metal3", a1, d_band[1], a2, bar[3])
+            via("Via3", a1, a2, d_band[1], d_band[3])
+            via("Via2", a1, a2, d_band[1], d_band[3])
+            via("Via2", a1, a2, bar[1], bar[3])
+
+            # source up to the s5r line
+            rect("Metal3", b1, s_band[1], b2, s5r_line[1])
+            via("Via2", b1, b2, s_band[1], s_band[3])
+            via("Via3", b1, b2, *s5r_line)
+
+    # lines along the row
     mains = [m for l, m in columns if l == "M"]
     reps = [m for l, m in columns if l == "R"]
     vbp2 = rect("Metal4", mains[0].x, ytop + 0.20, mains[-1].x + mains[-1].width, ytop + 0.56)
@@ -591,22 +615,22 @@ def draw_source(xm, yt, lines):
         if l1 == l2 == "M":
             rect("Metal2", m1.x + m1.width - 0.3, band_s[0], m2.x + 0.3, band_s[1])
     rect("Metal4", reps[0].x, s5r_line[0], reps[-1].x + reps[-1].width, s5r_line[1])
-    ends = [a.x for l, a, b in lines["columns"] if l == "Q"] + [m.x for m in reps]
-    ends += [a.x + a.width for l, a, b in lines["columns"] if l == "Q"] + [m.x + m.width for m in reps]
-    vbp2r = rect("Metal4", min(ends), lines["vbp2r_line"][0], max(ends), lines["vbp2r_line"][1])
-    stack("Metal4", "Metal5", xm, s5_bus[0], x_end, s5_bus[1])
-    well_tap = ntap(xm, well_tap_y, x_end - xm, 1.0)
-    rect("NWell", xm - 0.31, yp - 0.31, x_end + 0.31, well_tap_y + 1.35)
-    rect("pSD", xm - 0.18, yp - 0.30, x_end + 0.18, ytop + 0.30)
+    ends = [m.x for m in reps] + [m.x + m.width for m in reps]
+    ends += [a.x for l, a, b in rows["columns"] if l == "Q"]
+    ends += [a.x + a.width for l, a, b in rows["columns"] if l == "Q"]
+    vbp2r = rect("Metal4", min(ends), rows["vbp2r_line"][0], max(ends), rows["vbp2r_line"][1])
+    stack("Metal4", "Metal5", columns[0][1].x, s5_bus[0], x_end, s5_bus[1])
+    well_tap = ntap(columns[0][1].x, well_tap_y, x_end - columns[0][1].x, 1.0)
+    rect("NWell", columns[0][1].x - 0.31, yp - 0.31, x_end + 0.31, well_tap_y + 1.35)
+    rect("pSD", columns[0][1].x - 0.18, yp - 0.30, x_end + 0.18, ytop + 0.30)
 
-    # R5R and R5 lie along the row, heads at both ends
+    # R5R and R5 lie along the row, s5r and s5 at the left ends, vdd right
     r5r_y = s5_bus[1] + 1.2
     r5r = rsil("R5R", xo, r5r_y, rotation=1)
-    r5_y = r5r_y + RES["R5R"][0] + 2.0
-    r5 = rsil("R5", xo, r5_y, rotation=1)
-    return {"columns": columns, "x_end": x_end, "yp": yp, "ytop": ytop, "vbp2": vbp2,
+    r5 = rsil("R5", xo, r5r_y + RES["R5R"][0] + 2.0, rotation=1)
+    return {"columns": columns, "x_end": x_end, "yp": yp, "vbp2": vbp2, "vbp2r": vbp2r,
             "s5r_line": s5r_line, "s5_bus": s5_bus, "well_tap": well_tap,
-            "r5r": r5r, "r5": r5, "reps": reps, "riser": riser, "vbp2r": vbp2r}
+            "r5r": r5r, "r5": r5, "reps": reps, "riser": riser}
 
 
 # ----------------------------------------------------------------------------
@@ -617,17 +641,17 @@ def draw_follower(x, yp, out_rail):
     kind, finger, length, ng = mos_part("M3")
     m3 = Mos(kind, x, yp, finger, length, ng)
     m3.extend("S", "bottom", out_rail[1] - 0.6)
-    vdd_band = m3.band("D", m3.top - 2.25, m3.top - 0.25)
-    vdd_band = rect("Metal2", x + 0.1, vdd_band[1], x + m3.width - 0.1, vdd_band[3])
+    band = m3.band("D", m3.top - 2.25, m3.top - 0.25)
+    vdd_band = rect("Metal2", m3.x + 0.1, band[1], m3.x + m3.width - 0.1, band[3])
     g3_bar = m3.gate("top")
-    sub_tap = ptap(x + m3.width + 0.6, yp, 1.0, finger)
+    sub_tap = ptap(m3.x + m3.width + 0.6, yp, 1.0, finger)
     return {"m3": m3, "vdd_band": vdd_band, "g3_bar": g3_bar, "sub_tap": sub_tap}
 
 
 def draw_switch(prefix, x, y):
     # NMOS and PMOS of one transmission gate side by side, sources on the
-    # coupling node, drains on the bias line; each gate bar runs out into
-    # the space between them, where its riser goes up
+    # coupling node, drains on the bias line; each gate bar runs out into the
+    # space between them, where its riser goes up
     kind, finger, length, ng = mos_part(prefix + "N")
     n = Mos(kind, x, y, finger, length, ng)
     kind, finger, length, ng = mos_part(prefix + "P")
@@ -641,60 +665,57 @@ def draw_switch(prefix, x, y):
             riser = (p.x - 1.0, p.x - 0.5)
         rect("Metal2", min(bar[0], riser[0]), bar[1], max(bar[2], riser[1]), bar[3])
         result[key + "_gate"] = (riser[0], bar[1], riser[1], bar[3])
-        result[key + "_s"] = m.band("S", m.y + 0.25, m.y + 0.25 + 0.6)
+        result[key + "_s"] = m.band("S", m.y + 0.25, m.y + 0.85)
         d = m.band("D", m.top - 0.85, m.top - 0.25)
-        c = (d[0] + d[2]) / 2
+        c = snap((d[0] + d[2]) / 2)
         result[key + "_d"] = (c - 0.25, d[1], c + 0.25, d[3])
-        via_at("Via2", c - 0.25, c + 0.25, d[1], d[3])
+        via("Via2", c - 0.25, c + 0.25, d[1], d[3])
     result["sub_tap"] = ptap(n.x, y - 2.0, n.width, 1.0)
     result["well_tap"] = ntap(p.x, y - 2.3, p.width, 1.0)
-    rect("NWell", p.x - 0.31, y - 2.54, p.x + p.width + 0.31, p.top + 0.31)
+    rect("NWell", p.x - 0.31, y - 2.54, p.x + max(p.width, 1.0) + 0.31, p.top + 0.31)
     return result
 
 
 def drain_risers(switch, y2):
-    # Metal3 from both drains up to a Metal2 line ending at y2
+    # Metal3 from both drains up to a Metal2 line that ends at y2
     for key in ("n_d", "p_d"):
         d = switch[key]
         rect("Metal3", d[0], d[1], d[2], y2)
-        via_at("Via2", d[0], d[2], y2 - 0.6, y2)
+        via("Via2", d[0], d[2], y2 - 0.6, y2)
 
 
 def draw_c2(x, y):
     # C2A and C2B side by side; a Metal5 bar along their top edge joins the
     # bottom plates and takes the straps from the M2A gates
     plate_a, bottom_a = cmim("C2A", x + 0.6, y + 0.6)
-    plate_b, bottom_b = cmim("C2B", bottom_a[2] + 1.0 + 0.6, y + 0.6)
+    plate_b, bottom_b = cmim("C2B", bottom_a[2] + 1.6, y + 0.6)
     bar = rect("Metal5", bottom_a[0], bottom_a[3] - 0.6, bottom_b[2], bottom_a[3] + 0.4)
-    bridge_y = (plate_a[1] + plate_a[3]) / 2
-    rect("TopMetal1", plate_a[2] - 1.0, bridge_y - 4.0, plate_b[0] + 1.0, bridge_y + 4.0)
-    return {"plate_a": plate_a, "plate_b": plate_b, "bottom_a": bottom_a,
-            "bottom_b": bottom_b, "g2_bar": bar}
+    middle = (plate_a[1] + plate_a[3]) / 2
+    rect("TopMetal1", plate_a[2] - 1.0, middle - 4.0, plate_b[0] + 1.0, middle + 4.0)
+    return {"plate_b": plate_b, "bottom_a": bottom_a, "bottom_b": bottom_b, "g2_bar": bar}
 
 
 def draw_c3(x, y):
     # C3 with R3 above it and FS3 beside R3's heads
     plate, bottom = cmim("C3", x + 0.6, y + 0.6)
-    r3_x, r3_y = bottom[2] - 1.0, bottom[3] + 1.5
+    r3_x, r3_y = snap(bottom[2] - 1.0), snap(bottom[3] + 1.5)
     g3_head, vb3_head, _ = rsil("R3", r3_x, r3_y, rotation=1)
 
-    # g3 landing on the first head, down onto the bottom plate
+    # g3 from the first head down onto the bottom plate
     rect("Metal1", g3_head[0], g3_head[1], r3_x + 1.6, g3_head[3])
-    rect("Metal1", r3_x + 0.6, r3_y - 0.8, r3_x + 1.6, g3_head[3])
     stack("Metal1", "Metal5", r3_x + 0.6, r3_y - 0.8, r3_x + 1.6, g3_head[3])
     rect("Metal5", r3_x + 0.6, bottom[3] - 1.0, r3_x + 1.6, r3_y - 0.8)
 
     switch = draw_switch("FS3", r3_x + 2.4, r3_y + 1.6)
-    n, p = switch["n"], switch["p"]
     rect("Metal2", r3_x + 0.6, r3_y - 0.8, r3_x + 1.6, switch["n_s"][3])
     rect("Metal2", r3_x + 0.6, switch["n_s"][1], switch["p_s"][2], switch["n_s"][3])
 
     # vb3 from the last head and both drains
     rect("Metal1", vb3_head[0], vb3_head[1], r3_x + 1.6, vb3_head[3])
     stack("Metal1", "Metal2", r3_x + 0.6, vb3_head[3] - 0.5, r3_x + 1.6, vb3_head[3] + 0.1)
-    vb3_y = (vb3_head[1] - 0.1, vb3_head[3] + 0.1)
-    drain_risers(switch, vb3_y[1])
-    vb3 = rect("Metal2", r3_x + 0.6, vb3_y[1] - 0.6, switch["p_d"][2], vb3_y[1])
+    line_top = vb3_head[3] + 0.1
+    drain_risers(switch, line_top)
+    vb3 = rect("Metal2", r3_x + 0.6, line_top - 0.6, switch["p_d"][2], line_top)
     return {"plate": plate, "bottom": bottom, "switch": switch, "vb3": vb3}
 
 
@@ -702,10 +723,9 @@ def draw_r2(x, y):
     # R2 with FS2 above it; R2's first head is vb2, its last g2
     vb2_head, g2_head, _ = rsil("R2", x, y)
     switch = draw_switch("FS2", x + 0.5, y + RES["R2"][1] / RES["R2"][2] + 3.5)
-    n, p = switch["n"], switch["p"]
 
     # g2: both switch sources and the last head, in Metal2 along the right
-    g2_x = g2_head[2] + 0.8
+    g2_x = snap(g2_head[2] + 0.8)
     stack("Metal1", "Metal2", g2_head[0], g2_head[1] - 0.2, g2_head[2], g2_head[3] + 0.1)
     rect("Metal2", g2_head[0], g2_head[1] - 0.2, g2_x + 1.0, g2_head[3] + 0.1)
     rect("Metal2", g2_x, g2_head[1] - 0.2, g2_x + 1.0, switch["n_s"][3])
@@ -713,51 +733,43 @@ def draw_r2(x, y):
     g2 = stack("Metal2", "Metal5", g2_x, g2_head[1] - 0.2, g2_x + 1.0, g2_head[1] + 1.6)
 
     # vb2: both drains and the first head, in Metal3 along the left
-    vb2_x = vb2_head[0] - 1.6
+    vb2_x = snap(vb2_head[0] - 1.6)
     rect("Metal1", vb2_x, vb2_head[1], vb2_head[2], vb2_head[3])
     stack("Metal1", "Metal3", vb2_x, vb2_head[1] - 0.2, vb2_x + 1.0, vb2_head[3] + 0.2)
-    top_d = max(switch["n_gate"][3], switch["p_gate"][3]) + 1.0
-    drain_risers(switch, top_d)
-    rect("Metal2", vb2_x, top_d - 0.6, switch["p_d"][2], top_d)
-    via_at("Via2", vb2_x, vb2_x + 1.0, top_d - 0.6, top_d)
-    vb2 = rect("Metal3", vb2_x, vb2_head[1] - 0.2, vb2_x + 1.0, top_d)
+    line_top = max(switch["n_gate"][3], switch["p_gate"][3]) + 1.0
+    drain_risers(switch, line_top)
+    rect("Metal2", vb2_x, line_top - 0.6, switch["p_d"][2], line_top)
+    via("Via2", vb2_x, vb2_x + 1.0, line_top - 0.6, line_top)
+    vb2 = rect("Metal3", vb2_x, vb2_head[1] - 0.2, vb2_x + 1.0, line_top)
     return {"switch": switch, "g2": g2, "vb2": vb2}
 
 
 # ----------------------------------------------------------------------------
-# Whole core
+# Floorplan
 # ----------------------------------------------------------------------------
 
-def row_width(order, widths):
-    return sum(widths[letter] for letter in order) + GAP * (len(order) - 1)
-
-
-def dummy_width(name):
-    return 0.30 + (0.38 + MOS[name][2]) * 2
-
-
 def draw_core():
-    # coupling capacitors C2 at the bottom, the M2 rows centred above them
+    # C2 at the bottom with the M2 rows centred above it
     c2 = draw_c2(16.0, 0.0)
     c2_left, c2_right = c2["bottom_a"][0], c2["bottom_b"][2]
     width_m2 = row_width(ORDER_M2, {"A": mos_width("M2A"), "R": mos_width("M2AR"),
                                     "Q": mos_width("M2AQ"), "D": dummy_width("M2A")})
     xc = (c2_left + c2_right - width_m2) / 2
-    yc = c2["bottom_a"][3] + 3.8
-    rows = draw_cascode(xc, yc)
+    rows = draw_cascode(xc, c2["bottom_a"][3] + 3.8)
     for s in rows["g2_stacks"]:
         rect("Metal5", s[0], c2["g2_bar"][1], s[2], s[3])
 
+    # M5 row above, the follower at its right end on the same output rail
     width_m5 = row_width(ORDER_M5, {"M": mos_width("M5"), "R": mos_width("M5R"),
                                     "D": dummy_width("M5")})
-    source = draw_source(xc + (width_m2 - width_m5) / 2, rows["yt"], rows)
+    source = draw_source(xc + (width_m2 - width_m5) / 2, rows)
     follower = draw_follower(source["x_end"] + 2.0, source["yp"], rows["out_rail"])
+    m3 = follower["m3"]
+    clear("follower past the output rail", rows["x_end"] + 0.3, m3.x + m3.width)
 
     # matching stage right of C2B, X onto the C2B top plate
     x0, y0 = c2_right + 3.3, 10.0
     match = draw_match(x0, y0)
-    x_line = match["x_line"]
-    rect("Metal2", x0 - 2.4, x_line[1], x_line[0], x_line[3])
     stack("Metal2", "TopMetal1", x0 - 2.4, y0 - 2.0, x0 - 0.6, y0 - 0.2)
     rect("TopMetal1", c2["plate_b"][2] - 2.0, y0 - 2.0, x0 - 0.6, y0 - 0.2)
 
@@ -768,27 +780,25 @@ def draw_core():
     rect("TopMetal1", strap[0] - 0.4, strap[3], strap[0] + 1.4, c3["plate"][1] + 1.0)
 
     # g3 from the follower gate to the C3 bottom plate
-    g3 = follower["g3_bar"]
-    tap = follower["sub_tap"]
+    g3, tap = follower["g3_bar"], follower["sub_tap"]
     rect("Metal2", g3[0], g3[1], tap[2] + 1.6, g3[3])
     stack("Metal2", "Metal5", tap[2] + 0.6, g3[1], tap[2] + 1.6, g3[3])
     rect("Metal5", tap[2] + 0.6, g3[1] - 0.8, c3["bottom"][0] + 1.0, g3[3] + 0.8)
 
-    # R4 beside C3, from the M4 sources up to vdd
+    # R4 beside C3, from the M4 sources up toward vdd
     s4 = match["s4_band"]
-    r4_x = c3["bottom"][2] + 1.5
-    r4_y = (s4[1] + s4[3]) / 2 + 0.2
-    r4_low, r4_high, _ = rsil("R4", r4_x, r4_y)
+    r4 = rsil("R4", c3["bottom"][2] + 1.5, (s4[1] + s4[3]) / 2 + 0.2)
+    r4_low = r4[0]
     rect("Metal2", s4[2] - 0.5, r4_low[1] - 0.1, r4_low[2], r4_low[3] + 0.1)
-    cuts("Via1", 0.19, 0.29, r4_low[0] + 0.05, r4_low[1] + 0.035, r4_low[2] - 0.05, r4_low[3] - 0.035)
+    cuts("Via1", r4_low[0] + 0.05, r4_low[1] + 0.035, r4_low[2] - 0.05, r4_low[3] - 0.035)
+    clear("R4 under FS3", c3["switch"]["well_tap"][1] - 0.5, r4[1][3])
 
     # R2 and FS2 left of C2A, g2 onto the C2A bottom plate
     r2 = draw_r2(3.0, 20.0)
-    g2 = r2["g2"]
-    rect("Metal5", g2[0], g2[1], c2_left + 1.0, g2[3])
+    rect("Metal5", r2["g2"][0], r2["g2"][1], c2_left + 1.0, r2["g2"][3])
 
     return {"c2": c2, "rows": rows, "source": source, "follower": follower, "match": match,
-            "c3": c3, "r2": r2, "r4": (r4_low, r4_high), "xc": xc, "yc": yc}
+            "c3": c3, "r2": r2, "r4": r4, "xc": rows["columns"][0][1].x}
 
 
 # ----------------------------------------------------------------------------
@@ -798,11 +808,13 @@ def draw_core():
 def route_core(p):
     rows, source, follower, match, c3, r2 = (p[k] for k in ("rows", "source", "follower",
                                                           "match", "c3", "r2"))
-    xc, yc = p["xc"], p["yc"]
-    right = p["r4"][0][2] + 4.0
-    r5_top = source["r5"][2][-1][0][3] + 0.5
-    fs_line, fs_b_line = (r5_top + 1.5, r5_top + 1.9), (r5_top + 2.3, r5_top + 2.7)
-    vdd_rail = (r5_top + 3.3, r5_top + 6.3)
+    xc = p["xc"]
+    right = snap(p["r4"][0][2] + 4.0)
+    r5_heads = source["r5"][2]
+    ceiling = max(r5_heads[-1][0][3] + 0.5, top.dbbox().top + 0.3)
+    fs_line = (ceiling + 1.5, ceiling + 1.9)
+    fs_b_line = (ceiling + 2.3, ceiling + 2.7)
+    vdd_rail = (ceiling + 3.3, ceiling + 6.3)
     vss_rail = (-3.0, -1.0)
 
     # vdd rail on top, vss rail at the bottom
@@ -811,29 +823,29 @@ def route_core(p):
     port("vdd", "Metal4", 0.0, vdd_rail[0], 2.0, vdd_rail[1])
     port("vss", "Metal2", 0.0, vss_rail[0], 2.0, vss_rail[1])
 
-    # s5 and s5r up to the left heads of R5 and R5R
-    r5_low, r5_high, r5_heads = source["r5"]
+    # s5 and s5r to the left heads of R5 and R5R
     r5r_low, r5r_high, _ = source["r5r"]
     left = source["riser"][0]
-    rect("Metal1", left, r5_heads[0][1][1], r5_high[2], r5_heads[-1][1][3])
+    s5_bus, s5r_line = source["s5_bus"], source["s5r_line"]
+    rect("Metal1", left, r5_heads[0][1][1], r5_heads[0][1][2], r5_heads[-1][1][3])
     stack("Metal1", "Metal5", left, r5_heads[0][1][1], left + 1.6, r5_heads[-1][1][3])
-    rect("Metal4", left, source["s5_bus"][1] - 0.5, left + 1.6, r5_heads[0][1][1])
-    rect("Metal5", left, source["s5_bus"][1] - 0.5, left + 1.6, r5_heads[0][1][1])
+    rect("Metal4", left, s5_bus[1] - 0.5, left + 1.6, r5_heads[0][1][1])
+    rect("Metal5", left, s5_bus[1] - 0.5, left + 1.6, r5_heads[0][1][1])
     rect("Metal1", left, r5r_high[1] - 0.2, r5r_high[2], r5r_high[3] + 0.2)
     stack("Metal1", "Metal3", left, r5r_high[1] - 0.2, left + 1.0, r5r_high[3] + 0.2)
-    rect("Metal3", left, source["s5r_line"][0], left + 1.0, r5r_high[3] + 0.2)
-    via_at("Via3", left, left + 1.0, *source["s5r_line"])
-    rect("Metal4", left, source["s5r_line"][0], source["reps"][0].x + 0.5, source["s5r_line"][1])
+    rect("Metal3", left, s5r_line[0], left + 1.0, r5r_high[3] + 0.2)
+    via("Via3", left, left + 1.0, *s5r_line)
+    rect("Metal4", left, s5r_line[0], source["reps"][0].x + 0.5, s5r_line[1])
 
-    # vdd down to the right heads of R5 and R5R
-    vdd_x = r5_low[0]
+    # vdd to the right heads of R5 and R5R
+    vdd_x = r5r_low[0]
     rect("Metal1", vdd_x, r5_heads[0][0][1], vdd_x + 2.0, r5_heads[-1][0][3])
     stack("Metal1", "Metal3", vdd_x + 0.6, r5_heads[0][0][1], vdd_x + 2.0, r5_heads[-1][0][3])
     rect("Metal1", vdd_x, r5r_low[1] - 0.2, vdd_x + 2.0, r5r_low[3] + 0.2)
     stack("Metal1", "Metal3", vdd_x + 0.6, r5r_low[1] - 0.2, vdd_x + 2.0, r5r_low[3] + 0.2)
     rect("Metal3", vdd_x + 0.6, r5r_low[1] - 0.2, vdd_x + 2.0, vdd_rail[1])
 
-    # vdd to the M5 well tie at both ends, and to the follower drain
+    # vdd to both ends of the M5 well tie and to the follower drain
     tap = source["well_tap"]
     for x1 in (tap[0], tap[2] - 1.0):
         stack("Metal1", "Metal3", x1, tap[1], x1 + 1.0, tap[3])
@@ -841,7 +853,7 @@ def route_core(p):
     band = follower["vdd_band"]
     for t1, t2 in tracks(follower["m3"], 3, 0.6):
         rect("Metal3", t1, band[1], t2, vdd_rail[1])
-        via_at("Via2", t1, t2, band[1], band[3])
+        via("Via2", t1, t2, band[1], band[3])
 
     # vss from the follower tie down to the M2A source band
     tap = follower["sub_tap"]
@@ -852,9 +864,8 @@ def route_core(p):
 
     # vss from the right end of the M2 rows down to the M1 sources
     m1 = match["m1"]
-    c2_right = p["c2"]["bottom_b"][2]
     sub = rows["sub_tap"]
-    v1, v2 = c2_right + 0.3, c2_right + 1.7
+    v1, v2 = p["c2"]["bottom_b"][2] + 0.3, p["c2"]["bottom_b"][2] + 1.7
     stack("Metal1", "Metal2", rows["x_end"] + 0.8, sub[1], v2, sub[3])
     stack("Metal1", "Metal4", v1, m1.y + 0.25, v2, sub[1])
     rect("Metal2", v1, m1.y + 0.25, m1.x + 0.5, m1.y + 1.75)
@@ -863,34 +874,21 @@ def route_core(p):
     tap = match["sub_tap"]
     rect("Metal1", tap[0] + 0.5, vss_rail[0], tap[0] + 3.0, tap[3])
 
-    # vdd up the right edge: M4 well tie, R4, FS3P well tie
+    # vdd up the right edge from the M4 well tie, R4 and the FS3 well tie
     vx1, vx2 = right - 2.0, right
     well = match["well_tap"]
     rect("Metal2", well[0], well[1], vx2, well[3])
-    cuts("Via1", 0.19, 0.29, well[0] + 0.05, well[1] + 0.05, well[2] - 0.05, well[3] - 0.05)
+    cuts("Via1", well[0] + 0.05, well[1] + 0.05, well[2] - 0.05, well[3] - 0.05)
     stack("Metal2", "Metal4", vx1, well[1], vx2, well[3])
     rect("Metal3", vx1, well[1], vx2, vdd_rail[1])
-    stack("Metal3", "Metal4", vx1, well[3] + 0.5, vx2, vdd_rail[0] - 0.5)
     rect("Metal4", vx1, well[1], vx2, vdd_rail[1])
+    stack("Metal3", "Metal4", vx1, well[3] + 0.5, vx2, vdd_rail[0] - 0.5)
     r4_high = p["r4"][1]
     rect("Metal1", r4_high[0], r4_high[1] - 0.2, vx2, r4_high[3] + 0.2)
     stack("Metal1", "Metal3", vx1, r4_high[1] - 0.2, vx2, r4_high[3] + 0.2)
     well = c3["switch"]["well_tap"]
     rect("Metal1", well[0], well[1], vx2, well[3])
     stack("Metal1", "Metal3", vx1, well[1], vx2, well[3])
-
-    # FS2: vss tie down the left edge, vdd tie up in Metal5
-    switch = r2["switch"]
-    tap = switch["sub_tap"]
-    rect("Metal1", 0.2, tap[1], tap[2], tap[3])
-    rect("Metal1", 0.2, vss_rail[0], 1.0, rows["sub_tap"][3])
-    well = switch["well_tap"]
-    stack("Metal1", "Metal5", well[0], well[1], well[2], well[3])
-    rect("Metal5", well[0], well[1], well[2], vdd_rail[1])
-
-    # vss from the left end of the M2 rows, with the FS2 tie line
-    sub = rows["sub_tap"]
-    stack("Metal1", "Metal2", 0.2, sub[1], xc - 0.8, sub[3])
 
     # vss up the right edge in Metal5 to the FS3 substrate tie
     sx1, sx2 = vx1 - 1.8, vx1 - 0.4
@@ -900,6 +898,18 @@ def route_core(p):
     rect("Metal5", tap[0], tap[1], sx2, tap[3])
     rect("Metal5", sx1, vss_rail[0], sx2, tap[3])
 
+    # FS2 ties: vss down the left edge, vdd up in Metal5
+    switch = r2["switch"]
+    tap = switch["sub_tap"]
+    rect("Metal1", 0.2, tap[1], tap[2], tap[3])
+    rect("Metal1", 0.2, vss_rail[0], 1.0, rows["sub_tap"][3])
+    well = switch["well_tap"]
+    stack("Metal1", "Metal5", well[0], well[1], well[2], well[3])
+    rect("Metal5", well[0], well[1], well[2], vdd_rail[1])
+
+    # vss from the left end of the M2 rows to the left edge
+    stack("Metal1", "Metal2", 0.2, sub[1], xc - 2.2, sub[3])
+
     # fs and fs_b along the top to both switches
     rect("Metal2", 0.0, fs_line[0], right, fs_line[1])
     rect("Metal2", 0.0, fs_b_line[0], right, fs_b_line[1])
@@ -908,21 +918,20 @@ def route_core(p):
     for switch in (r2["switch"], c3["switch"]):
         for key, line in (("n_gate", fs_line), ("p_gate", fs_b_line)):
             bar = switch[key]
-            c = (bar[0] + bar[2]) / 2
-            via_at("Via2", c - 0.25, c + 0.25, bar[1], bar[3])
+            c = snap((bar[0] + bar[2]) / 2)
+            via("Via2", c - 0.25, c + 0.25, bar[1], bar[3])
             rect("Metal3", c - 0.25, bar[1], c + 0.25, line[1])
-            via_at("Via2", c - 0.25, c + 0.25, *line)
+            via("Via2", c - 0.25, c + 0.25, *line)
 
     # vb2 from the rows to R2 and FS2
-    vb2 = r2["vb2"]
-    low = rows["vb2_low"]
+    vb2, low = r2["vb2"], rows["vb2_low"]
     rect("Metal3", vb2[0], vb2[1], vb2[2], low[1])
     rect("Metal2", 0.0, low[0], xc - 2.6, low[1])
-    via_at("Via2", vb2[0], vb2[2], *low)
-    via_at("Via2", xc - 3.2, xc - 2.6, *low)
+    via("Via2", vb2[0], vb2[2], *low)
+    via("Via2", xc - 3.2, xc - 2.6, *low)
     port("vb2", "Metal2", 0.0, low[0], 1.0, low[1])
 
-    # bias lines out of the left edge
+    # bias lines and rfout out of the left edge
     vcas = rows["vcas"]
     rect("Metal2", 0.0, vcas[1], vcas[0], vcas[3])
     port("vcas", "Metal2", 0.0, vcas[1], 1.0, vcas[3])
@@ -936,7 +945,7 @@ def route_core(p):
     rect("Metal4", 0.0, line[1], line[0], line[3])
     port("vbp2", "Metal4", 0.0, line[1], 1.0, line[3])
 
-    # ports on the right edge
+    # rfin on the X line beyond R_F, vbp and vb3 out of the right edge
     x_line = match["x_line"]
     port("rfin", "Metal2", x_line[2] - 0.5, x_line[1], x_line[2], x_line[3])
     vbp = match["vbp"]
