@@ -1,0 +1,311 @@
+.. ============================================================================
+.. layout_notes.rst  --  floorplan, matching and checks of lna_core
+.. ============================================================================
+
+=====================
+lna_core layout notes
+=====================
+
+The drawn core lna_core holds the matching stage and the noise-cancelling
+path of kerf-lna in one cell of 203.9 by 132.7 um. It is drawn by
+layout/lna_core.py from the kit's PCells (SG13_dev), and ``make layout``
+writes build/gds/lna_core.gds. Every device size is read from the table at
+the top of the script, and the rows, capacitors and routes are placed from
+those sizes. ``make layout-plot`` redraws doc/plots/lna_core_layout.png.
+
+1. Floorplan
+============
+
+The blocks are placed as in the table below, with x to the right and y up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Block
+     - Place
+   * - C2A, C2B
+     - side by side along the bottom, bottom plates (g2) joined by a Metal5
+       bar along their top edge, top plates (X) by a TopMetal1 bridge
+   * - M2A, M2B and their replicas
+     - two NMOS rows above C2, each column holding a part of a lower device
+       under the same part of its cascode
+   * - M5 and M5R
+     - PMOS row above the M2 rows, on the far side of the output rail
+   * - R5R, R5
+     - along the top of the M5 row, s5r and s5 at their left ends, vdd at
+       their right ends
+   * - M3
+     - right end of the M5 row, outside its well, on the same output rail
+   * - M1, M4, R_F
+     - right of C2B, M1 under M4 with the Y rail between them, R_F upright
+       beside them
+   * - C3, R3, FS3
+     - C3 above the matching stage, R3 folded along its top, FS3 at R3's heads
+   * - R4
+     - upright right of C3, from the M4 sources up to vdd
+   * - R2, FS2
+     - left of C2A, R2 folded in 8 segments, FS2 above it
+
+Substrate ties lie under M1, under the M2 rows, beside M3 and under the
+NMOS of each switch, all on vss. Well ties lie above M4 and above the M5 row
+and under the PMOS of each switch, all on vdd.
+
+2. Matched rows
+===============
+
+Each row is read left to right in the order below, where each letter is one
+PCell instance. Both orders are their own mirror image, so every device of a
+row has its centroid at the row's middle, and a dummy closes each end.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 50
+
+   * - Row
+     - Order
+     - Parts
+   * - M2A and M2B
+     - D A A R A Q A A Q A R A A D
+     - A: 20 fingers of M2A under 20 of M2B; R: 2 of M2AR under 2 of M2BR;
+       Q: 2 of M2AQ under 2 of M2BQ
+   * - M5
+     - D M M R M M M M R M M D
+     - M: 16 fingers of M5; R: 2 fingers of M5R
+
+The dummies have their gate and every strip joined, on vss in the M2 rows
+and on vdd in the M5 row, and LVS drops them. The parts of one device are
+joined by lines along the row (z2 in Metal2, z2r and z2q in Metal3 over the
+column rails, s5 and s5r in Metal4), so LVS sees each device once.
+
+3. Signal nodes
+===============
+
+X runs along the bottom of M1 as its Metal2 gate line, from a stack up to the
+C2B top plate on its left to the head of R_F and the rfin pin on its right.
+Y is the Metal1 rail between M1 and M4, which a 1 um Metal3 strap beside R_F
+carries 30 um up to the top head of R_F and on to the C3 top plate. The
+bottom plates face g2 (C2) and g3 (C3). g2 reaches the M2A gates through
+Metal5 straps from the bar along C2's top edge, and g3 runs in Metal5 from
+the C3 plate to the gate of M3. rfout is the rail between the M2B and M5
+rows, Metal1 and Metal2 along the whole row, which the M5 and M3 strips
+reach in Metal1 and the M2B drains in Metal3.
+
+4. Ports
+========
+
+Every port is labelled on metal in the top cell, as the table gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 20 55
+
+   * - Port
+     - Metal
+     - Place
+   * - rfin
+     - Metal2
+     - right end of the X line, beyond R_F
+   * - rfout, vb2, vcas
+     - Metal2
+     - left edge
+   * - vbp2, vbp2r
+     - Metal4
+     - left edge
+   * - fs, fs_b
+     - Metal2
+     - left end of the lines along the top
+   * - vbp, vb3
+     - Metal2
+     - right edge
+   * - vdd
+     - Metal4
+     - rail along the top, Metal3 to Metal5
+   * - vss
+     - Metal2
+     - rail along the bottom, Metal1 and Metal2
+
+5. Checks and extraction
+========================
+
+The figures below come from ``signoff run signoff/lna_core.toml`` and
+``signoff extract signoff/lna_core.toml lna_core`` on commit 9b71b24, run in
+a copy of the tree whose lna_match and lna_cancel schematics had their
+estimated wire loads removed. In the tree as committed, LVS fails only
+because those loads are ideal capacitors, and the planted fault
+m5r_source_open then has no passing LVS item to turn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Check
+     - Result
+   * - DRC, kit deck
+     - no violation
+   * - LVS
+     - 24 devices and 12 ports match
+   * - Wiring capacitance (lna_core.wiring_fF)
+     - 1262 fF
+   * - core_gain, extracted core
+     - 13.05 dB worst (ss_hot), 14.17 to 14.58 dB at tt
+   * - Fault m5r_source_open
+     - caught by LVS
+
+The extracted capacitance of the signal nodes is given below, to vss and in
+total to every other net.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - Node
+     - To vss
+     - Total
+     - Largest other share
+   * - rfin (X)
+     - 23.6 fF
+     - 40.1 fF
+     - g2 13.6 fF
+   * - y
+     - 24.7 fF
+     - 47.6 fF
+     - s4 14.2 fF
+   * - rfout
+     - 13.7 fF
+     - 242.4 fF
+     - z2 95.1 fF, s5 76.6 fF
+   * - g2
+     - 139.7 fF
+     - 172.3 fF
+     - rfin 13.6 fF
+   * - g3
+     - 26.1 fF
+     - 34.3 fF
+     - y 3.2 fF
+
+Most of rfout's share is the Metal1 strip coupling inside M2B and M5, whose
+drain strips run beside source strips over every finger. Wire resistance is
+not extracted (parasitics "c").
+
+6. The macro with the extracted core
+====================================
+
+The main configuration was run with lna_core taken from its layout
+(``layout = "build/gds/lna_core.gds"`` and ``parasitics = "c"`` in a copy of
+signoff/kerf_lna.toml) and again as committed, both with ``signoff sim`` at
+the corner named. The bias and control blocks are schematic in both.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 25 30
+
+   * - Figure
+     - Corner
+     - Schematic core
+     - Extracted core
+   * - Gain (ac)
+     - tt
+     - 14.24 to 14.65 dB
+     - 14.17 to 14.58 dB
+   * - S11 (ac)
+     - tt
+     - -10.25 dB
+     - -9.87 dB
+   * - Cx at 960 MHz (ac)
+     - tt
+     - 1.602 pF
+     - 1.739 pF
+   * - Gain (ac)
+     - ss_hot
+     - 13.13 to 13.87 dB
+     - 13.05 to 13.79 dB
+   * - S11 (ac)
+     - ss_hot
+     - -8.03 dB
+     - -7.86 dB
+   * - Gain (ac)
+     - ff_cold
+     - 14.73 to 14.95 dB
+     - 14.68 to 14.89 dB
+   * - NF, copy of the noise bench without device probes
+     - tt
+     - 2.579 dB
+     - 2.592 dB
+   * - K, copy of the sp bench without the gm1 probe
+     - tt, ss_hot
+     - 3.04, 2.34
+     - 2.87, 2.29
+   * - Supply power (power)
+     - tt
+     - 15.10 mW
+     - 15.10 mW
+
+The noise and sp benches as committed stop on the extracted core, because
+they probe device instances that the extracted netlist numbers afresh.
+
+Of the 0.137 pF that Cx gains at tt, the extracted wiring brings 0.048 pF in
+place of the 0.017 pF of the schematic's estimated wire loads, and the
+devices alone bring 0.106 pF. This was seen by running the same ac bench on
+the extracted netlist with its wiring capacitors removed, and on the
+schematic without its wire loads. The extracted netlist
+has each finger as its own device, and the kit's outer fringe term is
+divided by the finger count, so a finger alone keeps the whole term. M1 drawn
+as 26 fingers of 5 um reads 156 fF of gate capacitance at 0.55 V with
+pre_layout=0, against 154 fF for the schematic's one device with pre_layout=1
+and 106 fF for one device with pre_layout=0 (plain ngspice, tt).
+
+The ac measurement of core_ac was checked on a circuit with a known answer, a
+stand-in macro that ties rfout to rfin and loads rfin with 50 ohm in the same
+board. It read a gain of 0.000 dB, S11 of -21.52 dB against -21.50 dB worked
+by hand at 960 MHz, and a Cx of 0.450 pF, the pad and the load.
+
+7. Layout failures met
+======================
+
+Each failure below was found by the check named, and the fix is in the
+script.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Via1 and Via3 narrower than 0.19 um, or too close (DRC V1.a, V1.b,
+       V3.b)
+     - Stacks that overlapped placed their cut arrays a fraction of a pitch
+       apart.
+     - Cuts lie on a grid common to the cell wherever the span holds two, and
+       a long strap meets a small stack edge to edge.
+   * - pSD notch in the M5 row (DRC pSD.b)
+     - The pSD of neighbouring PCells ended 0.14 um apart.
+     - One pSD rectangle covers the row.
+   * - Metal1 notch at the dummies (DRC M1.b)
+     - The gate bar stopped 0.05 um short of the outer strips.
+     - The bar runs over all strips.
+   * - vb2 and vb3 shorted to fs and fs_b (LVS)
+     - The switch drains rose in Metal2 through the Metal2 gate bars.
+     - Drains rise in Metal3, and each gate bar is led out sideways to its
+       own riser.
+   * - vbp2r on rfout (LVS)
+     - The M5R diode track crossed the output rail in Metal3 where an rfout
+       track of M2B landed.
+     - vbp2r crosses the rail in Metal4.
+   * - R5R in parallel with R5 (LVS, 5 resistors)
+     - An s5 track of the first M5 part lay under the s5r riser of R5R.
+     - Tracks under the riser are left out.
+   * - vbp2r port open (LVS)
+     - The port line ended before the first replica column.
+     - It runs on to the vbp2r line.
+
+8. Open items
+=============
+
+The estimated wire loads in the schematics of lna_match and lna_cancel are
+ideal capacitors, which LVS refuses. signoff does not drop them for a drawn
+cell, although the extracted netlist that replaces lna_core in simulation
+holds none of them, so they must be removed from the netlist. The stretch
+S11 of -10 dB is missed at tt with the extracted core (-9.87 dB), mostly
+through the finger-by-finger device form above.
