@@ -267,10 +267,11 @@ class Mos:
 
 
 def mos_part(name):
+    # the finger width as the PCell draws it, cut down to the grid
     kind, width, length, ng, parts = MOS[name]
     if ng % parts:
         raise ValueError("%s: %d fingers do not split into %d parts" % (name, ng, parts))
-    return kind, width / ng, length, ng // parts
+    return kind, math.floor(width / ng * 200 + 1e-6) / 200, length, ng // parts
 
 
 def mos_width(name):
@@ -317,9 +318,9 @@ def rsil(name, x, y, rotation=0):
     width, length, segments, joined = RES[name]
     x, y = snap(x), snap(y)
     if joined == "series":
-        w, l = width, length / segments
+        w, l = width, math.floor(length / segments * 200 + 1e-6) / 200
     else:
-        w, l = width / segments, length
+        w, l = math.floor(width / segments * 200 + 1e-6) / 200, length
     pitch = w + 1.0
     params = {"w": um(w), "l": um(l), "NumberOfSegments": segments,
               "SegmentConnection": "Serial" if joined == "series" else "Parallel",
@@ -429,17 +430,15 @@ def draw_cascode(xc, yc):
     for letter, name in upper.items():
         if mos_part(name) != parts[letter]:
             raise ValueError("%s must match %s finger for finger" % (name, lower[letter]))
-    finger, length = parts["A"][1], parts["A"][2]
-    if any(p[1] != finger for p in parts.values()):
-        raise ValueError("the M2 rows need one finger width")
-    parts["D"] = ("nmos", finger, length, 2)
+    parts["D"] = ("nmos", parts["A"][1], parts["A"][2], 2)
+    longest = max(p[1] for p in parts.values())
+    shortest = min(p[1] for p in parts.values())
 
-    # heights
+    # heights: lower parts stand on yc, upper parts hang from yt
     xc, yc = snap(xc), snap(yc)
-    rail = (yc + finger + 0.25, yc + finger + 2.75)
-    yb = rail[1] + 0.25
-    yt = yb + finger
-    band_a = (yc + 0.25, yc + 3.00)
+    rail = (yc + longest + 0.25, yc + longest + 2.75)
+    yt = rail[1] + 0.25 + longest
+    band_a = (yc + 0.25, yc + min(3.00, shortest - 0.25))
     band_b = (yt - 2.25, yt - 0.25)
     vb2_low = (yc - 1.40, yc - 1.00)
     vb2_high = (yt + 0.90, yt + 1.30)
@@ -454,7 +453,7 @@ def draw_cascode(xc, yc):
     for letter in ORDER_M2:
         kind, f, l, ng = parts[letter]
         a = Mos(kind, x, yc, f, l, ng)
-        b = Mos(kind, x, yb, f, l, ng)
+        b = Mos(kind, x, yt - f, f, l, ng)
         columns.append((letter, a, b))
         x += a.width + GAP
     x_end = x - GAP
@@ -576,6 +575,7 @@ def draw_source(xm, rows):
         elif letter == "M":
             m.extend("D", "bottom", out_rail[1] - 0.6)
             m.band("S", *band_s)
+            rect("Metal2", x1 + 0.1, band_s[0], x2 - 0.1, band_s[1])
             bar = m.gate("top")
             slots = tracks(m, 7, 0.5)
             for t1, t2 in slots[1::2]:
@@ -613,7 +613,7 @@ def draw_source(xm, rows):
     vbp2 = rect("Metal4", mains[0].x, ytop + 0.20, mains[-1].x + mains[-1].width, ytop + 0.56)
     for (l1, m1), (l2, m2) in zip(columns, columns[1:]):
         if l1 == l2 == "M":
-            rect("Metal2", m1.x + m1.width - 0.3, band_s[0], m2.x + 0.3, band_s[1])
+            rect("Metal2", m1.x + m1.width - 0.1, band_s[0], m2.x + 0.1, band_s[1])
     rect("Metal4", reps[0].x, s5r_line[0], reps[-1].x + reps[-1].width, s5r_line[1])
     ends = [m.x for m in reps] + [m.x + m.width for m in reps]
     ends += [a.x for l, a, b in rows["columns"] if l == "Q"]
@@ -720,9 +720,12 @@ def draw_c3(x, y):
 
 
 def draw_r2(x, y):
-    # R2 with FS2 above it; R2's first head is vb2, its last g2
-    vb2_head, g2_head, _ = rsil("R2", x, y)
-    switch = draw_switch("FS2", x + 0.5, y + RES["R2"][1] / RES["R2"][2] + 3.5)
+    # FS2 with its top at y and R2 under it; R2's first head is vb2, its last g2
+    fs_y = y - mos_part("FS2P")[1] - 2.0
+    r2_y = fs_y - 3.5 - RES["R2"][1] / RES["R2"][2]
+    clear("R2 above the vss rail", r2_y - 1.0, 0.0)
+    vb2_head, g2_head, _ = rsil("R2", x, r2_y)
+    switch = draw_switch("FS2", x + 0.5, fs_y)
 
     # g2: both switch sources and the last head, in Metal2 along the right
     g2_x = snap(g2_head[2] + 0.8)
@@ -759,13 +762,15 @@ def draw_core():
     for s in rows["g2_stacks"]:
         rect("Metal5", s[0], c2["g2_bar"][1], s[2], s[3])
 
-    # M5 row above, the follower at its right end on the same output rail
+    # M5 row above, centred where the follower still fits at its right end,
+    # since both stand on the output rail
     width_m5 = row_width(ORDER_M5, {"M": mos_width("M5"), "R": mos_width("M5R"),
                                     "D": dummy_width("M5")})
-    source = draw_source(xc + (width_m2 - width_m5) / 2, rows)
+    xm = min(xc + (width_m2 - width_m5) / 2,
+             rows["x_end"] + 0.3 - mos_width("M3") - 2.0 - width_m5)
+    clear("M5 row past the output rail", xm, xc - 0.3)
+    source = draw_source(xm, rows)
     follower = draw_follower(source["x_end"] + 2.0, source["yp"], rows["out_rail"])
-    m3 = follower["m3"]
-    clear("follower past the output rail", rows["x_end"] + 0.3, m3.x + m3.width)
 
     # matching stage right of C2B, X onto the C2B top plate
     x0, y0 = c2_right + 3.3, 10.0
@@ -783,7 +788,9 @@ def draw_core():
     g3, tap = follower["g3_bar"], follower["sub_tap"]
     rect("Metal2", g3[0], g3[1], tap[2] + 1.6, g3[3])
     stack("Metal2", "Metal5", tap[2] + 0.6, g3[1], tap[2] + 1.6, g3[3])
-    rect("Metal5", tap[2] + 0.6, g3[1] - 0.8, c3["bottom"][0] + 1.0, g3[3] + 0.8)
+    plate = c3["bottom"]
+    rect("Metal5", tap[2] + 0.6, g3[1] - 0.8, plate[0] + 2.0, g3[3] + 0.8)
+    rect("Metal5", plate[0], min(g3[1] - 0.8, plate[3] - 2.0), plate[0] + 2.0, g3[3] + 0.8)
 
     # R4 beside C3, from the M4 sources up toward vdd
     s4 = match["s4_band"]
@@ -794,7 +801,7 @@ def draw_core():
     clear("R4 under FS3", c3["switch"]["well_tap"][1] - 0.5, r4[1][3])
 
     # R2 and FS2 left of C2A, g2 onto the C2A bottom plate
-    r2 = draw_r2(3.0, 20.0)
+    r2 = draw_r2(3.0, rows["sub_tap"][1] - 1.5)
     rect("Metal5", r2["g2"][0], r2["g2"][1], c2_left + 1.0, r2["g2"][3])
 
     return {"c2": c2, "rows": rows, "source": source, "follower": follower, "match": match,
@@ -867,7 +874,9 @@ def route_core(p):
     sub = rows["sub_tap"]
     v1, v2 = p["c2"]["bottom_b"][2] + 0.3, p["c2"]["bottom_b"][2] + 1.7
     stack("Metal1", "Metal2", rows["x_end"] + 0.8, sub[1], v2, sub[3])
-    stack("Metal1", "Metal4", v1, m1.y + 0.25, v2, sub[1])
+    stack("Metal1", "Metal4", v1, m1.y + 0.25, v2, sub[1] - 0.4)
+    rect("Metal1", v1, sub[1] - 0.4, v2, sub[1])
+    rect("Metal2", v1, sub[1] - 0.4, v2, sub[1])
     rect("Metal2", v1, m1.y + 0.25, m1.x + 0.5, m1.y + 1.75)
 
     # vss from the M1 substrate tie to the bottom rail
