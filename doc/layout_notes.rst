@@ -129,7 +129,7 @@ Every port is labelled on metal in the top cell, as the table gives.
 ========================
 
 The figures below come from ``signoff run signoff/lna_core.toml`` and
-``signoff extract signoff/lna_core.toml lna_core`` on commit 9b71b24, run in
+``signoff extract signoff/lna_core.toml lna_core`` on commit b93d248, run in
 a copy of the tree whose lna_match and lna_cancel schematics had their
 estimated wire loads removed. In the tree as committed, LVS fails only
 because those loads are ideal capacitors, and the planted fault
@@ -211,11 +211,11 @@ the corner named. The bias and control blocks are schematic in both.
    * - S11 (ac)
      - tt
      - -10.25 dB
-     - -9.87 dB
+     - -9.86 dB
    * - Cx at 960 MHz (ac)
      - tt
      - 1.602 pF
-     - 1.739 pF
+     - 1.743 pF
    * - Gain (ac)
      - ss_hot
      - 13.13 to 13.87 dB
@@ -244,7 +244,7 @@ the corner named. The bias and control blocks are schematic in both.
 The noise and sp benches as committed stop on the extracted core, because
 they probe device instances that the extracted netlist numbers afresh.
 
-Of the 0.137 pF that Cx gains at tt, the extracted wiring brings 0.048 pF in
+Of the 0.141 pF that Cx gains at tt, the extracted wiring brings 0.052 pF in
 place of the 0.017 pF of the schematic's estimated wire loads, and the
 devices alone bring 0.106 pF. This was seen by running the same ac bench on
 the extracted netlist with its wiring capacitors removed, and on the
@@ -307,5 +307,5 @@ The estimated wire loads in the schematics of lna_match and lna_cancel are
 ideal capacitors, which LVS refuses. signoff does not drop them for a drawn
 cell, although the extracted netlist that replaces lna_core in simulation
 holds none of them, so they must be removed from the netlist. The stretch
-S11 of -10 dB is missed at tt with the extracted core (-9.87 dB), mostly
+S11 of -10 dB is missed at tt with the extracted core (-9.86 dB), mostly
 through the finger-by-finger device form above.
