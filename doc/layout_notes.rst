@@ -194,7 +194,7 @@ not extracted (parasitics "c").
 The main configuration was run with lna_core taken from its layout
 (``layout = "build/gds/lna_core.gds"`` and ``parasitics = "c"`` in a copy of
 signoff/kerf_lna.toml) and again as committed, both with ``signoff sim`` at
-the corner named. The bias and control blocks are schematic in both.
+the corner named, on the layout of commit b93d248. The bias and control blocks are schematic in both.
 
 .. list-table::
    :header-rows: 1
