@@ -106,6 +106,8 @@ CUTS = {
     "TopMetal1": ("TopVia2", 0.90,  1.06,  0.50,  0.50),
 }
 
+CUT_SIZES = {cut: (size, space) for cut, size, space, below, above in CUTS.values()}
+
 GAP    = 0.50       # between PCell instances in a row
 SD_OFF = 0.15       # first source/drain strip centre from the Activ edge
 
@@ -147,13 +149,10 @@ def cut_positions(size, pitch, low, high):
 
 
 def cuts(name, x1, y1, x2, y2):
-    size, space = (0.19, 0.29) if name.startswith("Via") else CUT_SIZES[name]
+    size, space = CUT_SIZES[name]
     for x in cut_positions(size, size + space, x1, x2):
         for y in cut_positions(size, size + space, y1, y2):
             rect(name, x, y, x + size, y + size)
-
-
-CUT_SIZES = {cut: (size, space) for cut, size, space, below, above in CUTS.values()}
 
 
 def via(name, x1, x2, y1, y2):
