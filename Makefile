@@ -28,7 +28,7 @@ test: ## set up, then pytest, the logic testbench and signoff run on every confi
 # Builds
 # ----------------------------------------------------------------------------
 
-all: rtl $(BUILD)/lna_wake_tb.vvp ## build everything that the benches need
+all: rtl $(BUILD)/lna_wake_tb.vvp layout ## build everything that the benches need
 
 # sequencer for d_cosim
 # ivlng takes the first root module as the device, so -s keeps lna_wake alone.
@@ -51,10 +51,30 @@ clean: ## remove what the builds made
 	rm -f $(BUILD)/lna_wake.vvp $(BUILD)/lna_wake_tb.vvp
 
 # ----------------------------------------------------------------------------
+# Drawn core
+# ----------------------------------------------------------------------------
+
+PYTHON_EXE ?= python3
+
+.PHONY: layout layout-plot extracted
+
+layout: $(BUILD)/gds/lna_core.gds ## draw lna_core from the kit's PCells
+
+$(BUILD)/gds/lna_core.gds: layout/lna_core.py | $(BUILD)/gds
+	$(PYTHON_EXE) layout/lna_core.py $@
+
+# the plot is committed, so it is made on request only
+layout-plot: $(BUILD)/gds/lna_core.gds ## redraw doc/plots/lna_core_layout.png
+	$(PYTHON_EXE) layout/plot_layout.py $< doc/plots/lna_core_layout.png 1600
+
+$(BUILD)/gds:
+	mkdir -p $@
+
+# ----------------------------------------------------------------------------
 # Runs outside CI
 # ----------------------------------------------------------------------------
 
-# VIEW is schematic, extracted or both; extracted fails until the core is drawn
+# VIEW is schematic, extracted or both
 VIEW   ?= both
 PYTHON ?= python3
 

@@ -73,16 +73,4 @@ XM2BQ vbp2r vcas z2q vss  sg13_lv_nmos w=20u l=0.13u ng=4
 XM5R  vbp2r vbp2r s5r vdd sg13_lv_pmos w=16u l=0.13u ng=4
 XR5R  vdd  s5r  vss  rsil w=0.5u l=56u
 
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-
-* MIM bottom plates, which the kit does not model, at 20 aF/um2 of plate
-CBP2  g2   vss  160f
-CBP3  g3   vss  40f
-CWZ2  z2   vss  60f
-CWO   rfout vss 120f
-CWG5  vbp2 vss  30f
-CWS5  s5   vss  40f
-
 .ends lna_cancel

@@ -19,9 +19,4 @@ XRF   y    x    vss  rsil w=1u l=35.2u
 XM4   y    vbp  s4   vdd  sg13_lv_pmos w=120u l=0.13u ng=24
 XR4   vdd  s4   vss  rsil w=5u l=70u
 
-* estimated wire loads
-CWX   x    vss  40f
-CWY   y    vss  40f
-CWS4  s4   vss  20f
-
 .ends lna_match
