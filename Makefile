@@ -28,7 +28,7 @@ test: ## set up, then pytest, the logic testbench and signoff run on every confi
 # Builds
 # ----------------------------------------------------------------------------
 
-all: rtl $(BUILD)/lna_wake_tb.vvp layout ## build everything that the benches need
+all: rtl $(BUILD)/lna_wake_tb.vvp extracted ## build everything that the benches need
 
 # sequencer for d_cosim
 # ivlng takes the first root module as the device, so -s keeps lna_wake alone.
@@ -55,6 +55,7 @@ clean: ## remove what the builds made
 # ----------------------------------------------------------------------------
 
 PYTHON_EXE ?= python3
+PYTHON     ?= python3
 
 .PHONY: layout layout-plot extracted
 
@@ -70,13 +71,20 @@ layout-plot: $(BUILD)/gds/lna_core.gds ## redraw doc/plots/lna_core_layout.png
 $(BUILD)/gds:
 	mkdir -p $@
 
+# The main configuration simulates the core from this netlist, in which Magic's
+# separate fingers are joined again (tools/merge_fingers.py).
+extracted: $(BUILD)/extracted/lna_core_joined.spice ## extract lna_core and join its fingers
+
+$(BUILD)/extracted/lna_core_joined.spice: $(BUILD)/gds/lna_core.gds tools/merge_fingers.py cells/lna_core.spice cells/lna_match.spice cells/lna_cancel.spice
+	signoff extract signoff/lna_core.toml lna_core
+	$(PYTHON) tools/merge_fingers.py $(BUILD)/extracted/lna_core.spice $@
+
 # ----------------------------------------------------------------------------
 # Runs outside CI
 # ----------------------------------------------------------------------------
 
 # VIEW is schematic, extracted or both
 VIEW   ?= both
-PYTHON ?= python3
 
 .PHONY: crossings mismatch-hot
 
