@@ -243,3 +243,46 @@ first, raised rfout by 40 mV but lowered the gain by 0.4 dB and raised NF at
 ss_hot to 2.86 dB, because gm3 grew against gm2, and it was dropped. Doubling
 M5's degeneration raised I3 through the replica's end resistance and lowered
 the gain at the ss_hot crossing to 12.0 dB, and it was dropped too.
+
+14. Fingers extracted as separate devices
+=========================================
+
+Magic writes each finger of a drawn MOS as a device of its own (w = 5 um,
+ng = 1), 548 in lna_core. The kit's model divides its outer fringe term by
+ng, so a lone finger keeps the whole term, and the split netlist carries the
+fringe of every finger. In plain ngspice at tt with the gate and drain at
+0.55 V, the gate capacitance of M1 (150 um in 30 fingers, pre_layout=0) was
+122 fF as one device with ng = 30, against 180 fF as 30 devices of one finger
+and 178 fF for the schematic's device (pre_layout=1). The ac bench at tt on
+commit 95ad126 gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core
+     - Gain (dB)
+     - S11 (dB)
+     - Cx (pF)
+   * - schematic, no wire loads
+     - 14.89 to 15.18
+     - -11.46
+     - 1.505
+   * - extracted, fingers apart
+     - 14.59 to 15.01
+     - -10.86
+     - 1.631
+   * - extracted, fingers joined
+     - 15.12 to 15.41
+     - -13.03
+     - 1.141
+
+The wake bench, which holds two macros, did not finish at tt within 15 minutes
+on the split netlist, against 160 s with the fingers joined. The
+main configuration therefore simulates the core from
+build/extracted/lna_core_joined.spice, which ``make extracted`` writes from
+``signoff extract signoff/lna_core.toml lna_core`` with tools/merge_fingers.py.
+It joins the fingers that share all four nets, width and length into one
+device with ng fingers and summed junction areas, which is the kit's own
+model of a multi-finger device. M2A and M5 are drawn as eight PCells each, so
+the joined device counts one outer fringe where the layout has eight, about
+14 fF on g2 at tt. Every wiring capacitor of the extraction is kept.

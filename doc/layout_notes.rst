@@ -255,8 +255,8 @@ as 26 fingers of 5 um reads 156 fF of gate capacitance at 0.55 V with
 pre_layout=0, against 154 fF for the schematic's one device with pre_layout=1
 and 106 fF for one device with pre_layout=0 (plain ngspice, tt).
 
-The ac measurement of core_ac was checked on a circuit with a known answer, a
-stand-in macro that ties rfout to rfin and loads rfin with 50 ohm in the same
+The measurement of the ac bench, which the core's own row uses too, was
+checked on a circuit with a known answer, a stand-in macro that ties rfout to rfin and loads rfin with 50 ohm in the same
 board. It read a gain of 0.000 dB, S11 of -21.52 dB against -21.50 dB worked
 by hand at 960 MHz, and a Cx of 0.450 pF, the pad and the load.
 
