@@ -93,3 +93,15 @@ crossings: ## ac, noise and sp at the crossings outside CI (VIEW=schematic|extra
 
 mismatch-hot: ## the ten mismatch samples of the noise bench at ss_hot (VIEW as above)
 	$(PYTHON) tools/crossings.py mismatch-hot --view $(VIEW)
+
+# ----------------------------------------------------------------------------
+# Device figures on the schematic
+# ----------------------------------------------------------------------------
+
+# CORNER is any corner of the crossing configuration, CI corners included
+CORNER ?= tt
+
+.PHONY: probe
+
+probe: ## gm1, I3, saturation margins and noise shares at one corner, schematic (CORNER=tt)
+	$(PYTHON) tools/crossings.py probe --corner $(CORNER)

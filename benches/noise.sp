@@ -1,4 +1,4 @@
-* noise  --  noise figure and noise shares of kerf_lna
+* noise  --  noise figure of kerf_lna
 * ============================================================================
 * noise.sp  --  noise figure from .noise, referred to 290 K
 * ============================================================================
@@ -16,11 +16,6 @@ VPD   pd    0     0
 VFS   fs    0     0
 
 .control
-* follower current, which the replica ratios set
-op
-let i3_ma = @n.xdut.xcore.xcancel.xm3.nsg13_lv_nmos[ids]*1e3
-print i3_ma
-
 noise v(rfout) vin lin 45 300meg 960meg 1
 setplot noise1
 
@@ -32,16 +27,4 @@ let nf_db = vecmax(nf)
 let nf_300_db = nf[0]
 let nf_960_db = nf[length(nf)-1]
 print nf_db nf_300_db nf_960_db
-
-* shares of F - 1 at 960 MHz
-let last = length(onoise_spectrum)-1
-let total = onoise_spectrum[last]^2/excess[last]
-let m1 = onoise_n.xdut.xcore.xmatch.xm1.nsg13_lv_nmos[last]^2
-let m4 = onoise_n.xdut.xcore.xmatch.xm4.nsg13_lv_pmos[last]^2 + onoise_n.xdut.xcore.xmatch.xr4.nr1[last]^2
-let share_m1_m4 = (m1 + m4)/total
-let share_m2a = onoise_n.xdut.xcore.xcancel.xm2a.nsg13_lv_nmos[last]^2/total
-let share_m3 = onoise_n.xdut.xcore.xcancel.xm3.nsg13_lv_nmos[last]^2/total
-let share_m5 = (onoise_n.xdut.xcore.xcancel.xm5.nsg13_lv_pmos[last]^2 + onoise_n.xdut.xcore.xcancel.xr5.nr1[last]^2)/total
-let share_rf = onoise_n.xdut.xcore.xmatch.xrf.nr1[last]^2/total
-print share_m1_m4 share_m2a share_m3 share_m5 share_rf
 .endc

@@ -29,8 +29,7 @@ VFS   fs    0     0
 op
 let rfout_dc = v(rfout)
 let idd_ma = -i(vdd)*1e3
-let gm1_ms = @n.xdut.xcore.xmatch.xm1.nsg13_lv_nmos[gm]*1e3
-print rfout_dc idd_ma gm1_ms
+print rfout_dc idd_ma
 
 sp dec 40 10meg 10g
 let delta = s_1_1*s_2_2 - s_1_2*s_2_1

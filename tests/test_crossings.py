@@ -1,7 +1,8 @@
 # ============================================================================
-# test_crossings.py  --  parsing of a signoff sim folder for the crossings
+# test_crossings.py  --  parsing of signoff sim folders for the crossings
 # ============================================================================
 
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -16,19 +17,22 @@ import crossings  # noqa: E402
 
 CASE = ROOT / "tests" / "cases" / "crossings_tt"
 
-ROW_TT = ["tt", "14.24", "14.65", "-10.25", "2.58", "3.04", "none"]
-OPERATING_TT = ["tt", "1.602", "19.2", "0.490", "12.58", "2.71"]
+JUDGED_TT = {
+    "schematic": ["tt", "14.89", "15.18", "-11.46", "2.30", "3.70", "1.505", "0.489", "12.91", "none"],
+    "extracted": ["tt", "15.12", "15.41", "-13.03", "2.21", "3.94", "1.141", "0.490", "12.91", "none"],
+}
+CORE_TT = ["tt", "22.1", "2.72", "0.371", "0.263", "0.031", "0.112", "0.482", "0.349"]
+BIAS_TT = ["tt", "0.185", "0.373", "0.188", "0.410", "0.540"]
 
 
 @pytest.fixture
 def case(tmp_path):
-    folder = tmp_path / "tt"
-    shutil.copytree(CASE, folder)
-    return folder
+    shutil.copytree(CASE, tmp_path / "tt")
+    return tmp_path / "tt"
 
 
-def read(folder):
-    return crossings.read_corner(folder, "tt", crossings.abouts())
+def read(folder, view):
+    return crossings.read_corner(folder / view, "tt", crossings.abouts(), view)
 
 
 def edit(path, old, new):
@@ -38,22 +42,50 @@ def edit(path, old, new):
 
 
 # ----------------------------------------------------------------------------
-# Known run
+# Known runs
 # ----------------------------------------------------------------------------
 
-def test_known_row():
-    result = read(CASE)
-    judged_rows, operating_rows = crossings.crossing_rows([("tt", result)])
-    assert judged_rows == [ROW_TT]
-    assert operating_rows == [OPERATING_TT]
-    assert result["netlist"] == "schematic"
+def test_known_schematic_row():
+    result = read(CASE, "schematic")
+    assert crossings.judged_rows([("tt", result)]) == [JUDGED_TT["schematic"]]
+    assert crossings.device_rows([("tt", result)]) == ([CORE_TT], [BIAS_TT])
+    assert crossings.least_margin(result["probe"]) == ("M2A", pytest.approx(0.030516, abs=1e-6))
+    assert result["schematic_cells"] == ["lna_core", "lna_bias", "lna_ctrl"]
     assert result["limits"]["gain"] == "at least 12, at most 18 dB"
 
 
+def test_known_extracted_row_has_no_probe():
+    result = read(CASE, "extracted")
+    assert crossings.judged_rows([("tt", result)]) == [JUDGED_TT["extracted"]]
+    assert "probe" not in result
+    assert result["schematic_cells"] == ["lna_bias", "lna_ctrl"]
+    with pytest.raises(KeyError):
+        crossings.device_rows([("tt", result)])
+
+
 def test_missed_row_is_listed(case):
-    table = case / "spec" / "table.md"
-    edit(table, "| -10.25 | met on the schematic |", "| -10.25 | missed on the schematic |")
-    assert read(case)["missed"] == ["s11"]
+    edit(case / "schematic" / "spec" / "table.md",
+         "| -11.46 | met on the schematic |", "| -11.46 | missed on the schematic |")
+    assert read(case, "schematic")["missed"] == ["s11"]
+
+
+def test_probe_deck_carries_noise_formula():
+    def formula(path):
+        return [line.strip() for line in path.read_text().splitlines()
+                if line.startswith(("let source_noise", "let excess"))]
+    assert formula(ROOT / "benches" / "probe.sp") == formula(ROOT / "benches" / "noise.sp")
+    assert len(formula(ROOT / "benches" / "noise.sp")) == 2
+
+
+def test_probe_deck_prints_every_figure():
+    deck = (ROOT / "benches" / "probe.sp").read_text()
+    printed = [name for line in deck.splitlines() if line.startswith("print ") for name in line.split()[1:]]
+    assert sorted(printed) == sorted(crossings.PROBE_NAMES)
+
+
+def test_generated_rows_are_known():
+    abouts = crossings.abouts()
+    assert {abouts[about] for about in crossings.PROBE_ROWS.values()} == set(crossings.PROBE_ROWS)
 
 
 # ----------------------------------------------------------------------------
@@ -61,39 +93,66 @@ def test_missed_row_is_listed(case):
 # ----------------------------------------------------------------------------
 
 MISSING = [
-    ("values.csv", "s11,tt,-10.2504,dB,schematic\n", ""),
-    ("values.csv", "gain,tt,14.64852,dB,schematic\n", ""),
-    ("ac/tt/run.log", "cx_pf = 1.6018560000e+00\n", ""),
-    ("sp/tt/run.log", "gm1_ms = 1.9238788569e+01\n", ""),
+    ("schematic", "spec/values.csv", "s11,tt,-11.46024,dB,schematic\n", ""),
+    ("schematic", "spec/values.csv", "gain,tt,15.17554,dB,schematic\n", ""),
+    ("schematic", "spec/ac/tt/run.log", "cx_pf = 1.5053280000e+00\n", ""),
+    ("schematic", "spec/sp/tt/run.log", "idd_ma = 1.2909387218e+01\n", ""),
+    ("schematic", "spec/probe/tt/run.log", "gm1_ms = 2.2111781824e+01\n", ""),
+    ("schematic", "spec/probe/tt/run.log", "margin_mo3 = 5.3961117724e-01\n", ""),
+    ("schematic", "schematic.log", "Not a sign-off. Schematic of lna_core, lna_bias, lna_ctrl;", "Not a sign-off;"),
+    ("extracted", "spec/sp/tt/run.log", "rfout_dc = 4.8986751521e-01\n", ""),
+    ("extracted", "extracted.log", "Not a sign-off.", "Done."),
 ]
 
 GARBLED = [
-    ("values.csv", "nf,tt,2.5788195105,dB", "nf,tt,2.57.88,dB"),
-    ("values.csv", "stability,tt,3.0437280886,,schematic", "stability,tt,nan,,schematic"),
-    ("values.csv", "s11,tt,-10.2504,dB,schematic", "s11,tt,-10.2504"),
-    ("values.csv", "s11,tt,-10.2504,dB,schematic", "s11,tt,-10.2504,dB,schematic,1"),
-    ("noise/tt/run.log", "i3_ma = 2.7093053045e+00", "i3_ma = 2.7093053045e+00 mA"),
-    ("sp/tt/run.log", "idd_ma = 1.2579038965e+01", "idd_ma = "),
-    ("table.md", "| met on the schematic |", "| not measured |"),
-    ("table.md", "| Rollett stability", "| Rollett stab"),
+    ("schematic", "spec/values.csv", "nf,tt,2.2993152457,dB", "nf,tt,2.29.93,dB"),
+    ("schematic", "spec/values.csv", "stability,tt,3.700645892,,schematic", "stability,tt,nan,,schematic"),
+    ("schematic", "spec/values.csv", "s11,tt,-11.46024,dB,schematic", "s11,tt,-11.46024"),
+    ("schematic", "spec/values.csv", "s11,tt,-11.46024,dB,schematic", "s11,tt,-11.46024,dB,schematic,1"),
+    ("schematic", "spec/probe/tt/run.log", "i3_ma = 2.7158175430e+00", "i3_ma = 2.7158175430e+00 mA"),
+    ("schematic", "spec/probe/tt/run.log", "margin_m2b = 1.1169584627e-01", "margin_m2b = nan"),
+    ("schematic", "spec/sp/tt/run.log", "idd_ma = 1.2909387218e+01", "idd_ma = "),
+    ("schematic", "spec/table.md", "| met on the schematic |", "| not measured |"),
+    ("schematic", "spec/table.md", "| Rollett stability", "| Rollett stab"),
+    ("schematic", "spec/table.md", "| Follower current I3, no limit", "| Follower current"),
+    ("extracted", "spec/ac/tt/run.log", "cx_pf = 1.1410020000e+00", "cx_pf = 1.141 pF"),
 ]
 
 
-@pytest.mark.parametrize("name, old, new", MISSING + GARBLED)
-def test_bad_run_fails(case, name, old, new):
-    edit(case / "spec" / name, old, new)
+def located(case, view, name):
+    return case / name if "/" not in name else case / view / name
+
+
+@pytest.mark.parametrize("view, name, old, new", MISSING + GARBLED)
+def test_bad_run_fails(case, view, name, old, new):
+    edit(located(case, view, name), old, new)
     with pytest.raises(crossings.RunError):
-        read(case)
+        read(case, view)
 
 
 def test_figure_printed_twice_fails(case):
-    log = case / "spec" / "sp" / "tt" / "run.log"
-    log.write_text(log.read_text() + "k_min = 1.0\nrfout_dc = 0.5\n")
-    with pytest.raises(crossings.RunError, match="rfout_dc printed 2 times"):
-        read(case)
+    log = case / "schematic" / "spec" / "probe" / "tt" / "run.log"
+    log.write_text(log.read_text() + "margin_m1 = 0.3\n")
+    with pytest.raises(crossings.RunError, match="margin_m1 printed 2 times"):
+        read(case, "schematic")
 
 
-def test_missing_log_fails(case):
-    (case / "spec" / "noise" / "tt" / "run.log").unlink()
+@pytest.mark.parametrize("view, bench", [("schematic", "probe"), ("schematic", "ac"), ("extracted", "sp")])
+def test_missing_log_fails(case, view, bench):
+    (case / view / "spec" / bench / "tt" / "run.log").unlink()
     with pytest.raises(crossings.RunError, match="no run log"):
-        read(case)
+        read(case, view)
+
+
+def test_missing_signoff_output_fails(case):
+    (case / "extracted.log").unlink()
+    with pytest.raises(crossings.RunError, match="no signoff output"):
+        read(case, "extracted")
+
+
+# the view is checked against the blocks that signoff names as schematic
+@pytest.mark.parametrize("view, other", [("schematic", "extracted"), ("extracted", "schematic")])
+def test_wrong_view_fails(case, view, other):
+    shutil.copy(case / f"{other}.log", case / f"{view}.log")
+    with pytest.raises(crossings.RunError, match=re.escape(f"in the {view} view")):
+        read(case, view)
