@@ -88,7 +88,7 @@ VIEW   ?= both
 
 .PHONY: crossings mismatch-hot
 
-crossings: ## ac, noise and sp at the crossings outside CI (VIEW=schematic|extracted|both)
+crossings: ## ac, noise, sp and probe at the crossings outside CI (VIEW=schematic|extracted|both)
 	$(PYTHON) tools/crossings.py crossings --view $(VIEW)
 
 mismatch-hot: ## the ten mismatch samples of the noise bench at ss_hot (VIEW as above)

@@ -286,3 +286,16 @@ device with ng fingers and summed junction areas, which is the kit's own
 model of a multi-finger device. M2A and M5 are drawn as eight PCells each, so
 the joined device counts one outer fringe where the layout has eight, about
 14 fF on g2 at tt. Every wiring capacitor of the extraction is kept.
+
+15. Saturation margin of the probe bench
+========================================
+
+The probe bench prints each device's drain voltage less the kit's saturation
+voltage (vdss). Before that margin was used, it was run through ``signoff
+sim`` at tt on a scratch deck with known answers. Diode-connected 10 um by
+0.13 um NMOS and PMOS devices at 100 uA read +0.363 V and +0.375 V, and the
+same devices with 10 mV across them -0.183 V and -0.193 V. The kit gives the
+PMOS vds and vdss as positive magnitudes, so one formula serves both types.
+In a drain sweep of the NMOS at a gate voltage of 0.6 V the margin crossed
+zero at 0.193 V of drain voltage, where gds had fallen from 2.55 mS to
+0.26 mS. The deck was not kept.
