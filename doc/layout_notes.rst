@@ -241,8 +241,13 @@ the corner named, on the layout of commit b93d248. The bias and control blocks a
      - 15.10 mW
      - 15.10 mW
 
-The noise and sp benches as committed stop on the extracted core, because
-they probe device instances that the extracted netlist numbers afresh.
+These runs took signoff's own extraction, with every finger a device of its
+own, and the circuit of the first cut. The noise and sp benches of that
+commit stopped on the extracted core, because they probed device instances
+that the extracted netlist numbers afresh. The main configuration now
+simulates the core with its fingers joined again, and device figures come
+from the probe bench on the schematic (design note 14 in
+doc/design_notes.rst, and the README for the present figures).
 
 Of the 0.141 pF that Cx gains at tt, the extracted wiring brings 0.052 pF in
 place of the 0.017 pF of the schematic's estimated wire loads, and the
