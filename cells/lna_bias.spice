@@ -20,6 +20,9 @@ XMN2  pb   nb   sb   vss  sg13_lv_nmos w=32u l=1u ng=16
 * holds gm1 within a few percent from -40 to 85 C.
 XRBS  sb   sb2  vss  rsil w=0.5u l=61.9u
 XRBP  sb2  vss  vss  rppd w=2u   l=11.4u
+
+* PMOS half of the loop, wide for a small overdrive, so pb sits high and
+* leaves MN2 and the PMOS mirrors their drain room at 1.08 V
 XMP1  pb   pb   vdd  vdd  sg13_lv_pmos w=16u  l=1u ng=8
 XMP2  nb   pb   vdd  vdd  sg13_lv_pmos w=16u  l=1u ng=8
 

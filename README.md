@@ -109,7 +109,7 @@ work. A bare `make` lists every target.
 
 | Command | What it runs |
 |---|---|
-| `make typical` | every ngspice bench once at tt, with `signoff sim` |
+| `make typical` | every ngspice bench once at tt, with `signoff sim` (193 s on a clean clone of commit df36c35 with an empty HOME) |
 | `make test` | pytest, the sequencer testbench and `signoff run` on each configuration in signoff/ |
 
 Other targets run one job: `make layout`, `make extracted`, `make crossings`,
