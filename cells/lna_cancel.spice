@@ -24,7 +24,7 @@ XFS2P vb2  fs_b g2   vdd  sg13_lv_pmos w=8u l=0.13u ng=2
 
 * M2a and cascode M2b
 * raw gm2 near 125 mS at 10 mA; 5 um fingers
-* M2b as wide as M2a keeps its Vdsat near 0.15 V at ss_cold
+* M2b as wide as M2a for the least Vdsat, since rfout leaves the pair little room
 XM2A  z2   g2   vss  vss  sg13_lv_nmos w=800u l=0.13u ng=160
 XM2B  rfout vcas z2  vss  sg13_lv_nmos w=800u l=0.13u ng=160
 
@@ -52,8 +52,8 @@ XM3   vdd  g3   rfout vss sg13_lv_nmos w=60u l=0.13u ng=12
 * PMOS source at rfout
 * ----------------------------------------------------------------------------
 
-* M5 carries I2 - I3 + load, about 7.6 mA
-* 20 ohm of degeneration cuts its noise share to about 0.08
+* M5 carries I2 - I3 + load
+* 20 ohm of degeneration cuts its noise share and output conductance
 XM5   rfout vbp2 s5  vdd  sg13_lv_pmos w=640u l=0.13u ng=128
 XR5   vdd  s5   vss  rsil w=20u l=56u
 
