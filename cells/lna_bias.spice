@@ -50,9 +50,10 @@ XMO2  vb2  pb   vdd  vdd  sg13_lv_pmos w=96u l=1u ng=48
 XMO3  vbp2r pb  vdd  vdd  sg13_lv_pmos w=20u l=1u ng=10
 
 * vcas
-* A minimum-length diode run about six times as dense as M2b tracks M2b's Vgs over
-* temperature, so M2a keeps about its saturation voltage at every corner. The
-* long diode it replaces left M2b in triode at ss_hot and M2a at ss_cold.
+* A minimum-length diode run about six times as dense as M2b tracks M2b's Vgs
+* over temperature, so M2a keeps about its saturation voltage at every corner.
+* At 1.08 V and 85 C rfout leaves the pair only the sum of both saturation
+* voltages, and M2b sits at the edge of triode there.
 XMOC  vcas pb   vdd  vdd  sg13_lv_pmos w=32u l=1u    ng=16
 XMNC  vcas vcas vss  vss  sg13_lv_nmos w=1u  l=0.13u ng=1
 * M2b's gate needs its own AC ground, and 6 pF keeps the diode's noise

@@ -17,8 +17,8 @@ XR2   vb2  g2   vss  rsil w=0.5u l=284u
 
 * fast-settle switch FS2
 * transmission gate, because at ss_cold both ends sit near 0.6 V
-* at ss_cold only the NMOS conducts, about 4.3 kohm, which still settles C2 in
-* about 25 ns, well inside the 250 ns hold
+* at ss_cold only the NMOS conducts, which still settles C2 well inside the
+* fast-settle hold
 XFS2N vb2  fs   g2   vss  sg13_lv_nmos w=4u l=0.13u ng=2
 XFS2P vb2  fs_b g2   vdd  sg13_lv_pmos w=8u l=0.13u ng=2
 

@@ -242,7 +242,8 @@ feed was widened from 8 um to 11 um, which raised M1 to 2.0 mA and gm1 to
 first, raised rfout by 40 mV but lowered the gain by 0.4 dB and raised NF at
 ss_hot to 2.86 dB, because gm3 grew against gm2, and it was dropped. Doubling
 M5's degeneration raised I3 through the replica's end resistance and lowered
-the gain at the ss_hot crossing to 12.0 dB, and it was dropped too.
+the gain at the ss_hot crossing to 12.0 dB, and it was dropped too. M1 was
+later set back to 1.8 mA and widened to 150 um, for the headroom of note 16.
 
 14. Fingers extracted as separate devices
 =========================================
@@ -299,3 +300,30 @@ PMOS vds and vdss as positive magnitudes, so one formula serves both types.
 In a drain sweep of the NMOS at a gate voltage of 0.6 V the margin crossed
 zero at 0.193 V of drain voltage, where gds had fallen from 2.55 mS to
 0.26 mS. The deck was not kept.
+
+16. Bias feeds in triode at 1.08 V and 85 C
+===========================================
+
+The bias change of notes 11 and 13 raised the loop current at hot corners
+and M1's feed by a third. An operating-point deck at the five corners and
+four crossings (a design aid, not committed, run with ``signoff sim`` on the
+netlist of commit 15bfc39) printed each device's drain voltage less its
+saturation voltage. At ss_hot the M4 replica's feed XMON had -75 mV, the vcas
+feed XMOC -30 mV and MN2 +49 mV, and at the ss crossing with bcs passives
+MN2 went to -38 mV. The NMOS and PMOS halves of the beta multiplier and
+every PMOS mirror were doubled in width with R_B lowered to 2.4 kohm, which
+lowers their overdrive, and M1 went back to 1.8 mA at 150 um. On commit
+47d0ef6 the same deck gave XMON -2 mV, XMOC +27 mV, MN2 +201 mV and M4
++122 mV at ss_hot. The probe bench now prints these margins at every corner
+and crossing (doc/crossings.rst).
+
+17. Start-up device left on at ss_cold
+======================================
+
+The same deck showed the start-up node st at 0.39 V at ss_cold, where MS2's
+gate (nb, about 0.51 V) sits near the cold threshold and MS2 could not hold st
+against MS1. MS3 then added current to the loop. MS2 was widened from 2 um to
+8 um and MS1 lengthened from 8 um to 16 um, after which st read 4 mV or less
+at every corner and the loop current at ss_cold fell from 28.7 uA to
+27.3 uA. The start-up bench and its planted fault still gave a started bias
+and a stuck one at ss_cold (note 8).
