@@ -327,3 +327,63 @@ against MS1. MS3 then added current to the loop. MS2 was widened from 2 um to
 at every corner and the loop current at ss_cold fell from 28.7 uA to
 27.3 uA. The start-up bench and its planted fault still gave a started bias
 and a stuck one at ss_cold (note 8).
+
+18. Known answers of the measurement scripts
+============================================
+
+Each script in meas/ was run once on a circuit with a known answer before a
+bench figure was taken from it. Every run below is ngspice-45 in batch mode on
+a deck in tests/cases/ (the noise decks with a wrdata line added), read through
+the script's command line, with the scripts of commit bff97da. The pytest
+tests repeat these runs. The table gives what each run read.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Script and deck
+     - Circuit
+     - Known answer
+     - Read
+   * - noise_figure, noise_attenuator.sp, ``--band 300e6 960e6``
+     - 150, 37.5 and 150 ohm pi pad between 50 ohm ends, at 290 K
+     - 6.0206 dB, the pad's loss
+     - nf_db = 6.0206
+   * - noise_figure, noise_matched.sp, ``--band 300e6 960e6``
+     - silent 50 ohm load
+     - 0 dB
+     - nf_db = 0
+   * - intercept, intercept_cubic.sp, 100 to 350 ns
+     - two 5 mV tones at 866 and 870 MHz through 5 x - 20 x^3
+     - 0.57735 V small-signal, 0.577285 V with the tones' own compression
+     - iip3_amplitude = 0.577285, iip3_dbm = -0.79279
+   * - twoport, twoport_amp.sp, ``--input-port 1``
+     - 60 ohm input shunt, 1 kohm feedback, 50 mS into 300 ohm and 1 pF
+     - S from the nodal admittances
+     - k_min = 4.12472, mu_min = 1.48721, s11_db = -35.5488, S21 5.8962 to
+       6.14697 dB
+   * - twoport, twoport_amp_swapped.sp, ``--input-port 2``
+     - the same network with its port numbers exchanged
+     - the same figures
+     - the same figures, to all six digits
+   * - twoport, twoport_amp_swapped.sp, ``--input-port 1``
+     - the same, read from the wrong side
+     - the same K, the output's reflection and the reverse gain
+     - k_min = 4.12472, mu_min = 5.45714, s11_db = -4.52301, S21 -27.9077 to
+       -27.657 dB
+
+The S-parameters of twoport_amp.sp agree with those computed from its nodal
+admittances within 1e-7, and the Touchstone file that ``wrs2p`` writes in the
+same run, which orders a two-port S11, S21, S12, S22, reads the same within
+1e-6.
+
+Two failures were met on the way. The cubic deck at ngspice's default
+tolerances read 0.59877 V, 3.7% high. Newton's iteration stops within reltol
+of the 25 mV output, which is larger than the 1.9 uV products, so the deck
+now sets reltol=1e-9 and vntol=1e-12. A two-tone transient of the amplifier
+needs the same care before its products are trusted. Then a synthetic cubic
+with a square term of 30 x^2 added read 12% low over a window of three beat
+periods (750 ns) and 22% low over one, because its second-order products
+leaked into the third-order ones.
+intercept.py now fits every product up to third order at once, at the
+record's own time points weighted by the time each stands for, and reads
+that record within 0.1%.
