@@ -28,7 +28,7 @@ test: ## set up, then pytest, the logic testbench and signoff run on every confi
 # Builds
 # ----------------------------------------------------------------------------
 
-all: rtl $(BUILD)/lna_wake_tb.vvp extracted ## build everything that the benches need
+all: rtl $(BUILD)/lna_wake_tb.vvp extracted model ## build everything that the benches need
 
 # sequencer for d_cosim
 # ivlng takes the first root module as the device, so -s keeps lna_wake alone.
@@ -48,7 +48,7 @@ $(BUILD):
 	mkdir -p $@
 
 clean: ## remove what the builds made
-	rm -f $(BUILD)/lna_wake.vvp $(BUILD)/lna_wake_tb.vvp
+	rm -f $(BUILD)/lna_wake.vvp $(BUILD)/lna_wake_tb.vvp $(BUILD)/model/kerf_lna.osdi
 
 # ----------------------------------------------------------------------------
 # Drawn core
@@ -80,19 +80,38 @@ $(BUILD)/extracted/lna_core_joined.spice: $(BUILD)/gds/lna_core.gds tools/merge_
 	$(PYTHON) tools/merge_fingers.py $(BUILD)/extracted/lna_core.spice $@
 
 # ----------------------------------------------------------------------------
+# Verilog-A model
+# ----------------------------------------------------------------------------
+
+OPENVAF ?= openvaf
+
+.PHONY: model
+
+model: $(BUILD)/model/kerf_lna.osdi ## compile the Verilog-A model with OpenVAF
+
+$(BUILD)/model/kerf_lna.osdi: model/kerf_lna.va | $(BUILD)/model
+	$(OPENVAF) $< -o $@
+
+$(BUILD)/model:
+	mkdir -p $@
+
+# ----------------------------------------------------------------------------
 # Runs outside CI
 # ----------------------------------------------------------------------------
 
 # VIEW is schematic, extracted or both
 VIEW   ?= both
 
-.PHONY: crossings mismatch-hot
+.PHONY: crossings mismatch-hot twotone
 
 crossings: ## ac, noise, sp and probe at the crossings outside CI (VIEW=schematic|extracted|both)
 	$(PYTHON) tools/crossings.py crossings --view $(VIEW)
 
 mismatch-hot: ## the ten mismatch samples of the noise bench at ss_hot (VIEW as above)
 	$(PYTHON) tools/crossings.py mismatch-hot --view $(VIEW)
+
+twotone: model extracted ## two-tone IIP3 of the transistors beside the model's, tt and ss_hot (doc/iip3_transistors.rst)
+	$(PYTHON) -m model.twotone record
 
 # ----------------------------------------------------------------------------
 # Device figures on the schematic
