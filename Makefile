@@ -105,3 +105,17 @@ CORNER ?= tt
 
 probe: ## gm1, I3, saturation margins and noise shares at one corner, schematic (CORNER=tt)
 	$(PYTHON) tools/crossings.py probe --corner $(CORNER)
+
+# ----------------------------------------------------------------------------
+# Datasheet plots
+# ----------------------------------------------------------------------------
+
+VENV := $(BUILD)/venv
+
+.PHONY: plots
+
+# the plots are committed, so they are made on request only
+plots: rtl extracted ## redraw the datasheet plots in doc/plots from runs on the extracted core
+	test -x $(VENV)/bin/python3 || python3 -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install -q --disable-pip-version-check -r tools/requirements.txt
+	$(VENV)/bin/python3 tools/plots.py

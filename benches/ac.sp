@@ -33,4 +33,9 @@ let cx = imag(yin)/(2*pi*frequency)
 meas ac cx_960 find cx at=960meg
 let cx_pf = cx_960*1e12
 print cx_pf
+
+* curves for the datasheet plots
+set wr_singlescale
+set wr_vecnames
+wrdata ac_curves.dat av s11
 .endc

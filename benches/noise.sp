@@ -27,4 +27,9 @@ let nf_db = vecmax(nf)
 let nf_300_db = nf[0]
 let nf_960_db = nf[length(nf)-1]
 print nf_db nf_300_db nf_960_db
+
+* curve for the datasheet plots, read by meas/noise_figure.py
+set wr_singlescale
+set wr_vecnames
+wrdata noise_curves.dat inoise_spectrum
 .endc

@@ -36,4 +36,9 @@ let delta = s_1_1*s_2_2 - s_1_2*s_2_1
 let k = (1 - mag(s_1_1)^2 - mag(s_2_2)^2 + mag(delta)^2)/(2*mag(s_1_2*s_2_1))
 let k_min = vecmin(k)
 print k_min
+
+* S-parameters for the datasheet plots, read by meas/twoport.py
+set wr_singlescale
+set wr_vecnames
+wrdata sp_curves.dat s_1_1 s_1_2 s_2_1 s_2_2
 .endc
