@@ -106,8 +106,11 @@ VFS   fs    0     0
 """, ""
 
 
+# The model's products sit about 60 dB below its tones, under ngspice's default
+# tolerances, and the model alone is cheap to solve tightly.
 def model(card):
     return f""".include {card}
+.option reltol=1e-7 vntol=1e-10 abstol=1e-15
 NDUT  rfin  rfout 0     kerf_fit
 """, f"pre_osdi {OSDI}\n"
 
