@@ -105,3 +105,12 @@ CORNER ?= tt
 
 probe: ## gm1, I3, saturation margins and noise shares at one corner, schematic (CORNER=tt)
 	$(PYTHON) tools/crossings.py probe --corner $(CORNER)
+
+# ----------------------------------------------------------------------------
+# Sequencer place and route
+# ----------------------------------------------------------------------------
+
+.PHONY: flow
+
+flow: ## place and route lna_wake with ORFS, print its slack and violations
+	$(PYTHON) flow/run_flow.py
