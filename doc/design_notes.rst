@@ -327,3 +327,80 @@ against MS1. MS3 then added current to the loop. MS2 was widened from 2 um to
 at every corner and the loop current at ss_cold fell from 28.7 uA to
 27.3 uA. The start-up bench and its planted fault still gave a started bias
 and a stuck one at ss_cold (note 8).
+
+18. Flow figures on known answers
+=================================
+
+Before the figures of the flow bench were trusted, flow/run_flow.py was run
+on commit 7ef00d0 on two cases whose answer was known, each in a work folder
+of its own. With the clock at 1 ns (``--period 1 --out build/flow_1ns``) setup
+must fail, because the 8 ns output budget alone exceeds the period. An output
+path must then keep 1 - 0.25 - 8 ns less its arrival, about 0.76 ns at slow,
+so near -8.0 ns. With detailed routing stopped after its second iteration
+(``--set DETAILED_ROUTE_END_ITERATION=1 --out build/flow_iter1``) the router
+ends with violations left, and the count must be the router's last one in its
+log. The table compares both with the run of the flow bench (``signoff sim
+signoff/kerf_lna.toml flow``) on the same commit, all on the routed layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Flow bench
+     - 1 ns clock
+     - Routing stopped
+   * - Setup slack, slow
+     - 22.182 ns
+     - -8.008 ns
+     - 22.182 ns
+   * - Hold slack, slow
+     - 0.372 ns
+     - 0.242 ns
+     - 0.374 ns
+   * - Setup slack, fast
+     - 22.666 ns
+     - -7.564 ns
+     - 22.667 ns
+   * - Hold slack, fast
+     - 0.125 ns
+     - 0.072 ns
+     - 0.126 ns
+   * - slack_ns
+     - 0.125
+     - -8.008
+     - 0.126
+   * - violations
+     - 0
+     - 0
+     - 3
+
+At 1 ns the worst path was the fs flop to the fs output at slow, with an
+arrival of 0.758 ns, so the slack is the one expected. The recovery paths of
+pd_req and rst_n gave -2.651 ns there, and the flow's own report of the worst
+path between flops gave -0.56 ns, so setup failed inside the block too. In the
+stopped run the router's log ended at "Number of violations = 3", and
+5_route_drc.rpt listed three Metal Spacing violations on Metal3. In every run
+the worst slack of the corner report agreed with the flow's own worst setup
+and hold slack in 6_report.json.
+
+19. Power grid wider than the first core
+========================================
+
+The first flow run, at 35% utilisation, stopped in the power grid step with
+PDN-0185, insufficient width (39.36 um) for the stock grid's TopMetal1 straps,
+whose total width is 40.0 um at an offset of 13.6 um. The utilisation was
+lowered to 15%, which gives a core of 60.00 by 56.70 um in a die of 95.54 by
+95.54 um, and the flow then ran to the end. The design has only 33 cells, so
+the stock grid was kept rather than a grid of its own.
+
+20. Routed netlist in the testbench
+===================================
+
+The first run of tb/lna_wake_tb.sv on the routed netlist stopped in Icarus
+twice. The kit's cell models use the primitives of sg13g2_udp.v, which must
+be compiled with them (ihp_dff_r was missing). The testbench then failed to
+elaborate, because it overrides SETTLE_CYCLES and READY_CYCLES and the
+netlist has no parameters. The routed module is now renamed lna_wake_routed
+in the work folder, and flow/lna_wake_shell.sv takes the parameters and stops
+the run unless they equal the counts the netlist was built with (8 and 4).
+The testbench then gave 27 checks passed, 0 failed and 0 unknown outputs.

@@ -37,8 +37,8 @@ export SETUP_SLACK_MARGIN = 0.1
 # Floorplan and placement
 # ----------------------------------------------------------------------------
 
-# The stock grid's TopMetal straps need a core at least 54 um wide, so the
-# utilisation is low for so small a design.
+# The stock grid's TopMetal1 straps did not fit the 39 um core of 35%
+# utilisation (PDN-0185), so the utilisation is low for so small a design.
 export CORE_UTILIZATION = 15
 export CORE_MARGIN      = 17.5
 export PLACE_DENSITY    = 0.60

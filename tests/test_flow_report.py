@@ -48,10 +48,19 @@ def test_known_slack():
                                   "corner_negative_first.rpt"])
 def test_negative_slack_is_worst_in_either_order(case):
     slacks = flow_report.corner_slacks(CASES / case)
-    assert slacks[("slow", "setup")] == -8.004
+    assert slacks[("slow", "setup")] == -8.008
     assert slacks[("fast", "setup")] == -7.564
-    assert slacks[("fast", "hold")] == 0.073
-    assert flow_report.worst_slack(slacks) == -8.004
+    assert slacks[("fast", "hold")] == 0.072
+    assert flow_report.worst_slack(slacks) == -8.008
+
+
+@pytest.mark.parametrize("old", ["27.173   slack (MET)",
+                                 "22.182   slack (MET)"])
+def test_violated_path_is_worst_before_or_after_a_met_one(tmp_path, old):
+    path = edited(tmp_path, "corner_met.rpt", old, "-1.250   slack (VIOLATED)")
+    slacks = flow_report.corner_slacks(path)
+    assert slacks[("slow", "setup")] == -1.250
+    assert flow_report.worst_slack(slacks) == -1.250
 
 
 def test_worst_slack_ignores_corner_order():
