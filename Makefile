@@ -138,3 +138,12 @@ plots: rtl extracted ## redraw the datasheet plots in doc/plots from runs on the
 	test -x $(VENV)/bin/python3 || python3 -m venv $(VENV)
 	$(VENV)/bin/python3 -m pip install -q --disable-pip-version-check -r tools/requirements.txt
 	$(VENV)/bin/python3 tools/plots.py
+
+# ----------------------------------------------------------------------------
+# Sequencer place and route
+# ----------------------------------------------------------------------------
+
+.PHONY: flow
+
+flow: ## place and route lna_wake with ORFS, print its slack and violations
+	$(PYTHON) flow/run_flow.py
