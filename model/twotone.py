@@ -136,7 +136,7 @@ def record():
         "IIP3 of the transistors and of the model",
         "========================================",
         "",
-        f"Both figures were run on commit {commit()} by make twotone in {minutes:.0f} minutes, with the "
+        f"Both figures were run on commit {commit()} by make twotone in {minutes:.1f} minutes, with the "
         "extracted core and the schematic bias and control. The model's figure is the model bench's "
         "two-tone at 866 and 870 MHz (-30 dBm available in each tone) on the model fitted at that corner. "
         "The transistors' figure is a two-tone at the same frequencies with -25 dBm available in each tone, "
