@@ -464,3 +464,81 @@ netlist has no parameters. The routed module is now renamed lna_wake_routed
 in the work folder, and flow/lna_wake_shell.sv takes the parameters and stops
 the run unless they equal the counts the netlist was built with (8 and 4).
 The testbench then gave 27 checks passed, 0 failed and 0 unknown outputs.
+
+22. Model bench on a known model
+================================
+
+Before the model bench's figures were trusted, its fit was run on a circuit
+whose parameters are known: the Verilog-A model itself, with a card of
+invented values (r_in 58 ohm, c_in 1.1 pF, r_out 40 ohm, c_out 0.8 pF, a_v0
+-5.5, f_hp 5 MHz, f_p 8 GHz, k3 +30 and -30 per V^2 and a noise density with
+all three terms) standing in for the transistors. The same decks and fit
+then gave every port and gain parameter within 1%, k3 with its sign within
+3% and the noise density within 1% over the band (tests/test_model_fit.py,
+run on commit 1cfcbb6, which repeats this on every CI run). The intercept
+and noise figure scripts that the bench reads were checked on their own
+known answers (note 18).
+
+Three failures were met on the way.
+
+- OpenVAF compiled laplace_nd with a numerator that starts with 0, such as
+  {0, 1/w} for a high-pass, without complaint, and the model then gave no
+  AC output at all. The high-pass is written as the input less its
+  low-passed part.
+- The third-order term was first fitted from the compression of one tone at
+  868 MHz at three levels (-45, -30 and -25 dBm). At tt the extracted core
+  gave k3 = +16.6 per V^2 and the model an IIP3 of -1.6 dBm, while a two-tone
+  at 866 and 870 MHz on the same transistors gave -6.0 dBm (-25 dBm in each
+  tone) and -5.5 dBm (-30 dBm). The second-order products at the 4 MHz
+  spacing, which the coupling networks pass in part (C2R2 near 3.5 MHz,
+  C3R3 near 9 MHz) and one tone never makes, add to the third-order
+  products. The third-order products of a transistor two-tone at the
+  specification's spacing are now referred to the pin and fitted, and the
+  worse of the two products sets k3. Its phase lies 45 to 73 degrees away
+  from the real axis at the five corners, which is the memory that a
+  memoryless cubic cannot hold, so the
+  model's own compression of one tone is not fitted.
+- The first single-tone records read a gain that fell from 5.74 to 5.00 as
+  the tone fell to -55 dBm. The window's edges were not snapped to whole
+  periods, so the bias level leaked into the tone's bin. The bench now
+  reads tones with meas/intercept.py, which fits the bias with the tones.
+
+The transistors' two-tone runs at the sign-off options (reltol 1e-4): the
+same run at reltol 1e-6, vntol 1 nV and abstol 1 fA gave k3 40.16 per V^2
+against 40.25 at tt, 0.2% apart. The model's runs are solved at reltol 1e-7,
+because its products sit about 60 dB below its tones.
+
+23. IIP3 margin at ss_cold
+==========================
+
+The model bench on the extracted core gives an IIP3 of -9.35 dBm at ss_cold
+against a limit of -10 dBm, the least margin of any row (commit 1cfcbb6, all
+five corners). The coupling corners were moved once, on the schematic at
+ss_cold, to see whether the 4 MHz products could be kept out of M2a and M3.
+The table gives the model bench's IIP3 for each netlist.
+
+=====================================  ==========  ===========
+Netlist (schematic, ss_cold)           IIP3 (dBm)  NF (dB)
+=====================================  ==========  ===========
+As drawn                               -8.53       2.21
+R2 four times longer (0.9 MHz)         -8.91       2.19
+R3 four times longer (2.3 MHz)         -8.46       2.21
+R2 a quarter (14 MHz)                  -7.57       2.32
+R3 a quarter (36 MHz)                  -8.77       2.22
+=====================================  ==========  ===========
+
+No change moved the IIP3 by more than 1 dB, and the one that helped most
+raises R2's noise share and costs 0.1 dB of NF. The netlist was left as
+drawn. Which device sets the products at ss_cold was not isolated further.
+
+24. Parallel layout builds
+==========================
+
+In ``signoff run signoff/kerf_lna.toml -j 4`` on commit d1f2ecb the build of
+the fault fs3_gate_polarity stopped in layout/lna_core.py with
+FileNotFoundError on /tmp/via_stack_code_pre.py, while rf_half_width built
+its own copy of the layout at the same time. The kit's PCell library writes
+that file under a fixed name in the temporary folder and deletes it after
+import, so two builds at once remove each other's file. The layout script now
+gives the library a temporary folder of its own, and two builds started
+together both wrote the core with its 65 instances and the same bounding box.

@@ -2,12 +2,21 @@
 # lna_core.py  --  drawn core of kerf-lna from SG13G2 PCells
 # ============================================================================
 
+import atexit
 import math
 import os
+import shutil
 import sys
+import tempfile
 
 KIT = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
 sys.path[:0] = [KIT, KIT + "/pycell4klayout-api/source/python"]
+
+# The kit's PCell library writes and deletes a file of a fixed name in the
+# temporary folder, so two layout builds at once (fault builds run in
+# parallel) break each other. Each build gets a folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="lna_core_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 import klayout.db as db
 import sg13g2_pycell_lib  # noqa: F401, registers the library SG13_dev
