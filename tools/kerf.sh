@@ -25,12 +25,13 @@ setup() {
         DEBIAN_FRONTEND=noninteractive apt-get install -y -q "${missing[@]}"
     fi
 
-    for tool in ngspice iverilog vvp magic netgen openvaf signoff; do
+    for tool in ngspice iverilog vvp magic netgen openvaf yosys openroad signoff; do
         command -v "$tool" >/dev/null || { echo "kerf.sh: $tool is not installed" >&2; exit 1; }
     done
     "${PYTHON_EXE:-python3}" -c "import klayout.db" 2>/dev/null \
         || { echo "kerf.sh: ${PYTHON_EXE:-python3} has no klayout module (set PYTHON_EXE)" >&2; exit 1; }
     [ -d "${PDK_ROOT:-}/ihp-sg13g2" ] || { echo "kerf.sh: PDK_ROOT has no ihp-sg13g2" >&2; exit 1; }
+    [ -f "${FLOW_HOME:-}/Makefile" ] || { echo "kerf.sh: FLOW_HOME does not hold OpenROAD-flow-scripts" >&2; exit 1; }
 
     # Python for the measurement scripts, kept apart from the user's own
     if [ ! -x build/venv/bin/python3 ]; then

@@ -49,14 +49,17 @@ The macro's pins are listed below.
 ## 2. Results
 
 The table gives each row of the specification with its figure at tt and at
-its worst corner. The schematic figures are from
-`signoff run signoff/kerf_lna.toml -j 3` on commit 47d0ef6, with junction
-areas from the kit and estimated wire loads. The extracted figures are from
-`signoff run signoff/kerf_lna.toml -j 4` on commit ad6c09a, with lna_core
+its worst corner. The extracted figures are from
+`signoff run signoff/kerf_lna.toml -j 4` on commit d1f2ecb, with lna_core
 taken from its layout (Magic's capacitance extraction, fingers joined by
 tools/merge_fingers.py) and lna_bias and lna_ctrl from their schematics.
-signoff prints "met on the schematic" for these runs too, because two blocks
-have no layout.
+The model rows come from the Verilog-A model that the model bench fits at
+each corner in that run, and the sequencer rows from Icarus and the OpenROAD
+flow in the same run. The schematic figures are from the same command on
+commit 47d0ef6, with junction areas from the kit and estimated wire loads.
+signoff prints "met on the schematic" for the extracted rows too, because
+two blocks have no layout. Every row is met. The datasheet (doc/datasheet.rst)
+gives every corner.
 
 | Row | Limit | Schematic, tt | Schematic, worst | Extracted, tt | Extracted, worst |
 |---|---|---|---|---|---|
@@ -71,13 +74,19 @@ have no layout.
 | Supply current after start-up, lesser of a slow ramp and the zero-current state | 4 mA min | 12.91 mA | 8.31 mA (ss_cold) | 12.91 mA | 8.31 mA (ss_cold) |
 | Supply power, amplifier on | 16 mW max | 15.49 mW | (tt only) | 15.49 mW | (tt only) |
 | Power-down current | 5 uA max | | 3.41 uA (ff_hot only) | | 3.41 uA (ff_hot only) |
+| IIP3 at 868 MHz, 4 MHz spacing, from the model | -10 dBm min | | | -5.41 dBm | -9.34 dBm (ss_cold) |
+| Model against transistors, NF at 868 MHz | 0.3 dB max | | | 0.003 dB | (tt only) |
 | Sequencer testbench, failed checks | 0 | 0 | (Icarus) | 0 | (Icarus) |
 | Reset test, unknown outputs | 0 | 0 | (Icarus) | 0 | (Icarus) |
-| IIP3 at 868 MHz, from the model | -10 dBm min | not built | | | |
-| Model against transistors, NF at 868 MHz | 0.3 dB max | not built | | | |
-| Sequencer slack and violations after the flow | 0 | not built | | | |
+| Sequencer slack after the flow, setup and hold, slow and fast | 0 ns min | | | 0.125 ns (hold, fast) | |
+| Sequencer routing and antenna violations | 0 | | | 0 | |
 | Noise figure at typical (stretch) | 2.8 dB max | 2.37 dB | | 2.21 dB | |
 | S11 (stretch) | -10 dB max | -11.26 dB | -9.09 dB (ss_hot), missed | -13.03 dB | -10.14 dB (ss_hot) |
+
+The model's IIP3 at ss_cold has the least margin of any row, 0.66 dB
+(doc/design_notes.rst, note 23). The transistors' own two-tone gives -6.00
+dBm at tt and -5.83 dBm at ss_hot against the model's -5.41 and -6.31 dBm
+(`make twotone`, doc/iip3_transistors.rst).
 
 The drawn core has its own configuration, signoff/lna_core.toml, whose
 `signoff run` gives SIGNOFF PASS: no DRC error in the kit's deck, an LVS match
@@ -88,33 +97,42 @@ the planted layout fault caught by LVS. The cell is 203.9 by 132.7 um
 The shortest benches are also run at the crossings of supply, temperature and
 passives that CI leaves out (`make crossings`, doc/crossings.rst) and with
 ten mismatch samples at ss_hot (`make mismatch-hot`, doc/mismatch_hot.rst),
-on the schematic and on the extracted core. Every row not built or not met,
-and every planted fault that no row catches, stands in signoff/pending with
-its reason, which CI prints. In the wake bench, ready rises 0.437 us after
-the release at every corner.
+on the schematic and on the extracted core. In the wake bench, ready rises
+0.437 us after the release at every corner.
+
+Of the planted faults, startup_device_missing (caught by the startup row),
+i3_feed_narrow (caught by the model's IIP3 row), m5r_source_open (caught by
+LVS in signoff/lna_core.toml) and sync_one_flop (caught by the logic
+testbench) are caught. Two stay open in signoff/pending, which CI prints,
+as listed misses: rf_half_width (S11 -7.36 dB at ss_hot, no row fails) and
+fs3_gate_polarity (gain moves by about 0.3 dB). Nothing else is open.
 
 ## 3. Set-up and use
 
 The machine needs `signoff`, ngspice 45 with XSPICE d_cosim, Icarus Verilog
-13, KLayout's Python module in `$PYTHON_EXE`, Magic and Netgen (which signoff
-runs), make, python3 and the IHP SG13G2 PDK under `$PDK_ROOT`. `signoff` is
+13, OpenVAF, KLayout's Python module in `$PYTHON_EXE`, Magic and Netgen
+(which signoff runs), OpenROAD-flow-scripts in `$FLOW_HOME` with Yosys and
+OpenROAD, make, python3 and the IHP SG13G2 PDK under `$PDK_ROOT`. `signoff` is
 the project's sign-off command. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on
 the pending list, so nothing is signed off yet.
 
 Each of the two commands below does the whole set-up on a fresh machine
-(missing Debian packages, a Python environment in build/venv with numpy and
-pytest, the sequencer build, the core layout and its extraction) before its
-work. A bare `make` lists every target.
+(missing Debian packages, a Python environment in build/venv with numpy,
+pytest and matplotlib, the sequencer build, the core layout and its
+extraction, and the model compiled by OpenVAF) before its work. A bare `make` lists every target.
 
 | Command | What it runs |
 |---|---|
 | `make typical` | every ngspice bench once at tt, with `signoff sim` (193 s on a clean clone of commit df36c35 with an empty HOME) |
 | `make test` | pytest, the sequencer testbench and `signoff run` on each configuration in signoff/ |
 
-Other targets run one job: `make layout`, `make extracted`, `make crossings`,
+Other targets run one job: `make layout`, `make extracted`, `make model`,
+`make flow` (the sequencer through OpenROAD), `make crossings`,
 `make mismatch-hot`, `make probe CORNER=ss_hot` (gm1, I3, saturation margins
-and noise shares on the schematic) and `make layout-plot`.
+and noise shares on the schematic), `make twotone` (the transistors' two-tone
+IIP3 beside the model's), `make plots` (the datasheet plots) and
+`make layout-plot`.
 
 signoff writes each run under build/signoff/CONFIG/ (build/signoff/CONFIG.sim.BENCH/
 for `signoff sim`), with every bench's deck and log in spec/BENCH/CORNER/ and the
@@ -138,7 +156,9 @@ The project is laid out by function.
 | benches/ | ngspice decks, one bench a file, and the board around the macro |
 | layout/ | the core's layout script and its plot generator |
 | rtl/, tb/ | the sequencer lna_wake and its testbench |
-| meas/, tests/ | the wake-up measurement and the pytest tests, with tests/cases/ and planted faults in tests/faults/ |
-| tools/ | set-up script, crossing runs, finger joining of the extraction |
+| model/ | the Verilog-A model, its fit and the model bench, and the transistor two-tone |
+| meas/, tests/ | measurement scripts (noise figure, intercept, two-port, wake-up) and the pytest tests, with tests/cases/ and planted faults in tests/faults/ |
+| flow/ | the OpenROAD flow of lna_wake, its constraints and its report reader |
+| tools/ | set-up script, crossing runs, finger joining of the extraction, plot generator |
 | signoff/ | the two configurations, the copied limits and the pending list |
-| doc/ | design review, design notes, layout notes, crossings, mismatch at ss_hot, plots |
+| doc/ | datasheet, design review, design notes, layout notes, flow, crossings, mismatch at ss_hot, two-tone IIP3, plots |
