@@ -334,7 +334,9 @@ fs3_gate_polarity       circuit      FS3's PMOS driven by fs rather than fs_b   
 The two missed faults stay in signoff/pending as listed misses. In the run
 on commit d1f2ecb the build of fs3_gate_polarity failed, because two layout
 builds at once broke each other's temporary file in the kit's PCell library
-(doc/design_notes.rst, note 24). The layout script was mended after that run.
+(doc/design_notes.rst, note 24). After the layout script was mended, the CI
+run on a clean clone of commit b1b7997 built it, and no gain item failed, so
+it stands as a listed miss.
 
 9. Open items
 =============
