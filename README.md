@@ -143,9 +143,8 @@ CI runs `.ci/run`, which installs make if it is missing, removes build/, calls
 `make test` with an empty HOME and prints its own wall time as its last line.
 On a clean clone of commit b1b7997 with 8 cores and an empty HOME, CI took
 401 s, of which the spec group of signoff/kerf_lna.toml took 158 s and its
-planted faults 195 s. The wake bench at tt
-takes about 160 s on one thread with the extracted core and is the longest
-run.
+planted faults 195 s. The wake bench at tt takes about 160 s on one thread
+with the extracted core and is the longest run.
 
 ## 4. Files
 
