@@ -202,8 +202,24 @@ def test_log_without_antenna_check_fails(tmp_path):
 # Size
 # ----------------------------------------------------------------------------
 
-def test_die_size():
-    assert flow_report.die_size(CASES / "final_head.def") == (95.54, 95.54)
+DEF_HEAD = """VERSION 5.8 ;
+DESIGN lna_wake ;
+UNITS DISTANCE MICRONS 1000 ;
+DIEAREA ( 0 0 ) ( 95540 95540 ) ;
+"""
+
+
+def test_die_size(tmp_path):
+    path = tmp_path / "final.def"
+    path.write_text(DEF_HEAD)
+    assert flow_report.die_size(path) == (95.54, 95.54)
+
+
+def test_die_size_without_area_fails(tmp_path):
+    path = tmp_path / "final.def"
+    path.write_text(DEF_HEAD.replace("DIEAREA", "DIEBOX"))
+    with pytest.raises(ReportError, match="no DIEAREA"):
+        flow_report.die_size(path)
 
 
 # ----------------------------------------------------------------------------
