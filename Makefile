@@ -110,7 +110,7 @@ crossings: ## ac, noise, sp and probe at the crossings outside CI (VIEW=schemati
 mismatch-hot: ## the ten mismatch samples of the noise bench at ss_hot (VIEW as above)
 	$(PYTHON) tools/crossings.py mismatch-hot --view $(VIEW)
 
-twotone: model extracted ## two-tone IIP3 of the transistors beside the model's, tt and ss_hot (doc/iip3_transistors.rst)
+twotone: model extracted ## two-tone IIP3 of the transistors at seven tone levels beside the model's, tt, ss_cold and ss_hot (doc/iip3_transistors.rst)
 	$(PYTHON) -m model.twotone record
 
 # ----------------------------------------------------------------------------

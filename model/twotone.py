@@ -1,5 +1,5 @@
 # ============================================================================
-# twotone.py  --  transistor two-tone IIP3 beside the model's
+# twotone.py  --  transistor two-tone IIP3 against tone level, beside the model's
 # ============================================================================
 
 import argparse
@@ -7,6 +7,8 @@ import csv
 import subprocess
 import sys
 import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from meas import intercept
@@ -17,13 +19,23 @@ from model import bench
 # ----------------------------------------------------------------------------
 
 CONFIG    = "signoff/kerf_lna.toml"
+LIMITS    = Path("signoff/kerf_lna.limits.toml")
 OUT       = Path("build/twotone")
 GENERATED = OUT / "kerf_lna_twotone.toml"
 DOC       = Path("doc/iip3_transistors.rst")
-CORNERS   = ("tt", "ss_hot")
+LEVELS    = "levels.csv"
 
-# -25 dBm available in each tone
-TONE_EMF  = 35.57e-3
+# ss_cold is the corner of least margin in the model's IIP3
+CORNERS   = ("tt", "ss_cold", "ss_hot")
+
+# Available power in each tone. An intercept read at one level holds the
+# fifth- and higher-order products too, so it is read from 15 dB below to
+# 10 dB above the model bench's -30 dBm.
+LEVELS_DBM = (-40.0, -35.0, -30.0, -27.5, -25.0, -22.5, -20.0)
+
+# ngspice runs at once, each on one thread in its own folder
+WORKERS   = 4
+
 # The coupling networks settle with time constants up to about 45 ns, and a
 # tone modulated by a settling bias spreads into the third-order bins 4 MHz
 # away, so the record starts 200 ns after the tones.
@@ -32,17 +44,27 @@ SPAN      = 250e-9
 STEP      = "10p"
 
 
+def tone_emf(dbm):
+    """EMF amplitude of a 50 ohm source that has dbm available."""
+    return (8 * bench.RS * 1e-3 * 10 ** (dbm / 10)) ** 0.5
+
+
+def level_name(dbm):
+    return f"tones_{-dbm:g}dBm"
+
+
 # ----------------------------------------------------------------------------
-# Bench: two tones on the transistors
+# Bench: two tones on the transistors at each level
 # ----------------------------------------------------------------------------
 
-def deck(header, netlist):
+def deck(header, netlist, dbm):
     f1, f2 = bench.F_TONES
+    emf = tone_emf(dbm)
     source = (f"RS    port  src   {bench.RS:g}\n"
-              f"VT1   port  mid   dc 0 sin(0 {TONE_EMF:g} {f1:g})\n"
-              f"VT2   mid   0     dc 0 sin(0 {TONE_EMF:g} {f2:g})")
+              f"VT1   port  mid   dc 0 sin(0 {emf:g} {f1:g})\n"
+              f"VT2   mid   0     dc 0 sin(0 {emf:g} {f2:g})")
     circuit, _ = bench.transistors(header, netlist)
-    return f"""two tones on the transistors
+    return f"""two tones on the transistors, {dbm:g} dBm available in each
 {circuit}{bench.board(source)}
 .control
 tran {STEP} {SETTLE + SPAN:g} 0 {STEP}
@@ -53,24 +75,45 @@ linearize v(port) v(rfout)
 """
 
 
+def run_level(folder, header, netlist, dbm):
+    """Lower and upper intercepts, as available dBm, of one level in a folder of its own."""
+    own = folder / level_name(dbm)
+    own.mkdir(parents=True, exist_ok=True)
+    bench.run_spice(own, "twotone", deck(header, netlist, dbm))
+    time_, v_source, v_out = bench.columns(own / "twotone.dat", "time", "port", "rfout")
+    stop = time_[-1]
+    result = intercept.input_intercept(time_, v_source, v_out, *bench.F_TONES, stop - SPAN, stop)
+    return (intercept.available_dbm(result.lower, bench.RS),
+            intercept.available_dbm(result.upper, bench.RS))
+
+
 def run_bench():
     try:
         folder, header, netlist = bench.signoff_run()
-        bench.run_spice(folder, "twotone", deck(header, netlist))
-        time_, v_source, v_out = bench.columns(folder / "twotone.dat", "time", "port", "rfout")
-        stop = time_[-1]
-        result = intercept.input_intercept(time_, v_source, v_out, *bench.F_TONES, stop - SPAN, stop)
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            jobs = [pool.submit(run_level, folder, header, netlist, dbm) for dbm in LEVELS_DBM]
+            results = [job.result() for job in jobs]
     except Exception as error:
         print(f"twotone: {error}", file=sys.stderr)
         return 1
-    print(f"lower and upper products give {intercept.available_dbm(result.lower, bench.RS):.2f} and "
-          f"{intercept.available_dbm(result.upper, bench.RS):.2f} dBm")
-    print(f"iip3_dbm = {intercept.available_dbm(result.worst, bench.RS):.4f}")
+
+    with (folder / LEVELS).open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(("tone_dbm", "lower_dbm", "upper_dbm"))
+        for dbm, (lower, upper) in zip(LEVELS_DBM, results):
+            writer.writerow((f"{dbm:g}", f"{lower:.4f}", f"{upper:.4f}"))
+            print(f"{dbm:g} dBm in each tone: lower and upper products give {lower:.2f} and {upper:.2f} dBm")
+
+    worst = [min(pair) for pair in results]
+    least = min(worst)
+    print(f"least at {LEVELS_DBM[worst.index(least)]:g} dBm in each tone")
+    print(f"iip3_dbm = {least:.4f}")
+    print(f"iip3_small_dbm = {worst[0]:.4f}")
     return 0
 
 
 # ----------------------------------------------------------------------------
-# Record: the model bench and the transistor two-tone at two corners
+# Record: the model bench and the transistor two-tone at three corners
 # ----------------------------------------------------------------------------
 
 def generated_config():
@@ -90,10 +133,23 @@ def generated_config():
         'figure  = "twotone.iip3_dbm"',
         'unit    = "dBm"',
         "stretch = true",
-        'about   = "IIP3 at 866 and 870 MHz on the transistors, no limit"',
+        'about   = "least IIP3 at 866 and 870 MHz on the transistors over the tone levels, no limit"',
+        "",
+        "[[spec]]",
+        'name    = "iip3_transistors_small"',
+        'figure  = "twotone.iip3_small_dbm"',
+        'unit    = "dBm"',
+        "stretch = true",
+        f'about   = "IIP3 on the transistors at {LEVELS_DBM[0]:g} dBm in each tone, no limit"',
         "",
     ]))
     subprocess.run(["signoff", "validate", str(GENERATED)], check=True)
+
+
+def iip3_limit():
+    with LIMITS.open("rb") as handle:
+        rows = tomllib.load(handle)["spec"]
+    return next(float(row["min"]) for row in rows if row["name"] == "iip3")
 
 
 def values(folder):
@@ -111,6 +167,18 @@ def figure(rows, name, corner):
     raise RuntimeError(f"row {name} at {corner} is not in values.csv")
 
 
+def levels(folder, corner):
+    path = folder / "spec" / "twotone" / corner / LEVELS
+    if not path.is_file():
+        raise RuntimeError(f"{path} was not written")
+    with path.open() as handle:
+        rows = list(csv.DictReader(handle))
+    found = {float(row["tone_dbm"]): min(float(row["lower_dbm"]), float(row["upper_dbm"])) for row in rows}
+    if set(found) != set(LEVELS_DBM):
+        raise RuntimeError(f"{path} holds levels {sorted(found)}, not {list(LEVELS_DBM)}")
+    return [found[dbm] for dbm in LEVELS_DBM]
+
+
 def commit():
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
@@ -118,16 +186,24 @@ def commit():
     return head + (" with uncommitted changes" if dirty else "")
 
 
+def table(header, rows):
+    widths = [max(len(cell) for cell in column) for column in zip(header, *rows)]
+    rule = "  ".join("=" * width for width in widths)
+    line = lambda cells: "  ".join(cell.rjust(width) if index else cell.ljust(width)
+                                   for index, (cell, width) in enumerate(zip(cells, widths))).rstrip()
+    return [rule, line(header), rule, *map(line, rows), rule, ""]
+
+
 def record():
     generated_config()
+    limit = iip3_limit()
     results = {}
     start = time.time()
     for corner in CORNERS:
         out = OUT / corner
         subprocess.run(["signoff", "sim", str(GENERATED), "model", "twotone", "--corner", corner,
                         "-j", "2", "--out", str(out)], check=True)
-        rows = values(out)
-        results[corner] = (figure(rows, "iip3", corner), figure(rows, "iip3_transistors", corner))
+        results[corner] = (figure(values(out), "iip3", corner), levels(out, corner))
     minutes = (time.time() - start) / 60
 
     lines = [
@@ -136,23 +212,40 @@ def record():
         "IIP3 of the transistors and of the model",
         "========================================",
         "",
-        f"Both figures were run on commit {commit()} by make twotone in {minutes:.1f} minutes, with the "
+        f"Every figure below was run on commit {commit()} by make twotone in {minutes:.1f} minutes, with the "
         "extracted core and the schematic bias and control. The model's figure is the model bench's "
-        "two-tone at 866 and 870 MHz (-30 dBm available in each tone) on the model fitted at that corner. "
-        "The transistors' figure is a two-tone at the same frequencies with -25 dBm available in each tone, "
-        f"recorded over {SPAN * 1e9:.0f} ns after {SETTLE * 1e9:.0f} ns of settling, and read by meas/intercept.py "
-        "as the lesser of the lower and upper products. Both are referred to the available power of the "
-        "50 ohm source.",
+        "two-tone at 866 and 870 MHz (-30 dBm available in each tone) on the model fitted at that corner, "
+        "the figure of the specification's IIP3 row. The transistors' figures are two-tones at the same "
+        f"frequencies at each level in the table, recorded over {SPAN * 1e9:.0f} ns after "
+        f"{SETTLE * 1e9:.0f} ns of settling and read by meas/intercept.py as the lesser of the lower and "
+        "upper products. All are referred to the available power of the 50 ohm source, in dBm.",
         "",
-        "The table below gives the two figures at each corner.",
+        "An intercept read at one level holds the fifth- and higher-order products as well as the "
+        "third, so the transistors' figure moves with the level; the lowest level is nearest to the "
+        "small-signal intercept. The table gives the model's figure and the transistors' at each level "
+        "in each tone.",
         "",
-        "=========  ===============  ====================  ==========",
-        "Corner     Model (dBm)      Transistors (dBm)     Difference",
-        "=========  ===============  ====================  ==========",
     ]
-    for corner, (model_dbm, transistor_dbm) in results.items():
-        lines.append(f"{corner:<9}  {model_dbm:>15.2f}  {transistor_dbm:>20.2f}  {model_dbm - transistor_dbm:>10.2f}")
-    lines += ["=========  ===============  ====================  ==========", ""]
+    header = ("Corner", "Model") + tuple(f"{dbm:g}" for dbm in LEVELS_DBM) + ("Least",)
+    rows = [(corner, f"{model_dbm:.2f}", *(f"{value:.2f}" for value in found), f"{min(found):.2f}")
+            for corner, (model_dbm, found) in results.items()]
+    lines += table(header, rows)
+
+    below = {}
+    for corner, (_, found) in results.items():
+        for dbm, value in zip(LEVELS_DBM, found):
+            if value < limit:
+                below.setdefault(corner, []).append((dbm, value))
+    if below:
+        lines.append(f"The transistors' figure lies below the specification's {limit:g} dBm at "
+                     + "; ".join(f"{corner} with " + " and ".join(f"{dbm:g}" for dbm, _ in pairs)
+                                 + " dBm in each tone (" + " and ".join(f"{value:.2f}" for _, value in pairs)
+                                 + " dBm)" for corner, pairs in below.items())
+                     + ". The specification's row is judged on the model.")
+    else:
+        lines.append(f"The transistors' figure is at least the specification's {limit:g} dBm at every "
+                     "corner and level in the table.")
+    lines.append("")
     DOC.write_text("\n".join(lines))
     print(f"wrote {DOC}")
     return 0
