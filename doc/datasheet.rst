@@ -127,9 +127,10 @@ Transient tone gain after wake-up           12 to 18 dB  14.70 dB        15.17 d
 Supply power, amplifier on                  16 mW max    15.49 mW        15.49 mW        power
 ==========================================  ===========  ==============  ==============  ======
 
-The transistors' own two-tone IIP3 at tt is -6.00 dBm with -25 dBm in each
-tone (doc/iip3_transistors.rst, ``make twotone`` on commit 1cfcbb6), 0.6 dB
-below the model's figure at -30 dBm in each tone.
+The transistors' own two-tone IIP3 at tt lies between -6.29 and -5.01 dBm
+for -40 to -20 dBm in each tone, and is -5.17 dBm at -40 dBm, against the
+model's -5.41 dBm (doc/iip3_transistors.rst, ``make twotone`` on commit
+3237b2a, extracted core).
 
 4.2 Over the corners
 --------------------
@@ -152,7 +153,12 @@ Supply current (mA)                 12.91      8.31       11.05      14.70      
 ==================================  =========  =========  =========  =========  =========
 
 The least margin is the model's IIP3 at ss_cold, 0.66 dB above its limit
-(doc/design_notes.rst, note 23). The stretch rows are met on the extracted
+(doc/design_notes.rst, note 23). The transistors' own two-tone there reads
+-8.97 dBm with -40 dBm in each tone, but -10.20 dBm with -25 dBm and -10.18
+dBm with -22.5 dBm, 0.2 dB below the limit that the model meets, because
+higher-order products add to the third-order ones at those levels
+(doc/iip3_transistors.rst, ``make twotone`` on commit 3237b2a, extracted
+core; doc/design_notes.rst, note 25). The stretch rows are met on the extracted
 core: NF 2.21 dB at tt against 2.8 dB, and S11 -10.14 dB at ss_hot against
 -10 dB. On the schematic with estimated wire loads the S11 stretch row was
 missed, at -9.09 dB at ss_hot.
@@ -293,7 +299,11 @@ The third-order products have a phase 45 to 73 degrees away from the real
 axis, because the 4 MHz second-order products that the coupling networks
 pass add to them. A memoryless cubic holds their magnitude only, so the
 model's compression of a single tone is not fitted (doc/design_notes.rst,
-note 22).
+note 22). Nor does the cubic hold the fifth- and higher-order products: at
+ss_cold the transistors read up to 0.86 dB below the model's IIP3 with -25 to
+-22.5 dBm in each tone (doc/iip3_transistors.rst, note 25), so a level plan
+that drives the amplifier above -30 dBm in each tone should take the
+transistors' figures.
 
 7.3 Use
 -------

@@ -542,3 +542,38 @@ that file under a fixed name in the temporary folder and deletes it after
 import, so two builds at once remove each other's file. The layout script now
 gives the library a temporary folder of its own, and two builds started
 together both wrote the core with its 65 instances and the same bounding box.
+
+25. Transistor intercept against tone level
+===========================================
+
+The transistors' two-tone at ss_cold, run once through the same bench as
+``make twotone`` with -25 dBm available in each tone, gave an IIP3 of -10.20
+dBm, below the specification's -10 dBm, while the model bench gives -9.34 dBm
+there. The record of ``make twotone`` had held only tt and ss_hot at that one
+level, so the corner of least margin had no transistor figure.
+
+Cause: an intercept read at one level holds the fifth- and higher-order
+products as well as the third. On the extracted core at ss_cold the figure
+read falls from -8.97 dBm with -40 dBm in each tone to -10.20 dBm at -25 dBm,
+so the products grow faster than the third power of the tones there, and it
+rises to -8.34 dBm at -20 dBm. At tt it falls from -5.17 to -6.29 dBm (at
+-22.5 dBm); at ss_hot it rises from -6.68 to -5.07 dBm. The model's k3 is
+fitted at -30 dBm in each tone, where the transistors read -9.41 dBm at
+ss_cold against the model's -9.34 dBm. At ss_hot the transistors' figure at
+-40 dBm is 0.37 dB below the model's.
+
+Solver check: at ss_cold, on the same netlists (commit 261d6b5; no netlist
+changed since), the same decks at reltol 1e-5, vntol 1 nV and abstol
+10 fA gave -8.97, -9.08 and -10.21 dBm at -40, -35 and -25 dBm, against -8.97,
+-9.08 and -10.20 dBm at the sign-off options. The tone levels are checked by
+tests/test_twotone.py: each source's available power is the level that it
+names, and -30 dBm is the model bench's own tone. The intercept script was
+checked on its known answers before (note 18).
+
+Fix: ``make twotone`` now runs tt, ss_cold and ss_hot at seven levels from
+-40 to -20 dBm, four ngspice runs at once, and says at which corners and
+levels the transistors' figure lies below the limit (doc/iip3_transistors.rst,
+commit 3237b2a). The circuit is unchanged. The specification's IIP3 row is
+judged on the model and is met at every corner; the transistors' figure with
+-25 to -22.5 dBm in each tone at ss_cold is 0.2 dB below its limit. Which
+device sets the higher-order products at ss_cold was not isolated.

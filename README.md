@@ -84,9 +84,13 @@ gives every corner.
 | S11 (stretch) | -10 dB max | -11.26 dB | -9.09 dB (ss_hot), missed | -13.03 dB | -10.14 dB (ss_hot) |
 
 The model's IIP3 at ss_cold has the least margin of any row, 0.66 dB
-(doc/design_notes.rst, note 23). The transistors' own two-tone gives -6.00
-dBm at tt and -5.83 dBm at ss_hot against the model's -5.41 and -6.31 dBm
-(`make twotone`, doc/iip3_transistors.rst).
+(doc/design_notes.rst, note 23). The transistors' own two-tone on the
+extracted core (`make twotone` on commit 3237b2a, doc/iip3_transistors.rst)
+gives -5.17 dBm at tt, -8.97 dBm at ss_cold and -6.68 dBm at ss_hot with -40
+dBm in each tone, against the model's -5.41, -9.34 and -6.31 dBm. At ss_cold
+with -25 and -22.5 dBm in each tone it reads -10.20 and -10.18 dBm, 0.2 dB
+below the limit that the model meets: the higher-order products add to the
+third-order ones at those levels (doc/design_notes.rst, note 25).
 
 The drawn core has its own configuration, signoff/lna_core.toml, whose
 `signoff run` gives SIGNOFF PASS: no DRC error in the kit's deck, an LVS match
