@@ -5,37 +5,7 @@
 
 .include benches/board.inc
 
-* 50 ohm source
-RS    port  src   50
-VIN   port  0     dc 0 ac 1
+* full mode
+VLP   lp    0     0
 
-* amplifier enabled
-VPD   pd    0     0
-VFS   fs    0     0
-
-.control
-ac dec 50 100meg 2g
-
-* gain, input pin to loaded output
-let av = db(v(rfout)/v(rfin))
-meas ac gain_db min av from=300meg to=960meg
-meas ac gain_high max av from=300meg to=960meg
-let gain_db = gain_high
-print gain_db
-
-* S11 at the source side of the DC block
-let s11 = db(2*v(src)-1)
-meas ac s11_db max s11 from=300meg to=960meg
-
-* Cx from the admittance at the pin, pad included
-let yin = (v(src)-v(rfin))*(2*pi*frequency*100p*j(1))/v(rfin)
-let cx = imag(yin)/(2*pi*frequency)
-meas ac cx_960 find cx at=960meg
-let cx_pf = cx_960*1e12
-print cx_pf
-
-* curves for the datasheet plots
-set wr_singlescale
-set wr_vecnames
-wrdata ac_curves.dat av s11
-.endc
+.include benches/ac.inc

@@ -8,7 +8,7 @@
 VDD   vdd   0     {vdd}
 
 * macro
-XDUT  rfin  rfout pd  fs  vdd  0  kerf_lna
+XDUT  rfin  rfout pd  fs  lp  vdd  0  kerf_lna
 
 * off-chip DC block and bond pad
 CBLK  src   rfin  100p

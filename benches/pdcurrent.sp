@@ -12,6 +12,7 @@ VIN   port  0     0
 * power-down, as the sequencer holds it
 VPD   pd    0     {vdd}
 VFS   fs    0     {vdd}
+VLP   lp    0     0
 
 .control
 tran 2n 3u

@@ -30,6 +30,9 @@ XBRST rst_n_in vdd vdd 0 sg13g2_buf_1
 VHOLD hold  0     pwl(0 {vdd} 50n {vdd} 50.1n 0)
 XORPD pd    seq_pd hold vdd 0 sg13g2_or2_1
 XORFS fs    seq_fs hold vdd 0 sg13g2_or2_1
+
+* full mode
+VLP   lp    0     0
 CRDY  seq_ready 0 10f
 
 * ----------------------------------------------------------------------------
@@ -38,7 +41,7 @@ CRDY  seq_ready 0 10f
 
 * the same macro and board, never powered down, gives the final gain and bias
 VDDR  vdd_r 0     {vdd}
-XREF  rfin_r rfout_r pd_r fs_r vdd_r 0 kerf_lna
+XREF  rfin_r rfout_r pd_r fs_r lp vdd_r 0 kerf_lna
 RS_R  port_r src_r 50
 VINR  port_r 0    sin(0 6.325m 868meg)
 CBLKR src_r rfin_r 100p

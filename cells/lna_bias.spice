@@ -2,7 +2,7 @@
 * lna_bias.spice  --  beta-multiplier bias, mirrors and filters
 * ============================================================================
 
-.subckt lna_bias vbp vb2 vcas vb3 vbp2 vbp2r pd pd_b vdd vss
+.subckt lna_bias vbp vb2 vcas vb3 vbp2 vbp2r pd pd_b lp_b vdd vss
 
 * ----------------------------------------------------------------------------
 * Beta multiplier
@@ -19,7 +19,16 @@ XMN2  pb   nb   sb   vss  sg13_lv_nmos w=32u l=1u ng=16
 * (+170 ppm/K) gm1 rose with temperature. The rsil share of about a third
 * holds gm1 within a few percent from -40 to 85 C.
 XRBS  sb   sb2  vss  rsil w=0.5u l=61.9u
-XRBP  sb2  vss  vss  rppd w=2u   l=11.4u
+XRBP  sb2  sl   vss  rppd w=2u   l=11.4u
+
+* listen-mode segment of R_B, the same third of rsil, so the PTAT share holds
+* The loop runs in moderate inversion, where its current falls more slowly
+* than 1/R_B^2, so the segment length comes from the loop's simulated current.
+XRLS  sl   sl2  vss  rsil w=0.5u l=50.8u
+XRLP  sl2  vss  vss  rppd w=2u   l=9.35u
+* shorts the segment in full mode; at the foot of R_B its gate sees the whole
+* supply, so its few ohms stay small against R_B at every corner
+XMLS  sl   lp_b vss  vss  sg13_lv_nmos w=80u l=0.13u ng=16
 
 * PMOS half of the loop, wide for a small overdrive, so pb sits high and
 * leaves MN2 and the PMOS mirrors their drain room at 1.08 V

@@ -2,7 +2,7 @@
 * lna_ctrl.spice  --  control buffers and power-down clamps
 * ============================================================================
 
-.subckt lna_ctrl pd_in fs_in pd pd_b fs fs_b vbp vb2 vcas vbp2 vdd vss
+.subckt lna_ctrl pd_in fs_in lp_in pd pd_b fs fs_b lp_b vbp vb2 vcas vbp2 vdd vss
 
 * control buffers
 * drive 2 keeps the edges sharp into the switch and clamp gates
@@ -10,6 +10,11 @@ XBPD  pd   pd_in vdd vss sg13g2_buf_2
 XIPD  pd_b pd    vdd vss sg13g2_inv_2
 XBFS  fs   fs_in vdd vss sg13g2_buf_2
 XIFS  fs_b fs    vdd vss sg13g2_inv_2
+
+* listen-mode select
+* drive 1 is enough for the one R_B switch gate, which settles in nanoseconds
+XBLP  lp   lp_in vdd vss sg13g2_buf_1
+XILP  lp_b lp    vdd vss sg13g2_inv_1
 
 * power-down clamps
 * each holds its line at the rail that turns its devices off
@@ -24,5 +29,6 @@ CWPD  pd   vss  20f
 CWPDB pd_b vss  20f
 CWFS  fs   vss  40f
 CWFSB fs_b vss  40f
+CWLPB lp_b vss  20f
 
 .ends lna_ctrl

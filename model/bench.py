@@ -100,9 +100,10 @@ def transistors(header, netlist):
 .include {netlist}
 {top_level()}
 VDD   vdd   0     {{vdd}}
-XDUT  rfin  rfout pd  fs  vdd  0  kerf_lna
+XDUT  rfin  rfout pd  fs  lp  vdd  0  kerf_lna
 VPD   pd    0     0
 VFS   fs    0     0
+VLP   lp    0     0
 """, ""
 
 
