@@ -37,10 +37,10 @@ XMP2  nb   pb   vdd  vdd  sg13_lv_pmos w=16u  l=1u ng=8
 
 * start-up
 * MS1 is weak and MS2 wide, so st falls as soon as MN1 conducts and MS3 lets
-* go of pb. With MS2 at 2 um, st stayed near 0.4 V at ss_cold and MS3 added
-* to the loop current.
+* go of pb. MS2 is sized for the listen mode at ss_cold, where nb sits lowest:
+* at 8 um st stayed near 0.43 V there and MS3 added to the loop current.
 XMS1  st   pd   vdd  vdd  sg13_lv_pmos w=0.5u l=16u ng=1
-XMS2  st   nb   vss  vss  sg13_lv_nmos w=8u   l=0.13u ng=1
+XMS2  st   nb   vss  vss  sg13_lv_nmos w=24u  l=0.13u ng=3
 XMS3  pb   st   vss  vss  sg13_lv_nmos w=1u   l=0.5u ng=1
 
 * power-down switches
@@ -64,7 +64,13 @@ XMO3  vbp2r pb  vdd  vdd  sg13_lv_pmos w=20u l=1u ng=10
 * At 1.08 V and 85 C rfout leaves the pair only the sum of both saturation
 * voltages, and M2b sits at the edge of triode there.
 XMOC  vcas pb   vdd  vdd  sg13_lv_pmos w=32u l=1u    ng=16
-XMNC  vcas vcas vss  vss  sg13_lv_nmos w=1u  l=0.13u ng=1
+XMNC  vcas vcas sc   vss  sg13_lv_nmos w=1u  l=0.13u ng=1
+* listen-mode step of vcas
+* At half the current the diode's Vgs falls faster than M2b's and left M2a
+* 5 mV from triode at ss_hot. About 50 mV across RCS restores it, where
+* rfout has risen and M2b has room to spare. MCS shorts RCS in full mode.
+XRCS  sc   vss  vss  rsil w=0.5u l=80u
+XMCS  sc   lp_b vss  vss  sg13_lv_nmos w=24u l=0.13u ng=4
 * M2b's gate needs its own AC ground, and 6 pF keeps the diode's noise
 * below 30 MHz, since it reaches rfout through M2a's output conductance
 XCCS  vcas vss  cap_cmim w=63u l=63u
