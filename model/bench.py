@@ -95,7 +95,9 @@ def top_level():
     return "\n".join(lines)
 
 
-def transistors(header, netlist):
+def transistors(header, netlist, listen=False):
+    """The macro enabled, in full mode or with lp high in listen mode."""
+    lp_level = "{vdd}" if listen else "0"
     return f""".include {header}
 .include {netlist}
 {top_level()}
@@ -103,7 +105,7 @@ VDD   vdd   0     {{vdd}}
 XDUT  rfin  rfout pd  fs  lp  vdd  0  kerf_lna
 VPD   pd    0     0
 VFS   fs    0     0
-VLP   lp    0     0
+VLP   lp    0     {lp_level}
 """, ""
 
 
