@@ -36,6 +36,12 @@ let k = (1 - mag(s_1_1)^2 - mag(s_2_2)^2 + mag(delta)^2)/(2*mag(s_1_2*s_2_1))
 let k_min = vecmin(k)
 print k_min
 
+* isolation and output match in the band, worst of each
+let s12 = db(s_1_2)
+let s22 = db(s_2_2)
+meas sp s12_db max s12 from=300meg to=960meg
+meas sp s22_db max s22 from=300meg to=960meg
+
 * S-parameters for the datasheet plots, read by meas/twoport.py
 set wr_singlescale
 set wr_vecnames
