@@ -2,7 +2,7 @@
 * lna_bias.spice  --  beta-multiplier bias, mirrors and filters
 * ============================================================================
 
-.subckt lna_bias vbp vb2 vcas vb3 vbp2 vbp2r pd pd_b lp_b vdd vss
+.subckt lna_bias vbp vb2 vcas vb3 vbp2 vbp2r pd pd_b lp lp_b vdd vss
 
 * ----------------------------------------------------------------------------
 * Beta multiplier
@@ -24,8 +24,8 @@ XRBP  sb2  sl   vss  rppd w=2u   l=11.4u
 * listen-mode segment of R_B, the same third of rsil, so the PTAT share holds
 * The loop runs in moderate inversion, where its current falls more slowly
 * than 1/R_B^2, so the segment length comes from the loop's simulated current.
-XRLS  sl   sl2  vss  rsil w=0.5u l=50.8u
-XRLP  sl2  vss  vss  rppd w=2u   l=9.35u
+XRLS  sl   sl2  vss  rsil w=0.5u l=55.7u
+XRLP  sl2  vss  vss  rppd w=2u   l=10.26u
 * shorts the segment in full mode; at the foot of R_B its gate sees the whole
 * supply, so its few ohms stay small against R_B at every corner
 XMLS  sl   lp_b vss  vss  sg13_lv_nmos w=80u l=0.13u ng=16
@@ -37,8 +37,8 @@ XMP2  nb   pb   vdd  vdd  sg13_lv_pmos w=16u  l=1u ng=8
 
 * start-up
 * MS1 is weak and MS2 wide, so st falls as soon as MN1 conducts and MS3 lets
-* go of pb. MS2 is sized for the listen mode at ss_cold, where nb sits lowest:
-* at 8 um st stayed near 0.43 V there and MS3 added to the loop current.
+* go of pb. MS2 is sized for the listen mode at ss_cold, where nb sits lowest
+* and a narrower MS2 left MS3 adding to the loop current.
 XMS1  st   pd   vdd  vdd  sg13_lv_pmos w=0.5u l=16u ng=1
 XMS2  st   nb   vss  vss  sg13_lv_nmos w=24u  l=0.13u ng=3
 XMS3  pb   st   vss  vss  sg13_lv_nmos w=1u   l=0.5u ng=1
@@ -66,9 +66,9 @@ XMO3  vbp2r pb  vdd  vdd  sg13_lv_pmos w=20u l=1u ng=10
 XMOC  vcas pb   vdd  vdd  sg13_lv_pmos w=32u l=1u    ng=16
 XMNC  vcas vcas sc   vss  sg13_lv_nmos w=1u  l=0.13u ng=1
 * listen-mode step of vcas
-* At half the current the diode's Vgs falls faster than M2b's and left M2a
-* 5 mV from triode at ss_hot. About 50 mV across RCS restores it, where
-* rfout has risen and M2b has room to spare. MCS shorts RCS in full mode.
+* At half the current the diode's Vgs falls faster than M2b's and leaves M2a
+* at the edge of triode. About 50 mV across RCS restores its margin, while
+* rfout rises and M2b has room to spare. MCS shorts RCS in full mode.
 XRCS  sc   vss  vss  rsil w=0.5u l=80u
 XMCS  sc   lp_b vss  vss  sg13_lv_nmos w=24u l=0.13u ng=4
 * M2b's gate needs its own AC ground, and 6 pF keeps the diode's noise
@@ -79,6 +79,12 @@ XCCS  vcas vss  cap_cmim w=63u l=63u
 * its feed sets M1 near 1.8 mA; the stage's drops then leave this feed and M4
 * in saturation at 1.08 V and 85 C
 XMON  vbpr nb   vss  vss  sg13_lv_nmos w=18u l=1u ng=8
+* listen-mode share of the feed
+* M1 keeps about 0.7 of its current in listen mode while the rest halves,
+* because gm1 sets the input match at ss_hot. A longer R_B segment takes the
+* extra current back from the other branches.
+XMONL vbpr nb   sml  vss  sg13_lv_nmos w=9u  l=1u ng=4
+XMML  sml  lp   vss  vss  sg13_lv_nmos w=4u  l=0.13u ng=1
 XM4R  vbpr vbpr s4r  vdd  sg13_lv_pmos w=6u  l=0.13u ng=2
 XR4R  vdd  s4r  vss  rsil w=0.5u l=140u
 

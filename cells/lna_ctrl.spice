@@ -2,7 +2,7 @@
 * lna_ctrl.spice  --  control buffers and power-down clamps
 * ============================================================================
 
-.subckt lna_ctrl pd_in fs_in lp_in pd pd_b fs fs_b lp_b vbp vb2 vcas vbp2 vdd vss
+.subckt lna_ctrl pd_in fs_in lp_in pd pd_b fs fs_b lp lp_b vbp vb2 vcas vbp2 vdd vss
 
 * control buffers
 * drive 2 keeps the edges sharp into the switch and clamp gates
