@@ -19,7 +19,9 @@ XMN2  pb   nb   sb   vss  sg13_lv_nmos w=32u l=1u ng=16
 * (+170 ppm/K) gm1 rose with temperature. The rsil share of about a third
 * holds gm1 within a few percent from -40 to 85 C.
 XRBS  sb   sb2  vss  rsil w=0.5u l=61.9u
-XRBP  sb2  sl   vss  rppd w=2u   l=11.4u
+* shortened by the full-mode switch's few ohms below, which the model's
+* IIP3 at ss_cold showed
+XRBP  sb2  sl   vss  rppd w=2u   l=11.34u
 
 * listen-mode segment of R_B, the same third of rsil, so the PTAT share holds
 * The loop runs in moderate inversion, where its current falls more slowly
@@ -27,8 +29,8 @@ XRBP  sb2  sl   vss  rppd w=2u   l=11.4u
 XRLS  sl   sl2  vss  rsil w=0.5u l=55.7u
 XRLP  sl2  vss  vss  rppd w=2u   l=10.26u
 * shorts the segment in full mode; at the foot of R_B its gate sees the whole
-* supply, so its few ohms stay small against R_B at every corner
-XMLS  sl   lp_b vss  vss  sg13_lv_nmos w=80u l=0.13u ng=16
+* supply, so its on-resistance stays near 3 ohm against R_B at every corner
+XMLS  sl   lp_b vss  vss  sg13_lv_nmos w=160u l=0.13u ng=32
 
 * PMOS half of the loop, wide for a small overdrive, so pb sits high and
 * leaves MN2 and the PMOS mirrors their drain room at 1.08 V
@@ -70,7 +72,7 @@ XMNC  vcas vcas sc   vss  sg13_lv_nmos w=1u  l=0.13u ng=1
 * at the edge of triode. About 50 mV across RCS restores its margin, while
 * rfout rises and M2b has room to spare. MCS shorts RCS in full mode.
 XRCS  sc   vss  vss  rsil w=0.5u l=80u
-XMCS  sc   lp_b vss  vss  sg13_lv_nmos w=24u l=0.13u ng=4
+XMCS  sc   lp_b vss  vss  sg13_lv_nmos w=96u l=0.13u ng=16
 * M2b's gate needs its own AC ground, and 6 pF keeps the diode's noise
 * below 30 MHz, since it reaches rfout through M2a's output conductance
 XCCS  vcas vss  cap_cmim w=63u l=63u
