@@ -53,6 +53,16 @@ let margin_mo2 = @n.xdut.xbias.xmo2.nsg13_lv_pmos[vds]         - @n.xdut.xbias.x
 let margin_mo3 = @n.xdut.xbias.xmo3.nsg13_lv_pmos[vds]         - @n.xdut.xbias.xmo3.nsg13_lv_pmos[vdss]
 print margin_mon margin_mn2 margin_moc margin_mo2 margin_mo3
 
+* start-up sense and the current its device adds to the loop
+let st_v      = v(xdut.xbias.st)
+let i_ms3_ua  = @n.xdut.xbias.xms3.nsg13_lv_nmos[ids]*1e6
+let i_loop_ua = @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids]*1e6
+print st_v i_ms3_ua i_loop_ua
+
+* full-mode switch of the R_B segment, as a resistance
+let r_mls_ohm = @n.xdut.xbias.xmls.nsg13_lv_nmos[vds]/@n.xdut.xbias.xmls.nsg13_lv_nmos[ids]
+print r_mls_ohm
+
 * ----------------------------------------------------------------------------
 * Noise shares
 * ----------------------------------------------------------------------------

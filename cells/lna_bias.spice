@@ -29,7 +29,7 @@ XRBP  sb2  sl   vss  rppd w=2u   l=11.34u
 XRLS  sl   sl2  vss  rsil w=0.5u l=55.7u
 XRLP  sl2  vss  vss  rppd w=2u   l=10.26u
 * shorts the segment in full mode; at the foot of R_B its gate sees the whole
-* supply, so its on-resistance stays near 3 ohm against R_B at every corner
+* supply, so its on-resistance stays a few ohms against R_B at every corner
 XMLS  sl   lp_b vss  vss  sg13_lv_nmos w=160u l=0.13u ng=32
 
 * PMOS half of the loop, wide for a small overdrive, so pb sits high and
