@@ -577,3 +577,103 @@ commit 3237b2a). The circuit is unchanged. The specification's IIP3 row is
 judged on the model and is met at every corner; the transistors' figure with
 -25 to -22.5 dBm in each tone at ss_cold is 0.2 dB below its limit. Which
 device sets the higher-order products at ss_cold was not isolated.
+
+26. Listen-mode segment sized from the square law
+=================================================
+
+The listen mode raises R_B by a series segment of the same rsil and rppd mix,
+shorted by XMLS in full mode. A first segment of 0.6 times R_B's lengths, about
+1.6 times R_B in all, was expected to halve the current. The listen_power
+bench at tt gave 8.73 mW against 15.37 mW in full mode, a ratio of 0.57, and
+a segment of 0.9 gave 7.21 mW and one of 1.2 gave 6.15 mW (``signoff sim
+signoff/kerf_lna.toml listen_power --corner tt``, extracted core, on the
+netlist of commit 5f5ace6 with only the segment's lengths changed).
+
+Cause: the beta multiplier runs in moderate inversion, where its current
+falls more slowly than 1/R_B^2.
+
+Fix: the segment is sized from the simulated current. It is 0.9 times R_B's
+lengths, because the listen-mode share of M1's feed (note 29) adds current
+back, and the mode gives 7.68 mW at tt (commit 5caa72d).
+
+27. Start-up sense left on in listen mode
+=========================================
+
+In listen mode nb falls, and the start-up sense MS2 (8 um) no longer pulled
+st down at ss_cold. The startup bench printed st at 0.43 V after start-up at
+ss_cold in listen mode against 0.03 V in full mode, and the listen-mode
+supply current there was 4.97 mA, of which MS3 fed the loop a share (``signoff
+sim signoff/kerf_lna.toml listen_startup --corner ss_cold``, extracted core,
+commit 5f5ace6).
+
+Cause: MS1 and MS2 were sized for the full-mode nb, with little margin at
+ss_cold (note 17).
+
+Fix: MS2 is 24 um. st sits at 0.20 V at ss_cold in listen mode and 0.006 V in
+full mode, MS3 carries 0.6 nA against the loop's 12.2 uA in listen mode, and
+the listen-mode current at ss_cold is 4.03 mA (startup and probe benches,
+commit beef307, probe on the schematic). The start from the zero-current
+state is run in both modes by the startup and listen_startup benches.
+
+28. M2a at the edge of triode in listen mode
+============================================
+
+The probe bench in listen mode gave M2a a drain margin (vds less vdsat) of
+4.9 mV at ss_hot, 14 mV at tt and 18 mV at ss_cold, against 20 to 30 mV in
+full mode (``signoff sim`` of the probe bench with lp high, schematic, commit
+5f5ace6).
+
+Cause: vcas comes from a minimum-length diode run about six times as dense
+as M2b. At half the current its Vgs falls faster than M2b's, so M2a's drain
+falls with it, while rfout rises and leaves M2b 0.12 V to spare.
+
+Fix: the diode's source returns through XRCS, about 50 mV at the listen-mode
+current, which XMCS shorts in full mode. In listen mode M2a now has 52 mV and
+M2b 73 mV at ss_hot, 38 and 140 mV at ss_cold and 55 and 211 mV at tt; full
+mode keeps 22 and -26 mV at ss_hot as before (design review P2).
+
+29. Listen-mode match at ss_hot
+===============================
+
+With every current halved, listen_ac gave S11 -7.55 dB at ss_hot on the
+joined extraction, and -6.96 dB on signoff's own split extraction (``signoff
+sim`` of listen_ac on signoff/kerf_lna.toml and, with signoff/lna_core.toml's
+split view, on a configuration that includes that file, commit e39a89d).
+gm1 was 11.5 mS there against 17.7 mS in full mode.
+
+Cause: gm1 sets the input resistance, and at half the current the
+input resistance at ss_hot rose towards 90 ohm.
+
+Fix: a listen-mode share of M4's feed (XMONL with its switch XMML) keeps M1
+near 0.7 of its full-mode current, and a longer R_B segment takes the extra
+current back from the other branches. At the same power target S11 at ss_hot
+is -8.86 dB joined and -8.07 dB split, and NF there 3.34 dB against 3.40 dB
+(commit beef307). The cancellation does not depend on gm1.
+
+30. Full-mode IIP3 after the listen-mode switches
+=================================================
+
+With the listen mode built, the model bench gave a full-mode IIP3 of
+-9.38 dBm at ss_cold, against -9.34 dBm on commit bd1b86a, whose margin the
+full mode must keep. The table gives the model bench at ss_cold in full mode
+on each netlist (``signoff sim signoff/kerf_lna.toml model --corner ss_cold``,
+extracted core; commit bd1b86a, then beef307 with the changes named).
+
+========================================================  ==========  ============
+Netlist                                                   IIP3 (dBm)  Power, tt
+========================================================  ==========  ============
+bd1b86a, before the listen mode                           -9.3447     15.49 mW
+beef307 (XMLS 80 um, XMCS 24 um)                          -9.3765     15.43 mW
+beef307, XMCS 96 um                                       -9.3712
+beef307, XMLS 320 um                                      -9.3583
+beef307, MS2 back to 8 um                                 -9.3764
+XMLS 160 um, XMCS 96 um, XRBP 11.37 um                    -9.3473     15.49 mW
+XMLS 160 um, XMCS 96 um, XRBP 11.34 um                    -9.3355     15.52 mW
+========================================================  ==========  ============
+
+Cause: XMLS's on-resistance, near 8 ohm at tt at 80 um, adds to R_B in full
+mode and lowers every current by about 0.4%.
+
+Fix: XMLS is 160 um (3.9 to 5.4 ohm over the corners, probe bench), XMCS
+96 um, and XRBP is shortened from 11.40 to 11.34 um, so the full-mode current
+is back to its old value (commit 5caa72d).
