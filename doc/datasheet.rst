@@ -37,8 +37,8 @@ The signal path and the blocks are shown below.
                                         M5 PMOS source (vbp2, filtered)
 
    lna_core  lna_match and lna_cancel, drawn from the kit's PCells
-   lna_bias  beta multiplier, start-up, mirrors and filters
-   lna_ctrl  kit buffers and power-down clamps, driven by pd and fs
+   lna_bias  beta multiplier with its listen-mode segment, start-up, mirrors and filters
+   lna_ctrl  kit buffers and power-down clamps, driven by pd, fs and lp
    lna_wake  wake-up sequencer (SystemVerilog), outside the macro
 
 The core is 203.9 by 132.7 um (doc/plots/lna_core_layout.png, doc/layout_notes.rst).
@@ -51,7 +51,8 @@ At typical the macro draws 12.9 mA from 1.2 V.
 ========
 
 The macro has the ports below. pd and fs are rail-to-rail levels from the
-sequencer lna_wake, whose own ports follow.
+sequencer lna_wake, whose own ports follow, and lp is a rail-to-rail level
+from the receiver's controller.
 
 =========  =========  =======  ======================================================
 Port       Direction  Domain   Description
@@ -60,6 +61,7 @@ rfin       input      RF       50 ohm input, AC-coupled off chip, DC level 0.48 
 rfout      output     RF       to the mixer input, DC-coupled (section 5)
 pd         input      vdd      power-down, active high
 fs         input      vdd      fast-settle, active high, shorts R2 and R3
+lp         input      vdd      listen mode, active high, halves the supply current
 vdd        supply              1.08 to 1.32 V
 vss        supply              ground
 =========  =========  =======  ======================================================

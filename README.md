@@ -26,8 +26,9 @@ of the matching stage.
 
  lna_core:  lna_match and lna_cancel, drawn (layout/lna_core.py)
  lna_cancel also holds the replicas of M2a and M5 that set vb2 and vbp2.
- lna_bias:  beta multiplier, start-up, mirrors, filters --> vbp vb2 vcas vb3 vbp2
- lna_ctrl:  kit buffers and power-down clamps           <-- pd fs   (from lna_wake)
+ lna_bias:  beta multiplier with its listen-mode segment, start-up, mirrors,
+            filters --> vbp vb2 vcas vb3 vbp2
+ lna_ctrl:  kit buffers and power-down clamps           <-- pd fs (from lna_wake), lp
 ```
 
 The matching stage sets Zin near 1/gm1. M1's drain noise appears at X and Y
@@ -44,6 +45,7 @@ The macro's pins are listed below.
 | rfout | output | RF | output to the mixer input, DC-coupled, 0.35 to 0.62 V over the corners |
 | pd | input | vdd | power-down, active high |
 | fs | input | vdd | fast-settle, active high, shorts R2 and R3 |
+| lp | input | vdd | listen mode, active high, halves the supply current |
 | vdd, vss | supply | | 1.08 to 1.32 V, ground |
 
 ## 2. Results
