@@ -304,16 +304,16 @@ def nf_check(path):
     return noise_figure.nf_at(frequency, noise_figure.noise_figure_db(inoise, RS), F_CHECK)
 
 
-def compare(folder):
-    frequency, a_v, s11 = columns(folder / "ac_in.dat", "frequency", "a_v", "s11")
-    model_frequency, a_v_model, s11_model = columns(folder / "model_ac_in.dat", "frequency", "a_v", "s11")
+def compare(folder, prefix=""):
+    frequency, a_v, s11 = columns(folder / f"{prefix}ac_in.dat", "frequency", "a_v", "s11")
+    model_frequency, a_v_model, s11_model = columns(folder / f"{prefix}model_ac_in.dat", "frequency", "a_v", "s11")
     if not np.allclose(frequency, model_frequency):
         raise BenchError("model and transistor AC grids differ")
 
-    nf_transistors = nf_check(folder / "noise.dat")
-    nf_model = nf_check(folder / "model_noise.dat")
+    nf_transistors = nf_check(folder / f"{prefix}noise.dat")
+    nf_model = nf_check(folder / f"{prefix}model_noise.dat")
 
-    time, v_source, v_out = columns(folder / "model_two.dat", "time", "port", "rfout")
+    time, v_source, v_out = columns(folder / f"{prefix}model_two.dat", "time", "port", "rfout")
     stop = time[-1]
     result = intercept.input_intercept(time, v_source, v_out, *F_TONES, stop - TWO_SPAN, stop)
 
@@ -337,29 +337,44 @@ def signoff_run():
     return Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
 
 
+# file prefix and figure prefix of each mode; the specification's rows read full mode
+MODES = (("", "", False), ("listen_", "listen_", True))
+
+
+def fit_mode(folder, header, netlist, prefix, listen):
+    """Fit one mode's card from its transistor runs, then run the model on it."""
+    simulate(folder, transistors(header, netlist, listen), prefix)
+    card, quality = fit_runs(folder, prefix)
+    card_path = folder / f"kerf_lna_{prefix}fit.mod"
+    card_path.write_text(card.text())
+    simulate(folder, model(card_path), f"{prefix}model_")
+    return card, card_path, quality, compare(folder, prefix)
+
+
+def report(mode, card, card_path, quality, figures, figure_prefix):
+    output_pole = 1 / (2 * np.pi * card.r_out * card.c_out)
+    print(f"{mode} mode, fitted card in {card_path.name}: high-pass {card.f_hp / 1e6:.2f} MHz, "
+          f"pole {card.f_p / 1e9:.2f} GHz, output pole {output_pole / 1e9:.2f} GHz, "
+          f"gain fit rms {quality['gain_rms']:.4f}, noise fit rms {quality['noise_rms']:.4f}")
+    print(f"{mode} mode, k3 {card.k3:.3f} per V^2 from the worse product (lower {quality['k3_low']:.3f}, "
+          f"upper {quality['k3_high']:.3f}), {quality['k3_phase']:.1f} degrees from real")
+    for name, value in figures.items():
+        print(f"{figure_prefix}{name} = {value:.4f}")
+
+
 def main():
     try:
         folder, header, netlist = signoff_run()
         if not OSDI.is_file():
             raise BenchError(f"{OSDI} is missing; run make model")
-        simulate(folder, transistors(header, netlist), "")
-        card, quality = fit_runs(folder)
-        card_path = folder / "kerf_lna_fit.mod"
-        card_path.write_text(card.text())
-        simulate(folder, model(card_path), "model_")
-        figures = compare(folder)
+        results = [(figure_prefix, listen, fit_mode(folder, header, netlist, prefix, listen))
+                   for prefix, figure_prefix, listen in MODES]
     except (BenchError, fit.FitError, MeasureError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
 
-    output_pole = 1 / (2 * np.pi * card.r_out * card.c_out)
-    print(f"fitted card in {card_path.name}: high-pass {card.f_hp / 1e6:.2f} MHz, pole {card.f_p / 1e9:.2f} GHz, "
-          f"output pole {output_pole / 1e9:.2f} GHz, gain fit rms {quality['gain_rms']:.4f}, "
-          f"noise fit rms {quality['noise_rms']:.4f}")
-    print(f"k3 {card.k3:.3f} per V^2 from the worse product (lower {quality['k3_low']:.3f}, "
-          f"upper {quality['k3_high']:.3f}), {quality['k3_phase']:.1f} degrees from real")
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
+    for figure_prefix, listen, (card, card_path, quality, figures) in results:
+        report("listen" if listen else "full", card, card_path, quality, figures, figure_prefix)
     return 0
 
 
