@@ -19,8 +19,8 @@ XMN2  pb   nb   sb   vss  sg13_lv_nmos w=32u l=1u ng=16
 * (+170 ppm/K) gm1 rose with temperature. The rsil share of about a third
 * holds gm1 within a few percent from -40 to 85 C.
 XRBS  sb   sb2  vss  rsil w=0.5u l=61.9u
-* shortened by the full-mode switch's few ohms below, which the model's
-* IIP3 at ss_cold showed
+* shortened by a little more than the full-mode switch's few ohms below, so
+* the full-mode bias does not fall with the listen mode built
 XRBP  sb2  sl   vss  rppd w=2u   l=11.34u
 
 * listen-mode segment of R_B, the same third of rsil, so the PTAT share holds

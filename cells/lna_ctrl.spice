@@ -12,7 +12,7 @@ XBFS  fs   fs_in vdd vss sg13g2_buf_2
 XIFS  fs_b fs    vdd vss sg13g2_inv_2
 
 * listen-mode select
-* drive 1 is enough for the one R_B switch gate, which settles in nanoseconds
+* drive 1 is enough, because the mode switches' gates may take nanoseconds
 XBLP  lp   lp_in vdd vss sg13g2_buf_1
 XILP  lp_b lp    vdd vss sg13g2_inv_1
 
@@ -29,6 +29,7 @@ CWPD  pd   vss  20f
 CWPDB pd_b vss  20f
 CWFS  fs   vss  40f
 CWFSB fs_b vss  40f
+CWLP  lp   vss  20f
 CWLPB lp_b vss  20f
 
 .ends lna_ctrl
