@@ -22,7 +22,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.ticker import NullFormatter, ScalarFormatter  # noqa: E402
 
-from meas import noise_figure, twoport, wake_settle  # noqa: E402
+from meas import mode_settle, noise_figure, twoport, wake_settle  # noqa: E402
 from meas.wrdata import MeasureError, read_table, real_column  # noqa: E402
 
 # ----------------------------------------------------------------------------
@@ -35,12 +35,14 @@ RUNS        = Path("build/signoff")
 LOGS        = Path("build/plots")
 OUT         = Path("doc/plots")
 CORNERS     = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
-SWEEPS      = ("ac", "noise", "sp")
+SWEEPS      = ("ac", "noise", "sp", "listen_ac", "listen_noise")
+TRANSIENTS  = ("wake", "mode")
 BAND        = (300e6, 960e6)
 WIDE        = (100e6, 2e9)
 INPUT_PORT  = 1
 PLOTS       = {name: OUT / f"kerf_lna_{name}.png"
-               for name in ("nf", "gain", "s11", "stability", "wake")}
+               for name in ("nf", "gain", "s11", "stability", "wake",
+                            "listen_nf", "listen_match", "mode")}
 SIZE        = (6.4, 3.6)
 DPI         = 100
 MAX_BYTES   = 100_000
@@ -86,8 +88,11 @@ def drawn_cells():
     return [cell["name"] for cell in cells if cell.get("layout")]
 
 
+# the specification's rows and the project's own listen-mode rows
 def limits():
-    specs = tomllib.loads((ROOT / LIMITS).read_text())["spec"]
+    specs = []
+    for path in (LIMITS, CONFIG):
+        specs += tomllib.loads((ROOT / path).read_text()).get("spec", [])
     return {spec["name"]: spec for spec in specs}
 
 
@@ -100,41 +105,48 @@ def command(bench, corners):
             "-j", "1", "--samples", "0"]
 
 
-# The wake run takes minutes, so it goes alongside the sweeps, one core each.
-def simulate(corners, wake_corner):
+# The wake and mode runs take minutes, so they go alongside the sweeps, one
+# core each.
+def simulate(corners, transient_corner):
     environment = dict(os.environ)
     environment["PATH"] = f"{ROOT / 'build/venv/bin'}:{environment['PATH']}"
     (ROOT / LOGS).mkdir(parents=True, exist_ok=True)
 
-    jobs = [("wake", [wake_corner])] + [(bench, corners) for bench in SWEEPS]
+    jobs = ([(bench, [transient_corner]) for bench in TRANSIENTS]
+            + [(bench, corners) for bench in SWEEPS])
     logs = {bench: ROOT / LOGS / f"{bench}.log" for bench, _ in jobs}
-    print("+", " ".join(command("wake", [wake_corner])), flush=True)
-    with open(logs["wake"], "w") as wake_log:
-        wake = subprocess.Popen(command("wake", [wake_corner]), cwd=ROOT,
-                                env=environment, stdout=wake_log,
-                                stderr=subprocess.STDOUT,
-                                start_new_session=True)
-        try:
-            for bench, chosen in jobs[1:]:
-                print("+", " ".join(command(bench, chosen)), flush=True)
-                result = subprocess.run(command(bench, chosen), cwd=ROOT,
-                                        env=environment, capture_output=True,
-                                        text=True)
-                logs[bench].write_text(result.stdout + result.stderr)
-                sys.stdout.write(result.stdout + result.stderr)
-                if result.returncode != 0:
-                    raise PlotError(f"signoff sim {bench} exited with "
-                                    f"{result.returncode}")
-        except BaseException:
-            # the wake run's own group, ngspice included
-            os.killpg(wake.pid, signal.SIGTERM)
-            wake.wait()
-            raise
-        code = wake.wait()
+    started = {}
+    try:
+        for bench in TRANSIENTS:
+            print("+", " ".join(command(bench, [transient_corner])), flush=True)
+            with open(logs[bench], "w") as log:
+                started[bench] = subprocess.Popen(
+                    command(bench, [transient_corner]), cwd=ROOT,
+                    env=environment, stdout=log, stderr=subprocess.STDOUT,
+                    start_new_session=True)
+        for bench, chosen in jobs[len(TRANSIENTS):]:
+            print("+", " ".join(command(bench, chosen)), flush=True)
+            result = subprocess.run(command(bench, chosen), cwd=ROOT,
+                                    env=environment, capture_output=True,
+                                    text=True)
+            logs[bench].write_text(result.stdout + result.stderr)
+            sys.stdout.write(result.stdout + result.stderr)
+            if result.returncode != 0:
+                raise PlotError(f"signoff sim {bench} exited with "
+                                f"{result.returncode}")
+        codes = {bench: process.wait() for bench, process in started.items()}
+    except BaseException:
+        # each transient run's own group, ngspice included
+        for process in started.values():
+            if process.poll() is None:
+                os.killpg(process.pid, signal.SIGTERM)
+                process.wait()
+        raise
 
-    sys.stdout.write(logs["wake"].read_text())
-    if code != 0:
-        raise PlotError(f"signoff sim wake exited with {code}")
+    for bench, code in codes.items():
+        sys.stdout.write(logs[bench].read_text())
+        if code != 0:
+            raise PlotError(f"signoff sim {bench} exited with {code}")
     return {bench: view(logs[bench]) for bench, _ in jobs}
 
 
@@ -185,25 +197,25 @@ def printed(folder, name, log="run.log"):
 # Curves
 # ----------------------------------------------------------------------------
 
-def noise_curves(corners):
+def noise_curves(corners, bench="noise"):
     curves = {}
     for corner in corners:
-        folder = run_folder("noise", corner)
+        folder = run_folder(bench, corner)
         frequency, inoise = noise_figure.read_noise(folder / "noise_curves.dat")
         nf_db = noise_figure.noise_figure_db(inoise)
         worst = noise_figure.nf_worst(frequency, nf_db, *BAND)
         bench = printed(folder, "nf_db")
         if abs(worst - bench) > NF_AGREE_DB:
-            raise PlotError(f"noise {corner}: the script gives {worst:.4f} dB "
+            raise PlotError(f"{bench} {corner}: the script gives {worst:.4f} dB "
                             f"and the bench {bench:.4f} dB")
         curves[corner] = (frequency, nf_db, worst)
     return curves
 
 
-def gain_curves(corners):
+def gain_curves(corners, bench="ac"):
     curves = {}
     for corner in corners:
-        folder = run_folder("ac", corner)
+        folder = run_folder(bench, corner)
         path = folder / "ac_curves.dat"
         keys, data = read_table(path)
         frequency, gain_db, s11_db = (real_column(path, keys, data, name)
@@ -243,6 +255,15 @@ def wake_record(corner):
     figures = {name: printed(folder, name, "post.log")
                for name in ("gain_settle_us", "bias_settle_us", "ready_us")}
     return record, release, ready, figures
+
+
+def mode_record(corner):
+    folder = run_folder("mode", corner)
+    traces = mode_settle.read_traces(folder)
+    to_listen, to_full, _ = mode_settle.read_settings(folder)
+    figures = {name: printed(folder, name, "post.log")
+               for name in ("settle_us", "full_rfout_v", "listen_rfout_v")}
+    return traces, (to_listen, to_full), figures
 
 
 # ----------------------------------------------------------------------------
@@ -305,16 +326,52 @@ def caption(bench, source, commit, extra=""):
 def plot_nf(curves, rows, source, commit):
     figure, axes = new_plot("Noise figure against a 50 ohm source at 290 K, "
                             "extracted core")
-    for corner, (frequency, nf_db, _) in curves.items():
-        axes.plot(frequency / 1e6, nf_db, color=COLOURS[corner],
-                  linewidth=1.6 if corner == "tt" else 1.0, label=corner)
+    draw_nf(axes, curves)
     mark_limits(axes, (rows["nf"], "--"), (rows["nf_stretch"], ":"))
-    axes.set_xlim(*(f / 1e6 for f in BAND))
-    axes.set_xlabel("Frequency (MHz)", fontsize=8)
-    axes.set_ylabel("NF (dB)", fontsize=8)
     finish(figure, axes, PLOTS["nf"],
            caption("noise", source, commit, "Limit dashed, typical stretch "
                    "goal dotted. NF from meas/noise_figure.py."), commit)
+
+
+def draw_nf(axes, curves):
+    for corner, (frequency, nf_db, _) in curves.items():
+        axes.plot(frequency / 1e6, nf_db, color=COLOURS[corner],
+                  linewidth=1.6 if corner == "tt" else 1.0, label=corner)
+    axes.set_xlim(*(f / 1e6 for f in BAND))
+    axes.set_xlabel("Frequency (MHz)", fontsize=8)
+    axes.set_ylabel("NF (dB)", fontsize=8)
+
+
+def plot_listen_nf(curves, rows, source, commit):
+    figure, axes = new_plot("Noise figure in listen mode, extracted core")
+    draw_nf(axes, curves)
+    mark_limits(axes, (rows["listen_nf"], "--"))
+    finish(figure, axes, PLOTS["listen_nf"],
+           caption("listen_noise", source, commit, "Listen-mode limit "
+                   "dashed. NF from meas/noise_figure.py."), commit)
+
+
+# S11 as the listen_s11 row judges it, behind the board's 100 pF DC block,
+# on the left axis and gain on the right
+def plot_listen_match(curves, rows, source, commit):
+    figure, axes = new_plot("S11 and gain in listen mode, extracted core")
+    mark_band(axes)
+    gain_axes = axes.twinx()
+    for corner, (frequency, gain_db, s11_db, *_) in curves.items():
+        width = 1.6 if corner == "tt" else 1.0
+        axes.plot(frequency / 1e6, s11_db, color=COLOURS[corner],
+                  linewidth=width, label=corner)
+        gain_axes.plot(frequency / 1e6, gain_db, color=COLOURS[corner],
+                       linewidth=width, linestyle=":")
+    mark_limits(axes, (rows["listen_s11"], "--"))
+    frequency_axis(axes, *WIDE)
+    axes.set_ylabel("S11 (dB), solid", fontsize=8)
+    gain_axes.set_ylabel("Gain (dB), dotted", fontsize=8)
+    gain_axes.tick_params(labelsize=8)
+    finish(figure, axes, PLOTS["listen_match"],
+           caption("listen_ac", source, commit, "S11 solid, with its "
+                   "listen-mode limit dashed; gain, rfin pin to loaded "
+                   "rfout, dotted."), commit)
 
 
 def plot_gain(curves, rows, source, commit):
@@ -391,6 +448,29 @@ def plot_wake(record, release, ready, source, commit, corner):
                    "transient."), commit)
 
 
+def plot_mode(traces, changes, source, commit, corner):
+    figure, axes = new_plot(f"Mode change at {corner}, rfout with a -40 dBm "
+                            f"tone, extracted core")
+    time = traces["dut"].time * 1e6
+    for name, colour in (("full", "0.75"), ("listen", "tab:orange")):
+        axes.plot(time, traces[name].vout, color=colour, linewidth=0.3,
+                  label=f"{name}-mode copy", rasterized=True)
+    axes.plot(time, traces["dut"].vout, color="tab:blue", linewidth=0.3,
+              label="rfout", rasterized=True)
+    for at, name in zip(changes, ("lp rises", "lp falls")):
+        axes.axvline(at * 1e6, color="tab:red", linewidth=0.8, linestyle="--")
+        axes.annotate(name, (at * 1e6, 1), xycoords=("data", "axes fraction"),
+                      xytext=(3, -10), textcoords="offset points", fontsize=7,
+                      color="tab:red")
+    axes.set_xlim(time[0], time[-1])
+    axes.set_xlabel("Time (us)", fontsize=8)
+    axes.set_ylabel("rfout (V)", fontsize=8)
+    finish(figure, axes, PLOTS["mode"],
+           caption("mode", source, commit, "The copies are the same macro "
+                   "and board held in each mode, in the same transient."),
+           commit)
+
+
 # ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
@@ -406,6 +486,9 @@ def main():
     ac = gain_curves(CORNERS)
     sp = sp_curves(CORNERS)
     record, release, ready, wake = wake_record("tt")
+    listen_noise = noise_curves(CORNERS, "listen_noise")
+    listen_ac = gain_curves(CORNERS, "listen_ac")
+    traces, changes, mode = mode_record("tt")
 
     (ROOT / OUT).mkdir(parents=True, exist_ok=True)
     plot_nf(noise, rows, sources["noise"], commit)
@@ -413,6 +496,9 @@ def main():
     plot_s11(sp, ac, rows, sources["sp"], commit)
     plot_stability(sp, rows, sources["sp"], commit)
     plot_wake(record, release, ready, sources["wake"], commit, "tt")
+    plot_listen_nf(listen_noise, rows, sources["listen_noise"], commit)
+    plot_listen_match(listen_ac, rows, sources["listen_ac"], commit)
+    plot_mode(traces, changes, sources["mode"], commit, "tt")
 
     # figures read from the curves
     print()
@@ -427,12 +513,20 @@ def main():
     print(f"wake tt: ready {ready * 1e6:.3f} us after release, gain settled "
           f"{wake['gain_settle_us']:.3f} us, bias settled "
           f"{wake['bias_settle_us']:.3f} us")
+    for corner in CORNERS:
+        low, high = listen_ac[corner][4]
+        print(f"listen {corner:8} NF {listen_noise[corner][2]:5.2f} dB, gain "
+              f"{low:6.2f}..{high:5.2f} dB, S11 {listen_ac[corner][3]:7.2f} dB")
+    print(f"mode tt: settled {mode['settle_us']:.3f} us, rfout "
+          f"{mode['full_rfout_v']:.3f} V full, "
+          f"{mode['listen_rfout_v']:.3f} V listen")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (PlotError, MeasureError, wake_settle.MeasureError) as error:
+    except (PlotError, MeasureError, wake_settle.MeasureError,
+            mode_settle.MeasureError) as error:
         print(f"plots: {error}", file=sys.stderr)
         sys.exit(1)
