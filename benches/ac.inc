@@ -35,4 +35,19 @@ print cx_pf
 set wr_singlescale
 set wr_vecnames
 wrdata ac_curves.dat av s11
+
+* coupling corners
+* a sweep of its own, so the datasheet curves above keep their range
+set band = $curplot
+ac dec 50 1meg 300meg
+let av = db(v(rfout)/v(rfin))
+* drop from the band's greatest gain to 30 MHz
+meas ac gain_30_db find av at=30meg
+let lf_drop_db = {$band}.gain_high - gain_30_db
+print lf_drop_db
+
+* composite low -3 dB corner
+* no line uses it, so a corner below the sweep can't void the rows above
+let corner_gain = {$band}.gain_high - 3
+meas ac lf_corner_hz when av=$&corner_gain rise=1
 .endc
