@@ -102,7 +102,7 @@ $(BUILD)/model:
 # VIEW is schematic, extracted or both
 VIEW   ?= both
 
-.PHONY: crossings mismatch-hot twotone
+.PHONY: crossings mismatch-hot twotone compression headroom
 
 crossings: ## ac, noise, sp and probe at the crossings outside CI (VIEW=schematic|extracted|both)
 	$(PYTHON) tools/crossings.py crossings --view $(VIEW)
@@ -112,6 +112,12 @@ mismatch-hot: ## the ten mismatch samples of the noise bench at ss_hot (VIEW as 
 
 twotone: model extracted ## two-tone IIP3 of the transistors at seven tone levels beside the model's, tt, ss_cold and ss_hot (doc/iip3_transistors.rst)
 	$(PYTHON) -m model.twotone record
+
+compression: model extracted ## input 1 dB compression of the transistors at 868 MHz, tt, ss_cold and ss_hot, listen mode at tt (doc/compression.rst)
+	$(PYTHON) -m model.compression record
+
+headroom: model extracted ## core devices' margins and currents under two tones at ss_cold, with drain and bias offsets (doc/iip3_headroom.rst)
+	$(PYTHON) -m model.headroom record
 
 # ----------------------------------------------------------------------------
 # Device figures on the schematic

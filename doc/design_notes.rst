@@ -677,3 +677,144 @@ mode and lowers every current by about 0.4%.
 Fix: XMLS is 160 um (3.9 to 5.4 ohm over the corners, probe bench), XMCS
 96 um, and XRBP is shortened from 11.40 to 11.34 um, so the full-mode current
 is back to its old value (commit 5caa72d).
+
+31. Mode change without the fast-settle hold
+============================================
+
+The listen mode is entered and left by lp alone, and lna_wake applies no
+fast-settle hold to a mode change. The mode bench (benches/mode.sp) switches
+lp at 101 ns and back at 1601 ns under a -40 dBm tone at 868 MHz, and
+compares the macro with two copies of it held in full and in listen mode in
+the same transient. On the extracted core the gain is within 1 dB of its
+final value at most 0.059 us after either change at every corner, and the
+output bias within 2% after at most 0.157 us (ss_hot, listen to full), so
+the mode change meets its 1 us limit without the hold (``signoff sim`` of
+the mode bench at the five corners, commit 060167b). The bias tail follows
+vbp2 and g2, which step by 173 mV and 60 mV at ss_hot and relax in about
+45 ns. The sequencer is therefore unchanged.
+
+32. Checks that the planted faults had passed
+=============================================
+
+rf_half_width (R_F near 480 ohm) and fs3_gate_polarity (FS3's PMOS on fs)
+each left a circuit that met every row of the specification, so both stood
+as listed misses. Two checks now read the properties that they break, at
+nets that keep their names on the schematic and on the extracted core.
+
+The cancel bench injects an AC test current at y (xdut.xcore.y), standing
+for M1's drain noise, and prints its transfer to rfout divided by the signal
+gain from X to rfout and by its own transfer to X, at 300 and 960 MHz. The
+figure is 0 when gm2/gm3 = 1 + R_F/RS and 1 with no cancelling path. The ac
+bench sweeps on from 1 MHz after its band run and prints the drop from the
+band's greatest gain to the gain at 30 MHz, and the composite low -3 dB
+corner.
+
+Clean, on the extracted core, the residue is worst at ss_hot (0.390 and
+0.485 in full mode, 0.435 and 0.553 in listen mode at 300 and 960 MHz) and
+the drop worst at ff_cold (0.23 dB). With rf_half_width the residue at
+960 MHz rises to 0.685 at tt and 1.053 at ss_hot, and with fs3_gate_polarity
+the drop rises to 0.76 to 2.19 dB over the corners (``signoff sim`` of the
+cancel, listen_cancel, ac and listen_ac benches on patched copies of the
+project, rebuilt with ``make all``, on the netlists of commit 5caa72d). The
+bounds sit about 1.35 times over the clean worst residue and at twice the
+clean worst drop.
+
+signoff's goals read only a row's worst figure (spec.NAME), and its faults
+check refused ``fails = "goals"``. The checks are therefore binding rows of
+the project's own, each with a goal on its figure, and the faults name the
+rows: rf_half_width fails cancel_960 and fs3_gate_polarity fails coupling.
+
+33. Follower current sets IIP3 at ss_cold
+=========================================
+
+The transistors' two-tone at ss_cold gives -10.20 dBm with -25 dBm in each
+tone on the extracted core (note 25), and the device that set those products
+was not known. ``make headroom`` (model/headroom.py, doc/iip3_headroom.rst)
+runs the same two-tone at ss_cold with -25 and -40 dBm in each tone, on the
+schematic and with the extracted core, and saves each core device's Vds,
+Vdsat and drain current over the record. It then repeats the run with one
+change at a time in a copy of the netlist. Each device's drain is moved
+100 mV away from its source by a DC source in series, vb3 is raised by
+100 mV, vcas is raised by 50 mV at M2b and both replica cascodes, and
+175 uA is drawn from rfout to vss.
+
+Cause: M3's current, not the headroom of any device. At -25 dBm in each
+tone, M2a's current swings from 3.6 to 9.6 mA about its 6.6 mA, and M3 carries
+that swing from rfout. Its 1.75 mA falls to 0.03 mA at the peaks (0.07 mA on
+the schematic), so the follower nearly cuts off. M2a and M2b enter triode
+at the same peaks (margins of -48 and -93 mV, from +27 and +49 mV at DC), but
+headroom given to them alone does not move the products. The table gives the extracted core
+(``make headroom`` on commit 9140064, ss_cold, IIP3 in dBm available).
+
+======================================  ===========  ===========  =======
+Change (extracted core, ss_cold)        -25 dBm      -40 dBm      I3 (mA)
+======================================  ===========  ===========  =======
+none (as drawn)                         -10.20       -8.96        1.75
+M2b drain 100 mV higher                 -10.19       -8.93        1.80
+vcas 50 mV higher (z2 up, I2 held)      -10.27       -9.21        1.75
+M5 drain 100 mV lower                   -11.07       -9.81        1.61
+175 uA drawn from rfout                 -9.42        -8.17        1.90
+vb3 100 mV higher                       -9.11        -7.87        1.96
+M2a drain 100 mV higher                 -8.49        -7.26        2.42
+======================================  ===========  ===========  =======
+
+The IIP3 rises with I3 at both levels wherever I3 moves by 5% or more, and
+the other changes (the drains of M1, M3, M4 and M2b, and vcas) move it by
+0.21 dB at most. M2a's own offset helps
+only because its output conductance raises I2 by 0.7 mA, which M3 takes up.
+The schematic gives the same order 1 dB higher (-9.18 dBm as drawn,
+-8.46 dBm with the sink).
+
+Fix, not made: more of the current at rfout carried by M3. M5 and M3 both
+feed rfout from vdd and the bias sets I5 as I2 less I3 through the I3/40 that
+it adds at vbp2r, so raising that reference by 10% moves 175 uA at ss_cold
+from M5 to M3 without more supply current (4 uA more in the reference). The
+sink run stands in for that change and clears the -10 dBm limit with -25 dBm
+in each tone by 0.58 dB on the extracted core. It lowers the gain at ss_cold
+by 0.24 dB (15.09 against 15.33 dB at -40 dBm) and moves gm2/gm3 away from
+the cancelling ratio of 6, so the noise figure must be run again before the
+change is taken. Raising vb3 by 100 mV gives 1.1 dB but lifts rfout by 78 mV,
+which the mixer's input range and M5's 0.215 V margin at ff_hot must allow.
+
+34. Compression bench on a known answer
+=======================================
+
+Before the figures of ``make compression`` were trusted, its measurement
+(model/compression.py) was run on tests/cases/compression_cubic.sp, in which
+the source's available voltage drives 5 x - 100 x^3. The input 1 dB
+compression amplitude of that cubic is sqrt(0.145 a/b), 85.15 mV, or
+-11.397 dBm available. The run read a small-signal gain of 13.978 dB
+(13.979 dB expected), an input P1dB of -11.422 dBm and a DC shift of
+4.6 nV. The 0.03 dB comes from the linear interpolation between the -12 and
+-11 dBm levels. On the extracted core at tt, the same bench read 15.84,
+16.12 and 14.53 dB at -30, -15 and -10 dBm, and an input P1dB of
+-10.59 dBm after 0.30 dB of expansion (doc/compression.rst).
+
+35. Known answers of the other new benches
+==========================================
+
+Each new figure was read once on a circuit with a known answer before it
+was trusted.
+
+- S12 and S22 (sp bench): the same lines on 50 ohm in series and 200 ohm in
+  shunt (tests/cases/sp_series_shunt.sp) read -4.861 and -16.902 dB against
+  20 log10(4/7) and 20 log10(1/7), and S11 -10.881 dB against 20 log10(2/7),
+  so a swap of the ports shows (tests/test_sp_lines.py).
+- Cancellation (cancel bench): the bench body around an ideal stage of
+  controlled sources (RS 50 ohm, R_F 250 ohm, gm1 20 mS, gm3 10 mS) read
+  2e-16 at gm2/gm3 = 6 and 0.428571 at a ratio of 3, against 3/7 from
+  |gm3 (1 + R_F/RS) - gm2| / |gm2 + gm3 (gm1 R_F - 1)|
+  (tests/cases/cancel_ideal.sp, cancel_ideal_off.sp). With the board's
+  100 pF block and 200 fF pad the ideal stage leaves 0.062 and 0.047 at 300
+  and 960 MHz, as derived with the source admittance at X, the floor that
+  the board alone sets (a deck run once and not kept).
+- Coupling corner (ac bench): a 20 dB stage with a 10 MHz single-pole
+  high-pass read a drop of 0.4577 dB at 30 MHz, against 10 log10(10/9), and a
+  corner of 10.03 MHz (tests/cases/coupling_highpass.sp).
+- Mode change (mode bench and meas/mode_settle.py): an ideal amplifier whose
+  gain and bias relax exponentially after each change (tests/cases/mode_ideal.sp)
+  read each settling time within one 19.6 ns window of the value computed
+  from its time constants (0.372 against 0.365 us, 0.157 against 0.159 us,
+  0.098 against 0.099 us, 0.568 against 0.559 us).
+
+tests/test_cancel_corner.py and tests/test_mode_settle.py repeat these runs.
