@@ -21,8 +21,8 @@ JUDGED_TT = {
     "schematic": ["tt", "14.89", "15.18", "-11.46", "2.30", "3.70", "1.505", "0.489", "12.91", "none"],
     "extracted": ["tt", "15.12", "15.41", "-13.03", "2.21", "3.94", "1.141", "0.490", "12.91", "none"],
 }
-CORE_TT = ["tt", "22.1", "2.72", "0.371", "0.263", "0.031", "0.112", "0.482", "0.349"]
-BIAS_TT = ["tt", "0.185", "0.373", "0.188", "0.410", "0.540"]
+CORE_TT = ["tt", "22.1", "2.72", "0.371", "0.263", "0.031", "0.111", "0.483", "0.349"]
+BIAS_TT = ["tt", "0.184", "0.373", "0.187", "0.409", "0.540"]
 
 
 @pytest.fixture
@@ -49,7 +49,7 @@ def test_known_schematic_row():
     result = read(CASE, "schematic")
     assert crossings.judged_rows([("tt", result)]) == [JUDGED_TT["schematic"]]
     assert crossings.device_rows([("tt", result)]) == ([CORE_TT], [BIAS_TT])
-    assert crossings.least_margin(result["probe"]) == ("M2A", pytest.approx(0.030516, abs=1e-6))
+    assert crossings.least_margin(result["probe"]) == ("M2A", pytest.approx(0.031082, abs=1e-6))
     assert result["schematic_cells"] == ["lna_core", "lna_bias", "lna_ctrl"]
     assert result["limits"]["gain"] == "at least 12, at most 18 dB"
 
@@ -73,12 +73,12 @@ def test_probe_deck_carries_noise_formula():
     def formula(path):
         return [line.strip() for line in path.read_text().splitlines()
                 if line.startswith(("let source_noise", "let excess"))]
-    assert formula(ROOT / "benches" / "probe.sp") == formula(ROOT / "benches" / "noise.sp")
-    assert len(formula(ROOT / "benches" / "noise.sp")) == 2
+    assert formula(ROOT / "benches" / "probe.inc") == formula(ROOT / "benches" / "noise.inc")
+    assert len(formula(ROOT / "benches" / "noise.inc")) == 2
 
 
 def test_probe_deck_prints_every_figure():
-    deck = (ROOT / "benches" / "probe.sp").read_text()
+    deck = (ROOT / "benches" / "probe.inc").read_text()
     printed = [name for line in deck.splitlines() if line.startswith("print ") for name in line.split()[1:]]
     assert sorted(printed) == sorted(crossings.PROBE_NAMES)
 
@@ -97,8 +97,8 @@ MISSING = [
     ("schematic", "spec/values.csv", "gain,tt,15.17554,dB,schematic\n", ""),
     ("schematic", "spec/ac/tt/run.log", "cx_pf = 1.5053280000e+00\n", ""),
     ("schematic", "spec/sp/tt/run.log", "idd_ma = 1.2909387218e+01\n", ""),
-    ("schematic", "spec/probe/tt/run.log", "gm1_ms = 2.2111781824e+01\n", ""),
-    ("schematic", "spec/probe/tt/run.log", "margin_mo3 = 5.3961117724e-01\n", ""),
+    ("schematic", "spec/probe/tt/run.log", "gm1_ms = 2.2138856084e+01\n", ""),
+    ("schematic", "spec/probe/tt/run.log", "margin_mo3 = 5.4001631595e-01\n", ""),
     ("schematic", "schematic.log", "Not a sign-off. Schematic of lna_core, lna_bias, lna_ctrl;", "Not a sign-off;"),
     ("extracted", "spec/sp/tt/run.log", "rfout_dc = 4.8986751521e-01\n", ""),
     ("extracted", "extracted.log", "Not a sign-off.", "Done."),
@@ -109,8 +109,8 @@ GARBLED = [
     ("schematic", "spec/values.csv", "stability,tt,3.700645892,,schematic", "stability,tt,nan,,schematic"),
     ("schematic", "spec/values.csv", "s11,tt,-11.46024,dB,schematic", "s11,tt,-11.46024"),
     ("schematic", "spec/values.csv", "s11,tt,-11.46024,dB,schematic", "s11,tt,-11.46024,dB,schematic,1"),
-    ("schematic", "spec/probe/tt/run.log", "i3_ma = 2.7158175430e+00", "i3_ma = 2.7158175430e+00 mA"),
-    ("schematic", "spec/probe/tt/run.log", "margin_m2b = 1.1169584627e-01", "margin_m2b = nan"),
+    ("schematic", "spec/probe/tt/run.log", "i3_ma = 2.7220081284e+00", "i3_ma = 2.7220081284e+00 mA"),
+    ("schematic", "spec/probe/tt/run.log", "margin_m2b = 1.1070036141e-01", "margin_m2b = nan"),
     ("schematic", "spec/sp/tt/run.log", "idd_ma = 1.2909387218e+01", "idd_ma = "),
     ("schematic", "spec/table.md", "| met on the schematic |", "| not measured |"),
     ("schematic", "spec/table.md", "| Rollett stability", "| Rollett stab"),

@@ -11,7 +11,7 @@ import pytest
 
 ROOT    = Path(__file__).resolve().parents[1]
 CASES   = ROOT / "tests" / "cases"
-BENCH   = ROOT / "benches" / "noise.sp"
+BENCH   = ROOT / "benches" / "noise.inc"
 FORMULA = ("let source_noise", "let excess", "let nf =")
 FIGURE  = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 

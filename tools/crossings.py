@@ -58,7 +58,9 @@ BIAS_MARGINS = [("margin_mon", "V", "MON"), ("margin_mn2", "V", "MN2"), ("margin
 LEVELS       = [("vcas_dc", "V", "vcas"), ("rfout_dc", "V", "rfout"), ("x_dc", "V", "X"), ("y_dc", "V", "Y")]
 SHARES       = [("share_m1_m4", "", "M1, M4"), ("share_m2a", "", "M2A"), ("share_m3", "", "M3"),
                 ("share_m5", "", "M5"), ("share_rf", "", "R_F")]
-PROBE        = DEVICES + CORE_MARGINS + BIAS_MARGINS + LEVELS + SHARES
+STARTUP      = [("st_v", "V", "st"), ("i_ms3_ua", "uA", "MS3"), ("i_loop_ua", "uA", "MN1"),
+                ("r_mls_ohm", "ohm", "XMLS")]
+PROBE        = DEVICES + CORE_MARGINS + BIAS_MARGINS + LEVELS + SHARES + STARTUP
 PROBE_NAMES  = tuple(name for name, _, _ in PROBE)
 
 # Rows without a limit in the generated configuration, so that signoff runs the
