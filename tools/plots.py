@@ -204,10 +204,10 @@ def noise_curves(corners, bench="noise"):
         frequency, inoise = noise_figure.read_noise(folder / "noise_curves.dat")
         nf_db = noise_figure.noise_figure_db(inoise)
         worst = noise_figure.nf_worst(frequency, nf_db, *BAND)
-        bench = printed(folder, "nf_db")
-        if abs(worst - bench) > NF_AGREE_DB:
+        printed_db = printed(folder, "nf_db")
+        if abs(worst - printed_db) > NF_AGREE_DB:
             raise PlotError(f"{bench} {corner}: the script gives {worst:.4f} dB "
-                            f"and the bench {bench:.4f} dB")
+                            f"and the bench {printed_db:.4f} dB")
         curves[corner] = (frequency, nf_db, worst)
     return curves
 
