@@ -70,7 +70,8 @@ XMNC  vcas vcas sc   vss  sg13_lv_nmos w=1u  l=0.13u ng=1
 * listen-mode step of vcas
 * At half the current the diode's Vgs falls faster than M2b's and leaves M2a
 * at the edge of triode. About 50 mV across RCS restores its margin, while
-* rfout rises and M2b has room to spare. MCS shorts RCS in full mode.
+* rfout rises and M2b has room to spare. MCS shorts RCS in full mode and is
+* wide, because its drop there lifts vcas and takes M2b's margin at ss_hot.
 XRCS  sc   vss  vss  rsil w=0.5u l=80u
 XMCS  sc   lp_b vss  vss  sg13_lv_nmos w=96u l=0.13u ng=16
 * M2b's gate needs its own AC ground, and 6 pF keeps the diode's noise
@@ -84,7 +85,8 @@ XMON  vbpr nb   vss  vss  sg13_lv_nmos w=18u l=1u ng=8
 * listen-mode share of the feed
 * M1 keeps about 0.7 of its current in listen mode while the rest halves,
 * because gm1 sets the input match at ss_hot. A longer R_B segment takes the
-* extra current back from the other branches.
+* extra current back from the other branches. XMONL is half of XMON at the
+* same length so that the two match; its switch drops a few mV at most.
 XMONL vbpr nb   sml  vss  sg13_lv_nmos w=9u  l=1u ng=4
 XMML  sml  lp   vss  vss  sg13_lv_nmos w=4u  l=0.13u ng=1
 XM4R  vbpr vbpr s4r  vdd  sg13_lv_pmos w=6u  l=0.13u ng=2
