@@ -818,3 +818,13 @@ was trusted.
   0.098 against 0.099 us, 0.568 against 0.559 us).
 
 tests/test_cancel_corner.py and tests/test_mode_settle.py repeat these runs.
+
+36. CI stopped on an empty pending list
+=======================================
+
+The first clean-clone run of .ci/run on commit 4cc4c94 passed pytest, the
+testbench and both sign-off runs (SIGNOFF PASS each), then exited 2 while it
+printed the open items. With signoff/pending holding only its comment, grep
+selected no line and returned 1, which ``set -o pipefail`` in tools/kerf.sh
+turned into a failure. The script now prints "none" for an empty list and
+takes grep's status as no failure.

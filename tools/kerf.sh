@@ -78,7 +78,10 @@ run_tests() {
 
     echo
     echo "Open items (signoff/pending):"
-    grep -v '^\s*#' signoff/pending | sed '/^\s*$/d'
+    # grep finds nothing in an empty list, which is no failure
+    local open
+    open=$(grep -v '^\s*#' signoff/pending | sed '/^\s*$/d' || true)
+    echo "${open:-none}"
     return $status
 }
 

@@ -168,7 +168,7 @@ extraction, and the model compiled by OpenVAF) before its work. A bare `make` li
 
 | Command | What it runs |
 |---|---|
-| `make typical` | every ngspice bench once at tt, with `signoff sim` (193 s on a clean clone of commit df36c35 with an empty HOME) |
+| `make typical` | every ngspice bench once at tt, with `signoff sim`, one after another (193 s on a clean clone of commit df36c35, before the listen mode; it has not been timed since, and the mode bench alone takes about 5 minutes at tt) |
 | `make test` | pytest, the sequencer testbench and `signoff run` on each configuration in signoff/ |
 
 Other targets run one job: `make layout`, `make extracted`, `make model`,
