@@ -187,10 +187,17 @@ the core land in build/signoff/lna_core/.
 
 CI runs `.ci/run`, which installs make if it is missing, removes build/, calls
 `make test` with an empty HOME and prints its own wall time as its last line.
-On a clean clone of commit b1b7997 with 8 cores and an empty HOME, CI took
-401 s, of which the spec group of signoff/kerf_lna.toml took 158 s and its
-planted faults 195 s. The wake bench at tt takes about 160 s on one thread
-with the extracted core and is the longest run.
+On a clean clone of commit ba890c5 with 8 cores, an empty HOME and a bare
+environment, CI passed in 1122 s: pytest 297 passed, the testbench 27
+checks, `signoff run signoff/kerf_lna.toml` SIGNOFF PASS (its spec group
+500 s, its planted faults 527 s; the lock item reads not applicable in a
+clone with nothing beside it) and `signoff run signoff/lna_core.toml`
+SIGNOFF PASS. The mode bench at tt takes about 5 minutes on one thread with
+the extracted core and is the longest run. `signoff run
+signoff/kerf_lna.toml --release -j 5` on commit a6e6438, in the working
+checkout with the lock beside it, gave SIGNOFF PASS with every row met and
+every planted fault caught; the netlists, benches and configuration it read
+differ from ba890c5's only by two comment lines in cells/lna_bias.spice.
 
 ## 4. Files
 
