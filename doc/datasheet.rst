@@ -128,7 +128,7 @@ Noise figure at 300 MHz and 960 MHz                                      2.20, 2
 Noise figure, worst of 10 mismatch samples  3.3 dB max   2.50 dB         2.27 dB         noise
 Voltage gain, rfin pin to loaded rfout      12 to 18 dB  14.64-15.06 dB  15.12-15.42 dB  ac
 S11, 300 to 960 MHz, worst                  -7 dB max    -11.26 dB       -13.04 dB       ac
-S12 and S22, 300 to 960 MHz, worst                                       -44.2, -13.0 dB sp
+S12 and S22 in the band, worst (dB)                                      -44.2, -13.0    sp
 Rollett K, 10 MHz to 10 GHz, least          1 min        3.94            3.94            sp
 IIP3, 866 and 870 MHz, from the model       -10 dBm min                  -5.40 dBm       model
 Model against transistors, NF at 868 MHz    0.3 dB max                   0.003 dB        model

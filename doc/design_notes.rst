@@ -803,7 +803,7 @@ was trusted.
 - Cancellation (cancel bench): the bench body around an ideal stage of
   controlled sources (RS 50 ohm, R_F 250 ohm, gm1 20 mS, gm3 10 mS) read
   2e-16 at gm2/gm3 = 6 and 0.428571 at a ratio of 3, against 3/7 from
-  |gm3 (1 + R_F/RS) - gm2| / |gm2 + gm3 (gm1 R_F - 1)|
+  ``|gm3 (1 + R_F/RS) - gm2| / |gm2 + gm3 (gm1 R_F - 1)|``
   (tests/cases/cancel_ideal.sp, cancel_ideal_off.sp). With the board's
   100 pF block and 200 fF pad the ideal stage leaves 0.062 and 0.047 at 300
   and 960 MHz, as derived with the source admittance at X, the floor that
