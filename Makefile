@@ -28,7 +28,7 @@ test: ## set up, then pytest, the logic testbench and signoff run on every confi
 # Builds
 # ----------------------------------------------------------------------------
 
-all: rtl $(BUILD)/lna_wake_tb.vvp extracted model ## build everything that the benches need
+all: rtl $(BUILD)/lna_wake_tb.vvp extracted macro model ## build everything that the benches and checks need
 
 # sequencer for d_cosim
 # ivlng takes the first root module as the device, so -s keeps lna_wake alone.
@@ -51,18 +51,20 @@ clean: ## remove what the builds made
 	rm -f $(BUILD)/lna_wake.vvp $(BUILD)/lna_wake_tb.vvp $(BUILD)/model/kerf_lna.osdi
 
 # ----------------------------------------------------------------------------
-# Drawn core
+# Drawn blocks
 # ----------------------------------------------------------------------------
 
 PYTHON_EXE ?= python3
 PYTHON     ?= python3
 
+LEAVES := lna_core lna_bias lna_ctrl
+
 .PHONY: layout layout-plot extracted
 
-layout: $(BUILD)/gds/lna_core.gds ## draw lna_core from the kit's PCells
+layout: $(LEAVES:%=$(BUILD)/gds/%.gds) ## draw the three leaves from the kit's PCells and cells
 
-$(BUILD)/gds/lna_core.gds: layout/lna_core.py | $(BUILD)/gds
-	$(PYTHON_EXE) layout/lna_core.py $@
+$(BUILD)/gds/%.gds: layout/%.py layout/shapes.py cells/%.spice | $(BUILD)/gds
+	$(PYTHON_EXE) $< $@
 
 # the plot is committed, so it is made on request only
 layout-plot: $(BUILD)/gds/lna_core.gds ## redraw doc/plots/lna_core_layout.png
@@ -71,13 +73,40 @@ layout-plot: $(BUILD)/gds/lna_core.gds ## redraw doc/plots/lna_core_layout.png
 $(BUILD)/gds:
 	mkdir -p $@
 
-# The main configuration simulates the core from this netlist, in which Magic's
-# separate fingers are joined again (tools/merge_fingers.py).
-extracted: $(BUILD)/extracted/lna_core_joined.spice ## extract lna_core and join its fingers
+# The main configuration simulates each leaf from this netlist, in which
+# Magic's separate fingers are joined again (tools/merge_fingers.py).
+extracted: $(LEAVES:%=$(BUILD)/extracted/%_joined.spice) ## extract the three leaves and join their fingers
 
-$(BUILD)/extracted/lna_core_joined.spice: $(BUILD)/gds/lna_core.gds tools/merge_fingers.py cells/lna_core.spice cells/lna_match.spice cells/lna_cancel.spice
-	signoff extract signoff/lna_core.toml lna_core
-	$(PYTHON) tools/merge_fingers.py $(BUILD)/extracted/lna_core.spice $@
+$(BUILD)/extracted/lna_core_joined.spice: cells/lna_match.spice cells/lna_cancel.spice
+
+$(BUILD)/extracted/%_joined.spice: $(BUILD)/gds/%.gds tools/merge_fingers.py cells/%.spice
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) tools/merge_fingers.py $(BUILD)/extracted/$*.spice $@
+
+# ----------------------------------------------------------------------------
+# Macro
+# ----------------------------------------------------------------------------
+
+.PHONY: macro macro-plot macro-pins
+
+macro: $(BUILD)/gds/kerf_lna.gds $(BUILD)/lef/kerf_lna.lef ## place and wire the leaves, write the LEF abstract
+
+$(BUILD)/gds/kerf_lna.gds: layout/kerf_lna.py layout/shapes.py $(LEAVES:%=$(BUILD)/gds/%.gds)
+	$(PYTHON_EXE) layout/kerf_lna.py $@
+
+$(BUILD)/lef/kerf_lna.lef: $(BUILD)/gds/kerf_lna.gds layout/kerf_lna_lef.py | $(BUILD)/lef
+	$(PYTHON_EXE) layout/kerf_lna_lef.py $< kerf_lna $@
+
+# the pin table is committed, so it is made on request only
+macro-pins: $(BUILD)/gds/kerf_lna.gds ## redraw doc/macro_pins.rst, the datasheet's pin table
+	$(PYTHON_EXE) layout/kerf_lna_lef.py $< kerf_lna $(BUILD)/lef/kerf_lna.lef doc/macro_pins.rst
+
+# the plot is committed, so it is made on request only
+macro-plot: $(BUILD)/gds/kerf_lna.gds ## redraw doc/plots/kerf_lna_layout.png
+	$(PYTHON_EXE) layout/plot_layout.py $< doc/plots/kerf_lna_layout.png 1600
+
+$(BUILD)/lef:
+	mkdir -p $@
 
 # ----------------------------------------------------------------------------
 # Verilog-A model

@@ -113,13 +113,4 @@ XRF2  vbp2r vbp2 vss rsil w=0.5u l=70u
 XCF2A vdd  vbp2 cap_cmim w=58u l=58u
 XCF2B vdd  vbp2 cap_cmim w=58u l=58u
 
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-
-CWNB  nb   vss  10f
-CWPB  pb   vss  20f
-CWB2  vb2  vss  30f
-CWCS  vcas vss  30f
-
 .ends lna_bias

@@ -24,12 +24,4 @@ XCBP2 vbp2 pd_b vdd  vdd sg13_lv_pmos w=4u l=0.13u ng=1
 XCB2  vb2  pd   vss  vss sg13_lv_nmos w=2u l=0.13u ng=1
 XCCS  vcas pd   vss  vss sg13_lv_nmos w=1u l=0.13u ng=1
 
-* estimated wire loads
-CWPD  pd   vss  20f
-CWPDB pd_b vss  20f
-CWFS  fs   vss  40f
-CWFSB fs_b vss  40f
-CWLP  lp   vss  20f
-CWLPB lp_b vss  20f
-
 .ends lna_ctrl

@@ -828,3 +828,58 @@ printed the open items. With signoff/pending holding only its comment, grep
 selected no line and returned 1, which ``set -o pipefail`` in tools/kerf.sh
 turned into a failure. The script now prints "none" for an empty list and
 takes grep's status as no failure.
+
+37. Drawn bias block
+====================
+
+lna_bias is drawn by layout/lna_bias.py and checked by
+signoff/lna_bias.toml. Every net of the bias runs on its own Metal4 track in
+a channel between the NMOS and PMOS bands. The one layout failure met was in
+the planted fault startup_device_missing, whose layout hunk leaves MS3 out.
+Without MS3 the NMOS band is shorter, and the Via1 array that joins the vss
+line to the substrate tie ran past the tie's Metal1 (DRC V1.c, two places),
+because the array was bounded by the substrate ring rather than by the
+tie's Metal1. It is now bounded by the Metal1, and the patched copy is
+DRC-clean and matches its patched schematic. R_B is drawn straight in two
+strips, so its four extracted parts keep the schematic's width and length,
+and the loop current at tt reads 42.754 uA on the schematic and on the
+extraction (an operating-point deck that sums MN1's extracted fingers).
+
+38. Control block, first DRC
+============================
+
+The first layout of lna_ctrl failed M2.d on the four clamp gate pads and
+M2.b once at the lp_b port. The single-finger gate pads were 0.26 by
+0.36 um, below the 0.144 um2 least area of Metal2, and were widened to
+0.46 um. The input track of XILP was taken to the south edge together with
+its net's output track and ended 0.19 um from the lp_b port. Only the output
+pin of a net now runs south.
+
+39. Macro LVS, control lines on vss
+===================================
+
+The first macro from layout/kerf_lna.py was DRC-clean, but LVS found 32
+nets in the layout against 42 in the schematic, with every output of the
+control block on vss. The script stacked each of the control block's south
+ports from Metal2 up to Metal3 over the port itself, where the block's
+Metal3 vss bar lies just above the ports, so each stack touched the bar. A
+touch is no spacing error, so DRC passed. Each line now runs down on the
+port's own metal out of the block before its first via, and the macro's LVS
+matches.
+
+40. Wire loads of the drawn leaves
+==================================
+
+The estimated wire loads of lna_bias and lna_ctrl were removed once the
+blocks were drawn, because LVS refuses ideal capacitors and each block's
+extraction now gives its own wiring (796 fF in the bias, 25 fF in the
+control block). The wiring between the leaves is in neither, so the main
+configuration, which simulates the three extracted leaves, sees pd, fs and
+lp with a few fF of the control block's own wiring where the schematic had
+20 to 40 fF. The wiring between the leaves is extracted only in the macro's
+own configuration, signoff/kerf_lna_macro.toml, whose rows run on the whole
+extracted macro. The wake bench, run with ``signoff sim`` on a configuration
+that took lna_ctrl from its extraction and the other leaves from their
+schematics, gave the schematic's settle times at tt and ss_hot (0.215 and
+0.235 us at tt, 0.294 and 0.450 us at ss_hot) on its grid of 17 tone
+periods.

@@ -1,9 +1,9 @@
 .. ============================================================================
-.. layout_notes.rst  --  floorplan, matching and checks of lna_core
+.. layout_notes.rst  --  floorplans, matching and checks of the drawn blocks
 .. ============================================================================
 
 =====================
-lna_core layout notes
+kerf-lna layout notes
 =====================
 
 The drawn core lna_core holds the matching stage and the noise-cancelling
@@ -305,12 +305,120 @@ script.
      - The port line ended before the first replica column.
      - It runs on to the vbp2r line.
 
-8. Open items
+8. lna_bias
+===========
+
+The bias block is drawn by layout/lna_bias.py in 204.0 by 171.8 um, the
+core's width, so that it stands on the core in the macro. A table at the top
+of the script holds each device's sizes, parts and nets, and the script
+stops when that table differs from cells/lna_bias.spice in any device, net
+or size. The block is placed as the table below gives, south to north.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Band
+     - Contents
+   * - vss rail
+     - 2.5 um on Metal3 to Metal5 along the south edge
+   * - NMOS band
+     - MN1 and MN2, MON and MONL, the listen-mode switches MLS, MCS and MML,
+       the start-up devices MS2 and MS3, the power-down switches, inside a
+       ptap ring
+   * - Channel
+     - one Metal4 track per net, which Metal3 risers reach from the
+       transistors and Metal5 drops from the passives
+   * - PMOS band
+     - MP1, MP2 and the mirrors in one NWell with an ntap along its north
+       side, MS1, MQ1, MB3P and M4R beside them
+   * - Passives
+     - CCS at the west, the R_B strips beside it, the filter resistors RF4,
+       RF2, R4R and RCS at the east, 14 um from R_B
+   * - Capacitors
+     - CF2A, CF2B and CF4 in one row under the vdd rail
+   * - vdd rail
+     - 2.5 um on Metal3 to Metal5 along the north edge
+
+The matched rows are read west to east in the order below. Each order is its
+own mirror image, and a dummy closes each end.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 35 45
+
+   * - Row
+     - Order
+     - Parts
+   * - MN1, MN2 (ratio 4)
+     - D B A B B A B D
+     - A: 2 fingers of MN1; B: 4 fingers of MN2
+   * - MON, MONL
+     - D O L O D
+     - O: 4 fingers of MON; L: the 4 fingers of MONL
+   * - PMOS mirrors
+     - D O C P O Q O C O T O C O Q O P C O D
+     - P: MP1; Q: MP2; O: MO2; T: the 10 fingers of MO3; C: MOC
+
+R_B is drawn straight in two strips, RBS and RBP in one and RLS and RLP in
+the other, joined at sl. Each of its four parts is therefore extracted with
+the schematic's width and length, and the loop current at tt reads 42.754 uA
+on the schematic and on the extraction. The filter and replica resistors are
+folded in two or four segments, so both heads of each sit at the foot of
+the block, and the few ohms that each extra segment adds do not matter there.
+
+Every port lies on Metal4 at the block's outline. The core's bias lines vb2,
+vcas, vbp2 and vbp2r leave the west edge low, vbp and vb3 the east edge, and
+pd, pd_b, lp and lp_b enter the west edge higher up. vdd and vss are labelled
+at both ends of their rails.
+
+9. lna_ctrl
+===========
+
+The control block is drawn by layout/lna_ctrl.py in 21.9 by 11.6 um. The six
+kit cells (sg13g2_buf_1, sg13g2_inv_1 and two each of sg13g2_buf_2 and
+sg13g2_inv_2) are copied from the kit's own GDS and abutted in one row, XBLP,
+XILP, XBFS, XIFS, XBPD and XIPD from west to east. The four power-down
+clamps stand east of the row, the NMOS on a ptap and the PMOS in an NWell of
+their own with an ntap. vdd and vss are 2 um Metal3 bars across the block,
+which the row's Metal1 rails and both ties reach through via stacks. The
+inputs pd_in, fs_in and lp_in reach the north edge and the ten other ports
+the south edge, each as a 0.4 by 1 um Metal2 pin.
+
+10. The macro
 =============
 
-The estimated wire loads in the schematics of lna_match and lna_cancel are
-ideal capacitors, which LVS refuses. signoff does not drop them for a drawn
-cell, although the extracted netlist that replaces lna_core in simulation
-holds none of them, so they must be removed from the netlist. The stretch
-S11 of -10 dB is missed at tt with the extracted core (-9.86 dB), mostly
-through the finger-by-finger device form above.
+layout/kerf_lna.py reads the three leaves' GDS and places them as instances
+of the cell kerf_lna: lna_core at the bottom, lna_bias on it, and lna_ctrl
+above the west end of the bias, where it is furthest from X, Y and rfout.
+``make macro`` writes build/gds/kerf_lna.gds and its LEF abstract
+build/lef/kerf_lna.lef (layout/kerf_lna_lef.py), and ``make macro-plot``
+redraws doc/plots/kerf_lna_layout.png.
+
+The bias lines run in Metal3 tracks, ten in a channel along the west side
+and two along the east. Each port reaches its track along its own row on
+Metal2 or Metal4, which cross the tracks, and the control block's ports drop
+in Metal3 to runs of Metal2 between the bias and the control block. The
+script finds every port from the leaf's own pin shapes and stops when a port
+is missing or lies on the wrong edge.
+
+rfout leaves the core's west edge on its 1.2 um Metal2 rail straight to the
+west edge of the macro. rfin is lifted from the end of the X line to a 3 um
+TopMetal2 line that runs to the east edge over the core's east part. The
+script checks that the landing meets no shape of the core on any metal but
+the X line itself. pd, fs and lp leave the control block straight to the
+north edge.
+
+vdd and vss run in 6 um TopMetal1 straps on both sides, vss outermost, from
+the south edge to the north edge, and each leaf's rails are carried out to
+them on their highest metal other than Metal3. Each strap carries a pin at
+both ends.
+
+11. Open items
+==============
+
+The stretch S11 of -10 dB at ss_hot is met on the main configuration's view,
+with Magic's fingers joined, and missed on signoff's own extraction, in which
+every finger is a device (doc/datasheet.rst, section 4.3). Wire resistance
+is not extracted (parasitics "c"), so the TopMetal2 rfin line and the X line
+inside the core add no series resistance in any run.

@@ -1,0 +1,295 @@
+# ============================================================================
+# kerf_lna.py  --  kerf-lna macro from its three drawn leaves
+# ============================================================================
+
+import os
+import sys
+
+import klayout.db as db
+
+from shapes import LAYERS, METALS, PIN, layer, layout, nm, pin, rect, snap, stack, start
+
+top = start("kerf_lna", kit=False)
+
+# ----------------------------------------------------------------------------
+# Floorplan
+# ----------------------------------------------------------------------------
+
+# lna_core at the bottom with rfout on its west edge and rfin inside its east
+# part, lna_bias above it, lna_ctrl above the west end of the bias. The bias
+# lines run in a channel along the west side and a short one along the east.
+LEAVES    = ("lna_core", "lna_bias", "lna_ctrl")
+BLOCK_GAP = 4.0      # between leaves, and from a leaf to a channel track
+STRAP     = 6.0      # TopMetal1 supply straps on the west and east sides
+STRAP_GAP = 2.0
+TRACK     = 0.5      # Metal3 channel tracks
+PITCH     = 1.3
+RUN_PITCH = 1.2      # Metal2 runs between the bias and the control block
+MARGIN    = 4.0      # below the core and above the control block
+RF_WIDTH  = 3.0      # rfin on TopMetal2
+
+# West channel tracks, outermost first. Lines that reach the control block
+# lie outermost, so that the runs between the bias and the control block
+# cross no line that ends lower.
+WEST = ["fs", "fs_b", "pd", "pd_b", "lp", "lp_b", "vbp2", "vcas", "vb2", "vbp2r"]
+EAST = ["vb3", "vbp"]
+
+# the control block's lines to the bias lines of the core, by side
+CTRL_EAST = ["vbp"]
+
+# spacing kept from other shapes of a leaf where a macro wire crosses it
+CLEAR = 0.6
+
+
+# ----------------------------------------------------------------------------
+# Leaves
+# ----------------------------------------------------------------------------
+
+class Leaf:
+    # a leaf read from its GDS, its ports found from its own pin shapes
+
+    def __init__(self, name, folder):
+        options = db.LoadLayoutOptions()
+        options.cell_conflict_resolution = db.LoadLayoutOptions.RenameCell
+        layout.read(os.path.join(folder, name + ".gds"), options)
+        self.cell = layout.cell(name)
+        if self.cell is None:
+            raise ValueError("%s.gds holds no cell %s" % (name, name))
+        box = self.cell.dbbox()
+        self.left, self.bottom, self.width, self.height = box.left, box.bottom, box.width(), box.height()
+        self.ports = {}
+        for metal in METALS:
+            shapes = self.cell.shapes(layout.layer(LAYERS[metal][0], PIN))
+            boxes = [s.dbbox() for s in shapes.each() if s.is_box()]
+            for s in shapes.each():
+                if not s.is_text():
+                    continue
+                point = db.DPoint(s.dtext.x, s.dtext.y)
+                found = [b for b in boxes if b.contains(point)]
+                if not found:
+                    raise ValueError("%s: label %s has no pin box" % (name, s.dtext.string))
+                self.ports.setdefault(s.dtext.string, []).append((metal, found[0]))
+        self.x = self.y = 0.0
+        self.merged = {}
+
+    def place(self, x, y):
+        # x and y of the lower left corner of the leaf's outline
+        self.x, self.y = snap(x - self.left), snap(y - self.bottom)
+        top.insert(db.CellInstArray(self.cell.cell_index(),
+                                    db.Trans(db.Point(nm(self.x), nm(self.y)))))
+
+    def outline(self):
+        return (self.x + self.left, self.y + self.bottom,
+                self.x + self.left + self.width, self.y + self.bottom + self.height)
+
+    def port(self, net, side=None):
+        # the port box on the given side of the outline, in macro coordinates
+        x1, y1, x2, y2 = self.outline()
+        found = []
+        for metal, b in self.ports.get(net, []):
+            box = (self.x + b.left, self.y + b.bottom, self.x + b.right, self.y + b.top)
+            edge = {"west": abs(box[0] - x1), "east": abs(box[2] - x2),
+                    "south": abs(box[1] - y1), "north": abs(box[3] - y2)}
+            if side is None or edge[side] < 0.01:
+                found.append((metal, box))
+        if len(found) != 1:
+            raise ValueError("%s: %d ports %s on side %s" % (self.cell.name, len(found), net, side))
+        return found[0]
+
+    def shapes(self, metal, box):
+        # the leaf's own merged shapes of one metal that come near box
+        if metal not in self.merged:
+            region = db.Region(self.cell.begin_shapes_rec(layer[metal])).merged()
+            self.merged[metal] = region.transformed(db.Trans(db.Point(nm(self.x), nm(self.y))))
+        region = self.merged[metal]
+        near = db.Box(*[nm(v) for v in (box[0] - CLEAR, box[1] - CLEAR, box[2] + CLEAR, box[3] + CLEAR)])
+        return [p for p in region.each() if p.bbox().overlaps(near) or p.bbox().touches(near)]
+
+
+def clear_of(leaf, metal, box, what, own=None):
+    # a macro wire over a leaf meets none of its shapes but its own net's
+    for polygon in leaf.shapes(metal, box):
+        if own is not None and polygon.inside(db.Point(nm(own[0]), nm(own[1]))):
+            continue
+        b = polygon.bbox()
+        raise ValueError("%s: %s meets %s at (%.2f, %.2f, %.2f, %.2f)" % (
+            what, metal, leaf.cell.name, b.left / 1000, b.bottom / 1000, b.right / 1000, b.top / 1000))
+
+
+# ----------------------------------------------------------------------------
+# Channel wiring
+# ----------------------------------------------------------------------------
+
+def stub(metal, box, edge_x, track_x):
+    # From a port on a leaf's west or east edge along its own row to a track,
+    # on Metal2 or Metal4, which cross the Metal3 tracks. A port on another
+    # metal is first stacked up to Metal4.
+    if metal not in ("Metal2", "Metal4"):
+        stack(metal, "Metal4", *box, grid=False)
+        metal = "Metal4"
+    height = max(box[3] - box[1], 0.4)
+    y1 = snap((box[1] + box[3] - height) / 2)
+    y2 = snap(y1 + height)
+    rect(metal, min(edge_x, track_x), y1, max(edge_x, track_x + TRACK), y2)
+    stack(metal, "Metal3", track_x, y1, track_x + TRACK, y2, grid=False)
+    return (y1 + y2) / 2
+
+
+def track(x, y1, y2):
+    rect("Metal3", x, min(y1, y2) - 0.3, x + TRACK, max(y1, y2) + 0.3)
+
+
+def rail(leaf, net, spans, box):
+    # The rail that holds a supply port is carried out from both its ends to
+    # the straps, on its highest metal. A rail on Metal3 alone, which the
+    # tracks use, is first stacked up to Metal5 at its ends.
+    centre = db.Point(nm((box[0] + box[2]) / 2), nm((box[1] + box[3]) / 2))
+    band = db.Box(nm(leaf.x + leaf.left - 50), nm(box[1]), nm(leaf.x + leaf.left + leaf.width + 50), nm(box[3]))
+    for metal in ("Metal5", "Metal4", "Metal2", "Metal1", "Metal3"):
+        held = [p for p in leaf.shapes(metal, box) if p.inside(centre)]
+        if held:
+            break
+    else:
+        raise ValueError("%s: %s port lies on no rail" % (leaf.cell.name, net))
+    bar = (db.Region(held[0]) & db.Region(band)).bbox()
+    x_west, x_east = bar.left / 1000, bar.right / 1000
+    y1, y2 = box[1], box[3]
+    ox1, oy1, ox2, oy2 = leaf.outline()
+    for (x1, x2), end, edge in zip(spans, (x_west, x_east), (ox1, ox2)):
+        inside = (min(end, edge), y1, max(end, edge), y2)
+        wire = metal
+        if metal == "Metal3":
+            lift = (end, y1, end + 1.6, y2) if end == x_west else (end - 1.6, y1, end, y2)
+            for level in ("Metal4", "Metal5"):
+                clear_of(leaf, level, lift, "%s %s rail" % (leaf.cell.name, net))
+            stack("Metal3", "Metal5", *lift, grid=False)
+            wire = "Metal5"
+        if inside[2] - inside[0] > 0.01:
+            clear_of(leaf, wire, inside, "%s %s rail" % (leaf.cell.name, net), own=(end, (y1 + y2) / 2))
+        rect(wire, min(x1, end), y1, max(x2, end), y2)
+        stack(wire, "TopMetal1", x1, y1, x2, y2, grid=False)
+
+
+# ----------------------------------------------------------------------------
+# Macro
+# ----------------------------------------------------------------------------
+
+def build(folder):
+    core, bias, ctrl = (Leaf(name, folder) for name in LEAVES)
+
+    west_x = [STRAP * 2 + STRAP_GAP * 2 + PITCH * i for i in range(len(WEST))]
+    core_x = snap(west_x[-1] + TRACK + BLOCK_GAP)
+    core.place(core_x, MARGIN)
+    c = core.outline()
+    bias.place(core_x, c[3] + BLOCK_GAP)
+    b = bias.outline()
+    right = max(c[2], b[2])
+    east_x = [snap(right + BLOCK_GAP + PITCH * i) for i in range(len(EAST))]
+
+    # runs between the bias and the control block, one Metal2 row per line
+    ctrl_lines = [net for net in WEST if net in ctrl.ports] + \
+                 [net for net in CTRL_EAST if net in ctrl.ports]
+    run_y = {net: snap(b[3] + BLOCK_GAP + RUN_PITCH * i) for i, net in enumerate(ctrl_lines)}
+    ctrl.place(core_x, max(run_y.values()) + BLOCK_GAP)
+    k = ctrl.outline()
+    if max(run_y.values()) + 0.25 > k[1] - 1.5:
+        raise ValueError("runs reach into the control block")
+    width = snap(east_x[-1] + TRACK + BLOCK_GAP + STRAP * 2 + STRAP_GAP * 2)
+    height = snap(k[3] + MARGIN)
+
+    # west channel: stubs from the core's and the bias's west ports
+    reach = {}
+    for net, x in zip(WEST, west_x):
+        ys = []
+        for leaf in (core, bias):
+            if net in leaf.ports:
+                metal, box = leaf.port(net, "west")
+                ys.append(stub(metal, box, box[0], x + TRACK))
+        reach[net] = ys
+
+    # east channel
+    for net, x in zip(EAST, east_x):
+        ys = []
+        for leaf in (core, bias):
+            if net in leaf.ports:
+                metal, box = leaf.port(net, "east")
+                ys.append(stub(metal, box, box[2], x))
+        reach[net] = ys
+
+    # control block's south ports down to their runs, then along to a track
+    tracks = dict(zip(WEST, west_x))
+    tracks.update(zip(EAST, east_x))
+    for net in ctrl_lines:
+        metal, box = ctrl.port(net, "south")
+        cx = snap((box[0] + box[2]) / 2)
+        y = run_y[net]
+        # down on the port's own metal out of the block before the first via,
+        # since the block's rails lie close above its ports
+        drop = snap(k[1] - 1.0)
+        rect(metal, box[0], drop - 0.25, box[2], box[3])
+        if metal != "Metal3":
+            stack(metal, "Metal3", cx - TRACK / 2, drop - 0.25, cx + TRACK / 2, drop + 0.25, grid=False)
+        rect("Metal3", cx - TRACK / 2, y - 0.25, cx + TRACK / 2, drop + 0.25)
+        stack("Metal2", "Metal3", cx - TRACK / 2, y - 0.25, cx + TRACK / 2, y + 0.25, grid=False)
+        x = tracks[net]
+        rect("Metal2", min(x, cx), y - 0.2, max(x + TRACK, cx), y + 0.2)
+        stack("Metal2", "Metal3", x, y - 0.25, x + TRACK, y + 0.25, grid=False)
+        reach[net].append(y)
+
+    for net in WEST + EAST:
+        if len(reach[net]) < 2:
+            raise ValueError("line %s reaches %d leaf" % (net, len(reach[net])))
+        track(tracks[net], min(reach[net]), max(reach[net]))
+
+    # rfout straight out of the west edge
+    metal, box = core.port("rfout", "west")
+    rect(metal, 0.0, box[1], box[0], box[3])
+    pin("rfout", metal, 0.0, box[1], 2.0, box[3])
+
+    # rfin up to TopMetal2 east of the core's port, then out of the east edge
+    metal, box = core.port("rfin")
+    x1, y1 = snap(box[2] - 0.3), snap((box[1] + box[3]) / 2 - RF_WIDTH / 2)
+    landing = (x1, y1, x1 + RF_WIDTH, y1 + RF_WIDTH)
+    for level in METALS[METALS.index(metal) + 1:]:
+        clear_of(core, level, landing, "rfin landing")
+    clear_of(core, metal, landing, "rfin landing", own=((box[0] + box[2]) / 2, (box[1] + box[3]) / 2))
+    stack(metal, "TopMetal2", *landing, grid=False)
+    rect("TopMetal2", landing[0], landing[1], width, landing[3])
+    pin("rfin", "TopMetal2", width - 3.0, landing[1], width, landing[3])
+
+    # pd, fs and lp straight out of the north edge
+    for net, inner in (("pd", "pd_in"), ("fs", "fs_in"), ("lp", "lp_in")):
+        metal, box = ctrl.port(inner, "north")
+        rect(metal, box[0], box[1], box[2], height)
+        pin(net, metal, box[0], height - 1.0, box[2], height)
+
+    # supply straps on both sides, vss outermost
+    straps = {
+        "vss": [(0.0, STRAP), (width - STRAP, width)],
+        "vdd": [(STRAP + STRAP_GAP, 2 * STRAP + STRAP_GAP),
+                (width - 2 * STRAP - STRAP_GAP, width - STRAP - STRAP_GAP)],
+    }
+    for net, spans in straps.items():
+        for x1, x2 in spans:
+            rect("TopMetal1", x1, 0.0, x2, height)
+            pin(net, "TopMetal1", x1, 0.0, x2, 2.0)
+            pin(net, "TopMetal1", x1, height - 2.0, x2, height)
+
+    # every leaf's rails out to the straps of their net
+    for leaf in (core, bias, ctrl):
+        for net, spans in straps.items():
+            bands = {}
+            for metal, b in leaf.ports[net]:
+                box = (leaf.x + b.left, leaf.y + b.bottom, leaf.x + b.right, leaf.y + b.top)
+                bands.setdefault((snap(box[1]), snap(box[3])), box)
+            for box in bands.values():
+                if box[3] - box[1] < 1.6:
+                    raise ValueError("%s: %s port is %.2f um high" % (leaf.cell.name, net, box[3] - box[1]))
+                rail(leaf, net, spans, box)
+    return core, bias, ctrl
+
+
+if __name__ == "__main__":
+    output = sys.argv[1]
+    build(os.path.dirname(output) or ".")
+    layout.write(output)
