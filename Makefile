@@ -103,7 +103,7 @@ macro-pins: $(BUILD)/gds/kerf_lna.gds ## redraw doc/macro_pins.rst, the datashee
 
 # the plot is committed, so it is made on request only
 macro-plot: $(BUILD)/gds/kerf_lna.gds ## redraw doc/plots/kerf_lna_layout.png
-	$(PYTHON_EXE) layout/plot_layout.py $< doc/plots/kerf_lna_layout.png 1600
+	$(PYTHON_EXE) layout/plot_layout.py $< doc/plots/kerf_lna_layout.png 1000
 
 $(BUILD)/lef:
 	mkdir -p $@

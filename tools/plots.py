@@ -56,7 +56,7 @@ K_AGREE     = 1e-4
 COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:red",
            "ff_cold": "tab:cyan", "ff_hot": "tab:orange"}
 FIGURE  = re.compile(r"^(\w+)\s*=\s*(\S+)")
-SUMMARY = re.compile(r"^Not a sign-off\. Schematic of ([\w, ]+); runs in \S+$")
+SUMMARY = re.compile(r"^Not a sign-off\. (?:Schematic of ([\w, ]+)|Extracted netlists); runs in \S+$")
 
 
 class PlotError(Exception):
@@ -150,7 +150,8 @@ def simulate(corners, transient_corner):
     return {bench: view(logs[bench]) for bench, _ in jobs}
 
 
-# signoff's closing line names the blocks that ran from their schematic
+# signoff's closing line names the blocks that ran from their schematic, or
+# says that every block ran from its extraction
 def view(log):
     found = [SUMMARY.match(line.strip())
              for line in log.read_text().splitlines()]
@@ -158,12 +159,14 @@ def view(log):
     if len(found) != 1:
         raise PlotError(f"{log}: {len(found)} lines name the blocks "
                         f"simulated, not one")
-    schematic = [name.strip() for name in found[0].group(1).split(",")]
+    schematic = [name.strip() for name in (found[0].group(1) or "").split(",") if name.strip()]
     drawn = drawn_cells()
     if not drawn or any(name in schematic for name in drawn):
-        raise PlotError(f"{log}: the core ran from its schematic "
+        raise PlotError(f"{log}: a drawn block ran from its schematic "
                         f"(make extracted)")
-    return (f"extracted core ({words(drawn)} from layout, "
+    if not schematic:
+        return f"extracted layout ({words(drawn)} from layout, fingers joined)"
+    return (f"extracted layout ({words(drawn)} from layout, "
             f"{words(schematic)} from schematic)")
 
 
@@ -325,7 +328,7 @@ def caption(bench, source, commit, extra=""):
 
 def plot_nf(curves, rows, source, commit):
     figure, axes = new_plot("Noise figure against a 50 ohm source at 290 K, "
-                            "extracted core")
+                            "extracted layout")
     draw_nf(axes, curves)
     mark_limits(axes, (rows["nf"], "--"), (rows["nf_stretch"], ":"))
     finish(figure, axes, PLOTS["nf"],
@@ -343,7 +346,7 @@ def draw_nf(axes, curves):
 
 
 def plot_listen_nf(curves, rows, source, commit):
-    figure, axes = new_plot("Noise figure in listen mode, extracted core")
+    figure, axes = new_plot("Noise figure in listen mode, extracted layout")
     draw_nf(axes, curves)
     mark_limits(axes, (rows["listen_nf"], "--"))
     finish(figure, axes, PLOTS["listen_nf"],
@@ -354,7 +357,7 @@ def plot_listen_nf(curves, rows, source, commit):
 # S11 as the listen_s11 row judges it, behind the board's 100 pF DC block,
 # on the left axis and gain on the right
 def plot_listen_match(curves, rows, source, commit):
-    figure, axes = new_plot("S11 and gain in listen mode, extracted core")
+    figure, axes = new_plot("S11 and gain in listen mode, extracted layout")
     mark_band(axes)
     gain_axes = axes.twinx()
     for corner, (frequency, gain_db, s11_db, *_) in curves.items():
@@ -375,7 +378,7 @@ def plot_listen_match(curves, rows, source, commit):
 
 
 def plot_gain(curves, rows, source, commit):
-    figure, axes = new_plot("Voltage gain, rfin to loaded rfout, extracted core")
+    figure, axes = new_plot("Voltage gain, rfin to loaded rfout, extracted layout")
     mark_band(axes)
     for corner, (frequency, gain_db, *_) in curves.items():
         axes.plot(frequency / 1e6, gain_db, color=COLOURS[corner],
@@ -391,7 +394,7 @@ def plot_gain(curves, rows, source, commit):
 # the specification row judges, has the board's 100 pF block, so the ac
 # curve at tt is drawn as well.
 def plot_s11(curves, ac_curves, rows, source, commit):
-    figure, axes = new_plot("Input reflection S11, extracted core")
+    figure, axes = new_plot("Input reflection S11, extracted layout")
     mark_band(axes)
     for corner, (network, *_) in curves.items():
         part = network.band(*WIDE)
@@ -411,7 +414,7 @@ def plot_s11(curves, ac_curves, rows, source, commit):
 
 
 def plot_stability(curves, rows, source, commit):
-    figure, axes = new_plot("Rollett stability factor K, extracted core")
+    figure, axes = new_plot("Rollett stability factor K, extracted layout")
     for corner, (network, *_) in curves.items():
         axes.plot(network.frequency / 1e6, network.rollett_k(),
                   color=COLOURS[corner],
@@ -427,7 +430,7 @@ def plot_stability(curves, rows, source, commit):
 
 def plot_wake(record, release, ready, source, commit, corner):
     figure, axes = new_plot(f"Wake-up from power-down at {corner}, "
-                            f"rfout with a -40 dBm tone, extracted core")
+                            f"rfout with a -40 dBm tone, extracted layout")
     time = record.time * 1e6
     axes.plot(time, record.vout_ref, color="0.75", linewidth=0.3,
               label="enabled copy", rasterized=True)
@@ -450,7 +453,7 @@ def plot_wake(record, release, ready, source, commit, corner):
 
 def plot_mode(traces, changes, source, commit, corner):
     figure, axes = new_plot(f"Mode change at {corner}, rfout with a -40 dBm "
-                            f"tone, extracted core")
+                            f"tone, extracted layout")
     time = traces["dut"].time * 1e6
     for name, colour in (("full", "0.75"), ("listen", "tab:orange")):
         axes.plot(time, traces[name].vout, color=colour, linewidth=0.3,
