@@ -56,7 +56,7 @@ K_AGREE     = 1e-4
 COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:red",
            "ff_cold": "tab:cyan", "ff_hot": "tab:orange"}
 FIGURE  = re.compile(r"^(\w+)\s*=\s*(\S+)")
-SUMMARY = re.compile(r"^Not a sign-off\. (?:Schematic of ([\w, ]+)|Extracted netlists); runs in \S+$")
+SUMMARY = re.compile(r"^Not a sign-off\. (?:Schematic of ([\w, ]+)|(?:Extracted|Configured) netlists); runs in \S+$")
 
 
 class PlotError(Exception):
