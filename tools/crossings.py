@@ -21,12 +21,16 @@ CONFIG    = "signoff/kerf_lna.toml"
 LIMITS    = "signoff/kerf_lna.limits.toml"
 OUT       = Path("build/crossings")
 GENERATED = OUT / "kerf_lna_crossings.toml"
-ROWS      = ("gain", "s11", "nf", "stability")
+ROWS      = ("gain", "s11", "nf", "stability", "coupling")
 DOCS      = ("doc/crossings.rst", "doc/mismatch_hot.rst")
 VIEWS     = {"schematic": "Schematic", "extracted": "Extracted layout"}
 
+# bench and row prefix of each mode
+MODES      = {"full": "", "listen": "listen_"}
+MODE_NAMES = {"full": "Full mode", "listen": "Listen mode"}
+
 # The probe bench finds devices by their schematic names, which the extracted
-# core does not keep, so it runs in the schematic view alone.
+# netlists do not keep, so it runs in the schematic view alone.
 BENCHES = {"schematic": ("ac", "noise", "sp", "probe"), "extracted": ("ac", "noise", "sp")}
 PROBE_DECK = "benches/probe.sp"
 
@@ -64,19 +68,38 @@ PROBE        = DEVICES + CORE_MARGINS + BIAS_MARGINS + LEVELS + SHARES + STARTUP
 PROBE_NAMES  = tuple(name for name, _, _ in PROBE)
 
 # Rows without a limit in the generated configuration, so that signoff runs the
-# probe bench once at each corner and again on each mismatch sample.
+# probe benches once at each corner and again on each mismatch sample.
 PROBE_ROWS = {
-    "i3":          "Follower current I3, no limit, schematic only",
-    "i3_mismatch": "Follower current I3, mismatch samples, no limit, schematic only",
+    "i3":                 "Follower current I3, no limit, schematic only",
+    "i3_mismatch":        "Follower current I3, mismatch samples, no limit, schematic only",
+    "listen_i3":          "Follower current I3, listen mode, no limit, schematic only",
+    "listen_i3_mismatch": "Follower current I3, listen mode, mismatch samples, no limit, schematic only",
 }
 
 FIGURE  = re.compile(r"^(\w+)\s*=\s*(\S+)(\s+at=\s*\S+)?$")
 SEED    = re.compile(r"^\.option\s+seed=(\d+)\b", re.MULTILINE)
-SUMMARY = re.compile(r"^Not a sign-off\. Schematic of ([\w, ]+); runs in \S+$")
+STATUS  = re.compile(r"^(met|missed|measured)( on the schematic)?( \(stretch\))?$")
+
+# signoff's closing line of a sim in each view. A configuration of kind models
+# prints "Configured netlists" where other kinds print "Extracted netlists".
+CLOSING   = "Not a sign-off"
+SCHEMATIC = re.compile(r"^Not a sign-off\. Schematic of ([\w, ]+); runs in \S+$")
+EXTRACTED = re.compile(r"^Not a sign-off\. (Configured|Extracted) netlists; runs in \S+$")
+
+# netlist column of values.csv in each view
+NETLISTS = {"schematic": {"schematic"}, "extracted": {"configured", "layout"}}
 
 
 class RunError(Exception):
     pass
+
+
+def bench_names(view, modes=MODES):
+    return [MODES[mode] + bench for mode in modes for bench in BENCHES[view]]
+
+
+def mode_of(row):
+    return "listen" if row.startswith(MODES["listen"]) else "full"
 
 
 # ----------------------------------------------------------------------------
@@ -111,7 +134,7 @@ def printed(log, names):
     return {name: values[0] for name, values in found.items()}
 
 
-def judged(spec):
+def judged(spec, view):
     """Values of each row from values.csv, as (where, value, netlist)."""
     rows = {}
     with open(spec / "values.csv", newline="") as handle:
@@ -122,6 +145,9 @@ def judged(spec):
             value = number(record["value"] or "")
             if value is None or None in record or None in record.values():
                 raise RunError(f"{spec}/values.csv: unparsed line: {record}")
+            if record["netlist"] not in NETLISTS[view]:
+                raise RunError(f"{spec}/values.csv: row {record['row']} ran on the {record['netlist']} "
+                               f"netlist in the {view} view")
             rows.setdefault(record["row"], []).append(
                 (record["where"], value, record["netlist"]))
     return rows
@@ -142,13 +168,46 @@ def verdicts(spec, abouts):
     return result
 
 
-def row_status(verdict, row, spec):
+def parsed_status(status, row, spec, view):
+    """(word, stretch) of a status, whose form must match the view."""
+    match = STATUS.match(status)
+    if not match:
+        raise RunError(f"{spec}: row {row} is {status}")
+    if bool(match.group(2)) != (view == "schematic"):
+        raise RunError(f"{spec}: row {row} is {status} in the {view} view")
+    return match.group(1), bool(match.group(3))
+
+
+def row_status(verdict, row, spec, view):
     if row not in verdict:
         raise RunError(f"{spec}: row {row} has no status")
-    status = verdict[row][1]
-    if not status.startswith(("met on ", "missed on ")):
-        raise RunError(f"{spec}: row {row} is {status}")
-    return status.startswith("met")
+    word, _ = parsed_status(verdict[row][1], row, spec, view)
+    if word == "measured":
+        raise RunError(f"{spec}: row {row} has no limit")
+    return word == "met"
+
+
+def stretch_rows(verdict, mode, spec, view):
+    """Stretch rows of one mode, and those that signoff calls missed."""
+    rows, missed = [], []
+    for row, (_, status) in verdict.items():
+        word, stretch = parsed_status(status, row, spec, view)
+        if stretch and word != "measured" and mode_of(row) == mode:
+            rows.append(row)
+            if word == "missed":
+                missed.append(row)
+    return rows, missed
+
+
+def missed_binding(spec, view):
+    """Rows that gate and were missed, from table.md."""
+    verdict = verdicts(spec, abouts())
+    missed = []
+    for row, (_, status) in verdict.items():
+        word, stretch = parsed_status(status, row, spec, view)
+        if word == "missed" and not stretch:
+            missed.append(row)
+    return missed
 
 
 def only(values, row, where, count, spec):
@@ -168,16 +227,18 @@ def drawn_cells():
 
 
 def check_view(log, view):
-    """Blocks that signoff's output says ran from their schematic, checked against the view."""
-    # values.csv and table.md call every row here schematic, because lna_bias and
-    # lna_ctrl have no layout, so the view is taken from signoff's closing line.
+    """Blocks that signoff's closing line names as run from their schematic, checked against the view."""
     if not log.is_file():
         raise RunError(f"{log}: no signoff output")
-    found = [SUMMARY.match(line.strip()) for line in log.read_text().splitlines()]
-    found = [match for match in found if match]
+    found = [line.strip() for line in log.read_text().splitlines() if line.strip().startswith(CLOSING)]
     if len(found) != 1:
-        raise RunError(f"{log}: {len(found)} lines name the blocks simulated, not one")
-    schematic = [name.strip() for name in found[0].group(1).split(",")]
+        raise RunError(f"{log}: {len(found)} closing lines name the netlists simulated, not one")
+    if match := SCHEMATIC.match(found[0]):
+        schematic = [name.strip() for name in match.group(1).split(",")]
+    elif EXTRACTED.match(found[0]):
+        schematic = []
+    else:
+        raise RunError(f"{log}: unparsed closing line: {found[0]}")
     wrong = [name for name in drawn_cells() if (name in schematic) != (view == "schematic")]
     if wrong:
         other = "schematic" if view == "extracted" else "extracted layout"
@@ -198,67 +259,73 @@ def least_margin(figures):
     return label, figures[name]
 
 
-def read_corner(folder, corner, abouts, view):
-    """One table row from the runs of one view at one corner."""
+def read_corner(folder, corner, abouts, view, mode="full"):
+    """One table row of one mode from the runs of one view at one corner."""
     folder = Path(folder)
     spec = folder / "spec"
+    prefix = MODES[mode]
     schematic = check_view(summary_log(folder), view)
-    values = judged(spec)
+    values = judged(spec, view)
     verdict = verdicts(spec, abouts)
+    names = {row: prefix + row for row in ROWS}
 
-    gain = only(values, "gain", corner, 2, spec)
+    gain = only(values, names["gain"], corner, 2, spec)
     result = {
         "gain_least":    min(gain),
         "gain_greatest": max(gain),
-        "s11":           only(values, "s11", corner, 1, spec)[0],
-        "nf":            only(values, "nf", corner, 1, spec)[0],
-        "k":             only(values, "stability", corner, 1, spec)[0],
+        "s11":           only(values, names["s11"], corner, 1, spec)[0],
+        "nf":            only(values, names["nf"], corner, 1, spec)[0],
+        "k":             only(values, names["stability"], corner, 1, spec)[0],
+        "lf_drop":       only(values, names["coupling"], corner, 1, spec)[0],
     }
-    for bench, names in EXTRAS.items():
-        result.update(printed(spec / bench / corner / "run.log", names))
+    for bench, extras in EXTRAS.items():
+        result.update(printed(spec / (prefix + bench) / corner / "run.log", extras))
     if view == "schematic":
-        result["probe"] = printed(spec / "probe" / corner / "run.log", PROBE_NAMES)
+        result["probe"] = printed(spec / (prefix + "probe") / corner / "run.log", PROBE_NAMES)
 
-    result["missed"] = [row for row in ROWS if not row_status(verdict, row, spec)]
-    result["limits"] = {row: verdict[row][0] for row in ROWS}
+    result["missed"] = [names[row] for row in ROWS if not row_status(verdict, names[row], spec, view)]
+    result["stretch"], result["stretch_missed"] = stretch_rows(verdict, mode, spec, view)
+    result["limits"] = {row: verdict[names[row]][0] for row in ROWS}
     result["schematic_cells"] = schematic
     return result
 
 
-def read_samples(folder, corner, abouts, view, count):
-    """Each mismatch sample of the noise bench at one corner, and the run without."""
+def read_samples(folder, corner, abouts, view, count, mode="full"):
+    """Each mismatch sample of one mode's noise bench at one corner, and the run without."""
     folder = Path(folder)
     spec = folder / "spec"
+    prefix = MODES[mode]
+    row = prefix + "nf_mismatch"
     schematic = check_view(summary_log(folder), view)
-    values = judged(spec)
+    values = judged(spec, view)
     verdict = verdicts(spec, abouts)
 
     samples = []
-    for where, nf, _ in values.get("nf_mismatch", []):
+    for where, nf, _ in values.get(row, []):
         number_text = where.removeprefix(f"{corner} sample ")
         if not number_text.isdigit():
             raise RunError(f"{spec}/values.csv: unparsed place {where}")
-        run = spec / "noise" / f"{corner}_sample_{number_text}"
+        run = spec / (prefix + "noise") / f"{corner}_sample_{number_text}"
         sample = {"sample": int(number_text), "seed": deck_seed(run), "nf": nf}
         sample.update(printed(run / "run.log", SAMPLE_EXTRAS))
 
         # the probe run of a sample must draw the same mismatch as its noise run
         if view == "schematic":
-            probe = spec / "probe" / f"{corner}_sample_{number_text}"
+            probe = spec / (prefix + "probe") / f"{corner}_sample_{number_text}"
             if deck_seed(probe) != sample["seed"]:
                 raise RunError(f"{probe}/run.sp: seed {deck_seed(probe)}, not {sample['seed']} as in {run}")
             sample["probe"] = printed(probe / "run.log", PROBE_NAMES)
         samples.append(sample)
     if len(samples) != count:
-        raise RunError(f"{spec}: {len(samples)} mismatch samples, not {count}")
+        raise RunError(f"{spec}: {len(samples)} mismatch samples of {row}, not {count}")
 
-    nominal = {"nf": only(values, "nf", corner, 1, spec)[0]}
-    nominal.update(printed(spec / "noise" / corner / "run.log", SAMPLE_EXTRAS))
+    nominal = {"nf": only(values, prefix + "nf", corner, 1, spec)[0]}
+    nominal.update(printed(spec / (prefix + "noise") / corner / "run.log", SAMPLE_EXTRAS))
     if view == "schematic":
-        nominal["probe"] = printed(spec / "probe" / corner / "run.log", PROBE_NAMES)
-    met = row_status(verdict, "nf_mismatch", spec)
+        nominal["probe"] = printed(spec / (prefix + "probe") / corner / "run.log", PROBE_NAMES)
+    met = row_status(verdict, row, spec, view)
     ordered = sorted(samples, key=lambda sample: sample["sample"])
-    return ordered, nominal, (verdict["nf_mismatch"][0], met), schematic
+    return ordered, nominal, (verdict[row][0], met), schematic
 
 
 # ----------------------------------------------------------------------------
@@ -274,26 +341,43 @@ def corner_lines(name, process, vdd, temp, passives):
 
 
 def row_lines(name, samples):
-    lines = ["[[spec]]", f'name    = "{name}"', 'figure  = "probe.i3_ma"', 'unit    = "mA"']
+    lines = ["[[spec]]", f'name    = "{name}"', f'figure  = "{MODES[mode_of(name)]}probe.i3_ma"',
+             'unit    = "mA"']
     if samples:
         lines += [f"samples = {samples}"]
     return lines + ["stretch = true", f'about   = "{PROBE_ROWS[name]}"', ""]
 
 
-def mismatch_count():
-    return next(spec["samples"] for spec in tomllib.loads(Path(LIMITS).read_text())["spec"]
-                if spec["name"] == "nf_mismatch")
+def config_specs(path=CONFIG):
+    """Every [[spec]] of a configuration and of the files it includes."""
+    data = tomllib.loads(Path(path).read_text())
+    included = data.get("include", [])
+    specs = []
+    for name in [included] if isinstance(included, str) else included:
+        specs += config_specs(name)
+    return specs + data.get("spec", [])
+
+
+def mismatch_count(mode="full"):
+    row = MODES[mode] + "nf_mismatch"
+    counts = [spec["samples"] for spec in config_specs() if spec["name"] == row]
+    if len(counts) != 1:
+        raise RunError(f"{CONFIG}: {len(counts)} rows named {row}, not one")
+    return counts[0]
 
 
 def crossing_config():
-    """The main configuration with the crossings, the probe bench and its rows added."""
+    """The main configuration with the crossings, the probe benches and their rows added."""
     # Rows such as power are set at tt alone, so the CI corners must stay defined.
     OUT.mkdir(parents=True, exist_ok=True)
     lines = ["# Generated by tools/crossings.py", "", f'include = "{CONFIG}"', ""]
     for crossing in CROSSINGS:
         lines += corner_lines(*crossing)
-    lines += ["[[bench]]", 'name = "probe"', f'deck = "{PROBE_DECK}"', ""]
-    lines += row_lines("i3", None) + row_lines("i3_mismatch", mismatch_count())
+    for mode, prefix in MODES.items():
+        deck = PROBE_DECK.replace("probe.sp", f"{prefix}probe.sp")
+        lines += ["[[bench]]", f'name = "{prefix}probe"', f'deck = "{deck}"', ""]
+    for mode, prefix in MODES.items():
+        lines += row_lines(prefix + "i3", None) + row_lines(prefix + "i3_mismatch", mismatch_count(mode))
     GENERATED.write_text("\n".join(lines))
     run(["signoff", "validate", str(GENERATED)])
     return str(GENERATED)
@@ -312,7 +396,7 @@ def layout_state():
     return None
 
 
-def run(command, log=None):
+def run(command, log=None, codes=(0,)):
     """Run a command, echoing its output, and keep that output in log."""
     print("+", " ".join(command), flush=True)
     with subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True) as process:
@@ -324,8 +408,20 @@ def run(command, log=None):
     if log is not None:
         log.parent.mkdir(parents=True, exist_ok=True)
         log.write_text("".join(output))
-    if process.returncode != 0:
+    if process.returncode not in codes:
         raise RunError(f"{' '.join(command)} exited with {process.returncode}")
+    return process.returncode
+
+
+def explained(code, spec, view, command):
+    """signoff sim exits with 1 for a missed row and for a failed run; only the first is read on."""
+    if code == 1 and not missed_binding(spec, view):
+        raise RunError(f"{' '.join(command)} exited with 1 and missed no row, so a run failed")
+
+
+def simulate(command, out, view):
+    code = run(command, summary_log(out), codes=(0, 1))
+    explained(code, Path(out) / "spec", view, command)
 
 
 def sim_command(config, benches, corner, view, out, samples=None, cores=2):
@@ -343,9 +439,13 @@ def corner_names():
 
 
 def abouts():
-    specs = tomllib.loads(Path(LIMITS).read_text())["spec"]
-    result = {spec["about"]: spec["name"] for spec in specs}
-    result.update({about: name for name, about in PROBE_ROWS.items()})
+    """Row names by the words that table.md prints, for the included limits and the project's own rows."""
+    result = {}
+    pairs = [(spec.get("about", spec["name"]), spec["name"]) for spec in config_specs()]
+    for about, name in pairs + [(about, name) for name, about in PROBE_ROWS.items()]:
+        if result.get(about, name) != name:
+            raise RunError(f"rows {result[about]} and {name} are both called {about}")
+        result[about] = name
     return result
 
 
@@ -353,8 +453,9 @@ def provenance():
     def git(*args):
         return subprocess.run(["git", *args], capture_output=True, text=True, check=True).stdout
     commit = git("rev-parse", "--short=12", "HEAD").strip()
+    # documents and test cases are not read by the runs
     changed = [line[3:] for line in git("status", "--porcelain", "--untracked-files=no").splitlines()
-               if line[3:] not in DOCS]
+               if not line[3:].startswith(("doc/", "tests/"))]
     if changed:
         return f"commit {commit} with uncommitted changes to {', '.join(changed)}"
     return f"commit {commit}"
@@ -396,17 +497,31 @@ def not_run(view, views, state):
     return paragraph(f"Not run, because {reason}.")
 
 
+def listing(names):
+    names = list(names)
+    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
+
+
 def source_sentence(view, schematic):
     """Which netlist each block was simulated from, as signoff's closing line names them."""
     if view == "schematic":
         return f"Every block ({', '.join(schematic)}) is simulated from its schematic (--schematic)."
-    extracted = " and ".join(f"{name} is simulated from its extraction ({path})"
-                             for name, path in drawn_cells().items())
-    return (f"{extracted}, and {' and '.join(schematic)} from their schematics. The extraction is made by "
-            "make all with Magic, capacitance only, and its fingers are joined again by "
-            "tools/merge_fingers.py. signoff's spec/values.csv and spec/table.md call these rows "
-            "schematic too, because lna_bias and lna_ctrl have no layout, so the view is checked against "
-            "the blocks that signoff's output names as simulated from their schematic.")
+    drawn = drawn_cells()
+    paths = listing(f"{name} from {path}" for name, path in drawn.items())
+    text = (f"Every block is simulated from its extraction, {paths}. The extractions are made by make all "
+            "with Magic, capacitance only, and their fingers are joined again by tools/merge_fingers.py. "
+            "The view is checked against signoff's closing line, which names no block as simulated from "
+            "its schematic, and against the netlist and status that spec/values.csv and spec/table.md give "
+            "for each row.")
+    if schematic:
+        text += f" {listing(schematic)} had no layout and ran from the schematic."
+    return text
+
+
+def fixed(value, digits):
+    """A value to so many decimals, without a sign on a rounded zero."""
+    text = f"{value:.{digits}f}"
+    return text[1:] if text.startswith("-") and float(text) == 0 else text
 
 
 def judged_rows(results):
@@ -414,8 +529,8 @@ def judged_rows(results):
     for name, result in results:
         rows.append([name, f"{result['gain_least']:.2f}", f"{result['gain_greatest']:.2f}",
                      f"{result['s11']:.2f}", f"{result['nf']:.2f}", f"{result['k']:.2f}",
-                     f"{result['cx_pf']:.3f}", f"{result['rfout_dc']:.3f}", f"{result['idd_ma']:.2f}",
-                     ", ".join(result["missed"]) or "none"])
+                     fixed(result["lf_drop"], 3), f"{result['cx_pf']:.3f}", f"{result['rfout_dc']:.3f}",
+                     f"{result['idd_ma']:.2f}", ", ".join(result["missed"]) or "none"])
     return rows
 
 
@@ -430,20 +545,71 @@ def device_rows(results):
     return core, bias
 
 
-def worst_sentence(results):
-    def worst(text, key, chooser, digits=2):
-        name, result = chooser(results, key=lambda item: item[1][key])
-        return text.format(f"{result[key]:.{digits}f}", name)
+# worst of each judged figure, as (key, header, chooser, digits)
+WORSTS = [("gain_least", "Gain min (dB)", min, 2), ("gain_greatest", "Gain max (dB)", max, 2),
+          ("s11", "S11 (dB)", max, 2), ("nf", "NF (dB)", max, 2), ("k", "K min", min, 2),
+          ("lf_drop", "LF drop (dB)", max, 3)]
 
-    parts = [worst("the least gain is {} dB ({})", "gain_least", min),
-             worst("the greatest gain {} dB ({})", "gain_greatest", max),
-             worst("the worst S11 {} dB ({})", "s11", max),
-             worst("the worst NF {} dB ({})", "nf", max),
-             worst("the least K {} ({})", "k", min),
-             worst("the greatest Cx {} pF ({})", "cx_pf", max, 3),
-             worst("the least rfout DC level {} V ({})", "rfout_dc", min, 3),
-             worst("the greatest supply current {} mA ({})", "idd_ma", max)]
-    return f"Over all {len(results)} corners {', '.join(parts[:-1])} and {parts[-1]}."
+
+def worst(results, key, chooser):
+    """(corner, value) of the worst corner, picked by chooser."""
+    name, result = chooser(results, key=lambda item: item[1][key])
+    return name, result[key]
+
+
+def missed_places(results):
+    places = {}
+    for name, result in results:
+        for row in result["missed"]:
+            places.setdefault(row, []).append(name)
+    return [f"{row} ({', '.join(names)})" for row, names in places.items()]
+
+
+def summary_rows(results, views):
+    rows = []
+    for view in views:
+        for mode in MODES:
+            picked = [(name, result[mode]) for name, result in results[view]]
+            cells = [f"{fixed(value, digits)} ({name})"
+                     for key, _, chooser, digits in WORSTS for name, value in [worst(picked, key, chooser)]]
+            rows.append([VIEWS[view], mode] + cells
+                        + ["; ".join(missed_places(picked)) or "none"])
+    return rows
+
+
+def worst_sentence(results):
+    def part(text, key, chooser, digits=2):
+        name, value = worst(results, key, chooser)
+        return text.format(fixed(value, digits), name)
+
+    parts = [part("the least gain is {} dB ({})", "gain_least", min),
+             part("the greatest gain {} dB ({})", "gain_greatest", max),
+             part("the worst S11 {} dB ({})", "s11", max),
+             part("the worst NF {} dB ({})", "nf", max),
+             part("the least K {} ({})", "k", min),
+             part("the greatest drop to 30 MHz {} dB ({})", "lf_drop", max, 3),
+             part("the greatest Cx {} pF ({})", "cx_pf", max, 3),
+             part("the least rfout DC level {} V ({})", "rfout_dc", min, 3),
+             part("the greatest supply current {} mA ({})", "idd_ma", max)]
+    text = f"Over all {len(results)} corners {', '.join(parts[:-1])} and {parts[-1]}."
+    missed = missed_places(results)
+    if missed:
+        return text + f" The rows missed are {listing(missed)}."
+    return text + " Every row is met at every corner."
+
+
+def stretch_sentence(results):
+    rows = results[0][1]["stretch"]
+    places = {row: [] for row in rows}
+    for name, result in results:
+        for row in result["stretch_missed"]:
+            places[row].append(name)
+    if not rows:
+        return []
+    if not any(places.values()):
+        return paragraph(f"The stretch rows ({', '.join(rows)}), which gate nothing, are met at every corner.")
+    missed = [f"{row} is missed at {listing(names)}" for row, names in places.items() if names]
+    return paragraph(f"Of the stretch rows, which gate nothing, {listing(missed)}.")
 
 
 def margin_sentence(results):
@@ -457,12 +623,22 @@ def margin_sentence(results):
     return text + " No device has a negative margin at any corner."
 
 
+def mode_sentence(mode):
+    if mode == "full":
+        return "The amplifier runs in full mode (lp low) with the ac, noise and sp benches."
+    return ("The amplifier runs in listen mode (lp high), at half the current, with the listen_ac, "
+            "listen_noise and listen_sp benches.")
+
+
 def write_crossings(views, label, results, limits, commands, seconds, state, made_on):
     corners = [[corner["name"], "CI", corner["process"], f"{corner['vdd']:.2f}", str(corner["temp"]),
                 corner.get("res", "typical")] for corner in ci_corners()]
     corners += [[name, "crossing", process, f"{vdd:.2f}", str(temp), passives or "typical"]
                 for name, process, vdd, temp, passives in CROSSINGS]
-    figures = (("gain", "ac.gain_db"), ("s11", "ac.s11_db"), ("nf", "noise.nf_db"), ("stability", "sp.k_min"))
+    figures = (("gain", "ac.gain_db"), ("s11", "ac.s11_db"), ("nf", "noise.nf_db"), ("stability", "sp.k_min"),
+               ("coupling", "ac.lf_drop_db"))
+    rows = [[MODES[mode] + row, mode, MODES[mode] + figure, limits[mode][row]]
+            for mode in MODES for row, figure in figures]
 
     lines = title("kerf-lna corner crossings", "crossings", label)
     lines += heading("1. Corners")
@@ -470,58 +646,96 @@ def write_crossings(views, label, results, limits, commands, seconds, state, mad
         "kerf-lna is judged in CI at the corners of set CI below, which pair slow devices with wcs passives "
         "and fast devices with bcs passives at the extremes of supply and temperature. The specification's "
         "ranges allow further crossings, which CI does not run. The ac, noise and sp benches, the shortest, "
-        "are run once at each crossing, and at each CI corner for comparison, with the probe bench beside "
-        "them on the schematic. Both sets are listed below, where the passives are the res, cap and hbt "
-        "spread.")
+        "are run once at each crossing in full mode and again in listen mode, and at each CI corner for "
+        "comparison, with the probe bench beside them on the schematic. Both sets are listed below, where "
+        "the passives are the res, cap and hbt spread.")
     lines += table(["Corner", "Set", "Process", "VDD (V)", "Temp (C)", "Passives"], corners)
-    lines += paragraph("The rows judged at each corner and their limits are given below.")
-    lines += table(["Row", "Figure", "Limit"], [[row, figure, limits[row]] for row, figure in figures])
+    lines += paragraph(
+        "The rows judged at each corner and their limits are given below. The listen rows are the "
+        f"project's own, in {CONFIG} beside the included limits.")
+    lines += table(["Row", "Mode", "Figure", "Limit"], rows)
 
     lines += heading("2. Runs")
     lines += paragraph(
         f"This document is generated by tools/crossings.py (make crossings VIEW={label}) on {made_on}. "
         f"The runs took {seconds:.0f} s of wall time on two cores. Every corner is run with the commands "
         f"below, from a configuration made in build/ that includes {CONFIG} and adds the crossings to its "
-        "corners. The CI corners stay in it, because rows such as power are set at tt alone.")
+        "corners. The CI corners stay in it, because rows such as power are set at tt alone. One command "
+        "runs the benches of both modes.")
     lines += literal(commands)
     lines += paragraph(
-        "Gain, S11, NF and K are the values that signoff judged (spec/values.csv), and whether a row is met "
-        "is signoff's status (spec/table.md). Cx, the rfout DC level and the supply current are read from "
-        "the run logs of the ac and sp benches.")
+        "Gain, S11, NF, K and the gain drop from the band's greatest to 30 MHz (LF drop) are the values that "
+        "signoff judged (spec/values.csv), and whether a row is met is signoff's status (spec/table.md). "
+        "Cx, the rfout DC level and the supply current are read from the run logs of the ac and sp benches "
+        "of each mode.")
     lines += paragraph(
-        f"gm1, the follower current I3 and the saturation margins come from the probe bench ({PROBE_DECK}), "
-        "which reads them by device name. The extracted core does not keep the schematic's device names, so "
-        "the probe bench runs in the schematic view only. It is not part of sign-off, and the generated "
-        "configuration adds it with rows that have no limit. A saturation margin is the drain-source "
-        "voltage less the kit's saturation voltage (vdss) at the operating point.")
+        f"gm1, the follower current I3 and the saturation margins come from the probe bench ({PROBE_DECK}) "
+        "and its listen-mode copy (benches/listen_probe.sp), which read them by device name. The extracted "
+        "netlists do not keep the schematic's device names, so the probe benches run in the schematic view "
+        "only. They are not part of sign-off, and the generated configuration adds them with rows that have "
+        "no limit. A saturation margin is the drain-source voltage less the kit's saturation voltage (vdss) "
+        "at the operating point.")
 
-    for index, view in enumerate(VIEWS, start=3):
+    lines += heading("3. Summary")
+    lines += paragraph(
+        "The worst of each judged figure over every corner is given below for each view and mode, with the "
+        "corner where it falls. Gain is the least and greatest from 300 to 960 MHz, S11 and NF are the worst "
+        "in that band and K is the least from 10 MHz to 10 GHz.")
+    lines += table(["View", "Mode"] + [header for _, header, _, _ in WORSTS] + ["Rows missed"],
+                   summary_rows(results, views))
+
+    sections = {view: index for index, view in enumerate(VIEWS, start=4)}
+    for view, index in sections.items():
         lines += heading(f"{index}. {VIEWS[view]}")
         if view not in views:
             lines += not_run(view, label, state)
             continue
-        lines += paragraph(source_sentence(view, results[view][0][1]["schematic_cells"]))
-        lines += paragraph(
-            "The judged figures and the levels read beside them at each corner are given below. Gain is the "
-            "least and greatest from 300 to 960 MHz, S11 and NF are the worst in that band, K is the least "
-            "from 10 MHz to 10 GHz, and Cx is taken at 960 MHz.")
-        lines += table(["Corner", "Gain min (dB)", "Gain max (dB)", "S11 (dB)", "NF (dB)", "K min",
-                        "Cx (pF)", "rfout DC (V)", "IDD (mA)", "Rows missed"], judged_rows(results[view]))
-        lines += paragraph(worst_sentence(results[view]))
+        lines += paragraph(source_sentence(view, results[view][0][1]["full"]["schematic_cells"]))
         if view != "schematic":
             lines += paragraph("gm1, I3 and the saturation margins are not given for this view, because the "
-                               "probe bench reads them by device name. They are given for the schematic "
-                               "in section 3.")
-            continue
-        core, bias = device_rows(results[view])
-        lines += paragraph("gm1, I3 and the saturation margins of the core devices, from the probe bench, "
-                           "are given below.")
-        lines += table(["Corner", "gm1 (mS)", "I3 (mA)"] + [f"{name} (V)" for _, _, name in CORE_MARGINS], core)
-        lines += paragraph("The saturation margins of the bias devices that feed the core are given below.")
-        lines += table(["Corner"] + [f"{name} (V)" for _, _, name in BIAS_MARGINS], bias)
-        lines += paragraph(margin_sentence(results[view]))
+                               "probe benches read them by device name. They are given for the schematic "
+                               f"in section {sections['schematic']}.")
+        for number, mode in enumerate(MODES, start=1):
+            picked = [(name, result[mode]) for name, result in results[view]]
+            lines += heading(f"{index}.{number}. {MODE_NAMES[mode]}", "~")
+            lines += paragraph(
+                f"{mode_sentence(mode)} The judged figures and the levels read beside them at each corner "
+                "are given below. Cx is taken at 960 MHz.")
+            lines += table(["Corner", "Gain min (dB)", "Gain max (dB)", "S11 (dB)", "NF (dB)", "K min",
+                            "LF drop (dB)", "Cx (pF)", "rfout DC (V)", "IDD (mA)", "Rows missed"],
+                           judged_rows(picked))
+            lines += paragraph(worst_sentence(picked))
+            lines += stretch_sentence(picked)
+            if view != "schematic":
+                continue
+            core, bias = device_rows(picked)
+            lines += paragraph("gm1, I3 and the saturation margins of the core devices, from the probe bench, "
+                               "are given below.")
+            lines += table(["Corner", "gm1 (mS)", "I3 (mA)"] + [f"{name} (V)" for _, _, name in CORE_MARGINS],
+                           core)
+            lines += paragraph("The saturation margins of the bias devices that feed the core are given below.")
+            lines += table(["Corner"] + [f"{name} (V)" for _, _, name in BIAS_MARGINS], bias)
+            lines += paragraph(margin_sentence(picked))
 
     Path(DOCS[0]).write_text("\n".join(lines).rstrip() + "\n")
+
+
+def spread_of(samples, key):
+    values = [key(sample) if callable(key) else sample[key] for sample in samples]
+    return min(values), max(values), statistics.mean(values), statistics.stdev(values)
+
+
+def mismatch_summary(results, views):
+    rows = []
+    for view in views:
+        for mode in MODES:
+            samples, nominal, (limit, met), _ = results[view][mode]
+            worst_sample = max(samples, key=lambda sample: sample["nf"])
+            _, _, mean, sigma = spread_of(samples, "nf")
+            rows.append([VIEWS[view], mode, MODES[mode] + "nf_mismatch", limit, f"{worst_sample['nf']:.3f}",
+                         str(worst_sample["sample"]), f"{mean:.3f}", f"{sigma:.3f}", f"{nominal['nf']:.3f}",
+                         "met" if met else "missed"])
+    return rows
 
 
 def write_mismatch(views, label, results, commands, seconds, state, made_on):
@@ -532,37 +746,50 @@ def write_mismatch(views, label, results, commands, seconds, state, made_on):
     lines = title("kerf-lna mismatch at ss_hot", "mismatch-hot", label)
     lines += heading("1. Runs")
     lines += paragraph(
-        "CI samples mismatch ten times at tt on the noise figure, with fixed seeds, because I3 and the "
-        "cancellation ratio depend on matching. The same ten samples are run once outside CI at ss_hot "
-        "(ss, 1.08 V, 85 C, wcs passives), where the noise figure has the least margin.")
+        "CI samples mismatch ten times at tt on the noise figure in each mode (rows nf_mismatch and "
+        "listen_nf_mismatch), with fixed seeds, because I3 and the cancellation ratio depend on matching. "
+        "The same ten samples of each mode are run once outside CI at ss_hot (ss, 1.08 V, 85 C, wcs "
+        "passives), where the noise figure has the least margin.")
     lines += paragraph(
         f"This document is generated by tools/crossings.py (make mismatch-hot VIEW={label}) on "
         f"{made_on}. The runs took {seconds:.0f} s of wall time on two cores, with the commands below, "
-        "which run the samples of the nf_mismatch row at ss_hot in place of tt. The configuration is the "
-        f"one that make crossings generates in build/, which includes {CONFIG}.")
+        "which run the samples of both rows at ss_hot in place of tt. The configuration is the one that "
+        f"make crossings generates in build/, which includes {CONFIG}.")
     lines += literal(commands)
     lines += paragraph(
         "The worst NF in band of each sample is the value that signoff judged (spec/values.csv). NF at 300 "
         "and 960 MHz are read from each sample's run log, and the seed from its deck.")
     lines += paragraph(
-        f"I3 and the saturation margins are read by device name in the probe bench ({PROBE_DECK}), so I3 "
-        "for each sample can only come from the schematic view. The generated configuration gives the probe "
-        "bench a row without a limit with as many samples as nf_mismatch, so each sample of the probe bench "
-        "runs with the seed of the noise sample of the same number, which tools/crossings.py checks. The "
-        "least margin is that of the device nearest to triode among M1, M4, M2A, M2B, M3, M5 and the bias "
-        "devices MON, MN2, MOC, MO2 and MO3.")
+        f"I3 and the saturation margins are read by device name in the probe bench ({PROBE_DECK}) and its "
+        "listen-mode copy (benches/listen_probe.sp), so I3 for each sample can only come from the schematic "
+        "view. The generated configuration gives each probe bench a row without a limit with as many "
+        "samples as the noise row of its mode, so each sample of a probe bench runs with the seed of the "
+        "noise sample of the same number, which tools/crossings.py checks. The least margin is that of the "
+        "device nearest to triode among M1, M4, M2A, M2B, M3, M5 and the bias devices MON, MN2, MOC, MO2 "
+        "and MO3.")
     if len(views) > 1:
         lines += paragraph(
-            "A seed does not give the same draw in the two views, because the extracted netlist holds the "
+            "A seed does not give the same draw in the two views, because the extracted netlists hold the "
             "devices in another order, so the samples of the two views compare by their spread alone.")
 
-    for index, view in enumerate(VIEWS, start=2):
+    lines += heading("2. Summary")
+    lines += paragraph(
+        "The worst sample of each view and mode is given below beside the mean and sigma over the samples "
+        "and the ss_hot run without mismatch (nominal). Sigma is the sample standard deviation.")
+    lines += table(["View", "Mode", "Row", "Limit", "Worst (dB)", "Sample", "Mean (dB)", "Sigma (dB)",
+                    "Nominal (dB)", "Status"], mismatch_summary(results, views))
+
+    sections = {view: index for index, view in enumerate(VIEWS, start=3)}
+    for view, index in sections.items():
         lines += heading(f"{index}. {VIEWS[view]}")
         if view not in views:
             lines += not_run(view, label, state)
             continue
-        samples, nominal, (limit, met), schematic = results[view]
-        lines += paragraph(source_sentence(view, schematic))
+        lines += paragraph(source_sentence(view, results[view]["full"][3]))
+        if view != "schematic":
+            lines += paragraph("I3 and the saturation margins are not given for this view, because the probe "
+                               "benches read them by device name. They are given for the schematic in "
+                               f"section {sections['schematic']}.")
         columns = list(figures) + (list(probed) if view == "schematic" else [])
 
         def cells(run):
@@ -571,40 +798,40 @@ def write_mismatch(views, label, results, commands, seconds, state, made_on):
                 values += [f"{read(run):.3f}" for _, read in probed] + [least_margin(run["probe"])[0]]
             return values
 
-        header = ["Sample", "Seed"] + [name for name, _ in columns] + (["Device"] if view == "schematic" else [])
-        rows = [[str(sample["sample"]), str(sample["seed"])] + cells(sample) for sample in samples]
-        rows.append(["nominal", ""] + cells(nominal))
-        what = ("The noise figure, follower current and least saturation margin of each sample are"
-                if view == "schematic" else "The noise figure of each sample is")
-        lines += paragraph(f"{what} given below. The last line is the ss_hot run without mismatch.")
-        lines += table(header, rows)
+        for number, mode in enumerate(MODES, start=1):
+            samples, nominal, (limit, met), _ = results[view][mode]
+            row = MODES[mode] + "nf_mismatch"
+            lines += heading(f"{index}.{number}. {MODE_NAMES[mode]}", "~")
 
-        spread = []
-        for name, key in columns:
-            values = [key(sample) if callable(key) else sample[key] for sample in samples]
-            summary = (min(values), max(values), statistics.mean(values), statistics.stdev(values))
-            spread.append([name] + [f"{value:.3f}" for value in summary])
-        lines += paragraph("The spread over the samples is given below. Sigma is the sample standard "
-                           "deviation.")
-        lines += table(["Figure", "Min", "Max", "Mean", "Sigma"], spread)
+            header = ["Sample", "Seed"] + [name for name, _ in columns] + (["Device"] if view == "schematic" else [])
+            rows = [[str(sample["sample"]), str(sample["seed"])] + cells(sample) for sample in samples]
+            rows.append(["nominal", ""] + cells(nominal))
+            what = ("The noise figure, follower current and least saturation margin of each sample are"
+                    if view == "schematic" else "The noise figure of each sample is")
+            lines += paragraph(f"{what} given below for the {mode} mode ({row}). The last line is the ss_hot "
+                               "run without mismatch.")
+            lines += table(header, rows)
 
-        worst = max(samples, key=lambda sample: sample["nf"])
-        lines += paragraph(
-            f"The worst sample, {worst['sample']}, gives {worst['nf']:.3f} dB against the nf_mismatch "
-            f"limit ({limit}), which is {'met' if met else 'missed'} at ss_hot.")
-        if view == "schematic":
+            spread = [[name] + [f"{value:.3f}" for value in spread_of(samples, key)] for name, key in columns]
+            lines += paragraph("The spread over the samples is given below.")
+            lines += table(["Figure", "Min", "Max", "Mean", "Sigma"], spread)
+
+            worst_sample = max(samples, key=lambda sample: sample["nf"])
+            lines += paragraph(
+                f"The worst sample, {worst_sample['sample']}, gives {worst_sample['nf']:.3f} dB against the "
+                f"{row} limit ({limit}), which is {'met' if met else 'missed'} at ss_hot.")
+            if view != "schematic":
+                continue
             triode = [sample for sample in samples if least_margin(sample["probe"])[1] < 0]
             if triode:
-                lines += paragraph(
-                    f"{len(triode)} of the {len(samples)} samples leave a device in triode, samples "
-                    + ", ".join(f"{sample['sample']} ({least_margin(sample['probe'])[0]})" for sample in triode)
-                    + ".")
+                which = ", ".join(f"{sample['sample']} ({least_margin(sample['probe'])[0]})" for sample in triode)
+                every = len(triode) == len(samples)
+                count = "Every one" if every else str(len(triode))
+                verb = "leaves" if every or len(triode) == 1 else "leave"
+                lines += paragraph(f"{count} of the {len(samples)} samples {verb} a device in triode, samples "
+                                   f"{which}.")
             else:
                 lines += paragraph("No sample leaves a device in triode.")
-        else:
-            lines += paragraph("I3 and the saturation margins are not given for this view, because the probe "
-                               "bench reads them by device name. They are given for the schematic in "
-                               "section 2.")
 
     Path(DOCS[1]).write_text("\n".join(lines).rstrip() + "\n")
 
@@ -628,17 +855,19 @@ def crossings(choice):
     config = crossing_config()
     rows = abouts()
 
-    results, commands, limits = {}, [], None
+    results, commands, limits = {}, [], {}
     for view in views:
         results[view] = []
-        commands.append(sim_command(config, BENCHES[view], "CORNER", view, OUT / view / "CORNER", samples=0))
+        benches = bench_names(view)
+        commands.append(sim_command(config, benches, "CORNER", view, OUT / view / "CORNER", samples=0))
         for name in corner_names():
             out = OUT / view / name
-            run(sim_command(config, BENCHES[view], name, view, out, samples=0), summary_log(out))
-            result = read_corner(out, name, rows, view)
-            if limits not in (None, result["limits"]):
-                raise RunError(f"{name}: limits differ from the other corners")
-            limits = result["limits"]
+            simulate(sim_command(config, benches, name, view, out, samples=0), out, view)
+            result = {}
+            for mode in MODES:
+                result[mode] = read_corner(out, name, rows, view, mode)
+                if limits.setdefault(mode, result[mode]["limits"]) != result[mode]["limits"]:
+                    raise RunError(f"{name}: limits of the {mode} mode differ from the other corners")
             results[view].append((name, result))
     write_crossings(views, label, results, limits, commands, time.monotonic() - start, state, made_on)
 
@@ -652,11 +881,12 @@ def mismatch_hot(choice):
 
     results, commands = {}, []
     for view in views:
-        out = Path("build/mismatch_hot") / view
-        benches = ["noise", "probe"] if view == "schematic" else ["noise"]
+        out = OUT / "mismatch_hot" / view
+        benches = [name for name in bench_names(view) if name.endswith(("noise", "probe"))]
         commands.append(sim_command(config, benches, "ss_hot", view, out))
-        run(commands[-1], summary_log(out))
-        results[view] = read_samples(out, "ss_hot", rows, view, mismatch_count())
+        simulate(commands[-1], out, view)
+        results[view] = {mode: read_samples(out, "ss_hot", rows, view, mismatch_count(mode), mode)
+                         for mode in MODES}
     write_mismatch(views, label, results, commands, time.monotonic() - start, state, made_on)
 
 
@@ -664,7 +894,7 @@ def probe(corner):
     config = crossing_config()
     if corner not in corner_names():
         raise RunError(f"corner {corner} is not in {config}, which has {', '.join(corner_names())}")
-    out = Path("build/probe") / corner
+    out = OUT / "probe" / corner
     run(sim_command(config, ["probe"], corner, "schematic", out, samples=0, cores=1), summary_log(out))
     check_view(summary_log(out), "schematic")
     log = out / "spec" / "probe" / corner / "run.log"
