@@ -26,7 +26,7 @@ TRACK     = 0.5      # Metal3 channel tracks
 PITCH     = 1.3
 RUN_PITCH = 1.2      # Metal2 runs between the bias and the control block
 MARGIN    = 4.0      # below the core and above the control block
-RF_WIDTH  = 3.0      # rfin on TopMetal2
+RF_WIDTH  = 5.0      # rfin on TopMetal2, wide enough for four TopVia2 cuts
 
 # West channel tracks, outermost first. Lines that reach the control block
 # lie outermost, so that the runs between the bias and the control block
@@ -36,6 +36,11 @@ EAST = ["vb3", "vbp"]
 
 # the control block's lines to the bias lines of the core, by side
 CTRL_EAST = ["vbp"]
+
+# a point on the core's TopMetal1 strap from the X line to the C2B plate,
+# in the core's own um
+X_STRAP_X = 143.0
+X_STRAP_Y = 9.0
 
 # spacing kept from other shapes of a leaf where a macro wire crosses it
 CLEAR = 0.6
@@ -145,7 +150,7 @@ def rail(leaf, net, spans, box):
     # tracks use, is first stacked up to Metal5 at its ends.
     centre = db.Point(nm((box[0] + box[2]) / 2), nm((box[1] + box[3]) / 2))
     band = db.Box(nm(leaf.x + leaf.left - 50), nm(box[1]), nm(leaf.x + leaf.left + leaf.width + 50), nm(box[3]))
-    for metal in ("Metal5", "Metal4", "Metal2", "Metal1", "Metal3"):
+    for metal in ("TopMetal2", "Metal5", "Metal4", "Metal2", "Metal1", "Metal3"):
         held = [p for p in leaf.shapes(metal, box) if p.inside(centre)]
         if held:
             break
@@ -155,7 +160,12 @@ def rail(leaf, net, spans, box):
     x_west, x_east = bar.left / 1000, bar.right / 1000
     y1, y2 = box[1], box[3]
     ox1, oy1, ox2, oy2 = leaf.outline()
+    joined = 0
     for (x1, x2), end, edge in zip(spans, (x_west, x_east), (ox1, ox2)):
+        # a rail that stops inside the leaf is taken out on one side only
+        if metal == "TopMetal2" and abs(end - edge) > 0.01:
+            continue
+        joined += 1
         inside = (min(end, edge), y1, max(end, edge), y2)
         wire = metal
         if metal == "Metal3":
@@ -168,6 +178,8 @@ def rail(leaf, net, spans, box):
             clear_of(leaf, wire, inside, "%s %s rail" % (leaf.cell.name, net), own=(end, (y1 + y2) / 2))
         rect(wire, min(x1, end), y1, max(x2, end), y2)
         stack(wire, "TopMetal1", x1, y1, x2, y2, grid=False)
+    if not joined:
+        raise ValueError("%s: %s rail reaches no edge" % (leaf.cell.name, net))
 
 
 # ----------------------------------------------------------------------------
@@ -254,6 +266,17 @@ def build(folder):
         clear_of(core, level, landing, "rfin landing")
     clear_of(core, metal, landing, "rfin landing", own=((box[0] + box[2]) / 2, (box[1] + box[3]) / 2))
     stack(metal, "TopMetal2", *landing, grid=False)
+
+    # TopMetal1 from the landing straight to the core's X strap on C2B, so
+    # that C2's current does not run along the narrow X line under M1
+    west = snap(core.x + X_STRAP_X)
+    point = (core.x + X_STRAP_X + 0.5, core.y + X_STRAP_Y)
+    if not any(p.inside(db.Point(nm(point[0]), nm(point[1])))
+               for p in core.shapes("TopMetal1", (point[0], point[1], point[0], point[1]))):
+        raise ValueError("X link: no TopMetal1 of the core at (%.2f, %.2f)" % point)
+    link = (west, landing[1], landing[0] + 0.5, landing[3])
+    clear_of(core, "TopMetal1", link, "X link", own=point)
+    rect("TopMetal1", *link)
     rect("TopMetal2", landing[0], landing[1], width, landing[3])
     pin("rfin", "TopMetal2", width - 3.0, landing[1], width, landing[3])
 
@@ -274,6 +297,20 @@ def build(folder):
             rect("TopMetal1", x1, 0.0, x2, height)
             pin(net, "TopMetal1", x1, 0.0, x2, 2.0)
             pin(net, "TopMetal1", x1, height - 2.0, x2, height)
+
+    # vss apron under the core, from strap to strap
+    # It widens the core's bottom rail, which carries M1's and the follower's
+    # return, on every metal up to Metal5. It joins the rail in Metal1 and
+    # Metal2 only, whose cuts the core places on a grid of its own.
+    c = core.outline()
+    low, high = 0.5, snap(c[1] - 0.4)
+    for x1, x2 in straps["vss"]:
+        stack("Metal1", "TopMetal1", x1, low, x2, high, grid=False)
+    stack("Metal1", "Metal5", STRAP + 0.5, low, width - STRAP - 0.5, high, grid=False)
+    for level in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5"):
+        rect(level, 0.0, low, width, high)
+    for level in ("Metal1", "Metal2"):
+        rect(level, c[0], high, c[2], c[1] + 1.0)
 
     # every leaf's rails out to the straps of their net
     for leaf in (core, bias, ctrl):

@@ -171,8 +171,10 @@ def draw_match(x0, y0):
 
     # R_F from the X line up beside the Y strap
     rf_low, rf_high, _ = rsil("RF", strap_x + 1.6, m1.y - 0.25)
+    # two cuts on R_F's foot, since one Via1 alone adds about 20 ohm to R_F
     c = snap((rf_low[0] + rf_low[2]) / 2)
-    rect("Via1", c - 0.095, m1.y - 0.545, c + 0.095, m1.y - 0.355)
+    for dx in (-0.24, 0.24):
+        rect("Via1", c + dx - 0.095, m1.y - 0.545, c + dx + 0.095, m1.y - 0.355)
     x_line = rect("Metal2", m1.x - 2.4, m1.y - 0.56, rf_low[2] + 0.5, m1.y - 0.20)
 
     # Y strap in Metal3 from the rail to the top of R_F
@@ -609,6 +611,15 @@ def route_core(p):
     stack("Metal1", "Metal2", 0.0, vss_rail[0], right, vss_rail[1])
     port("vdd", "Metal4", 0.0, vdd_rail[0], 2.0, vdd_rail[1])
     port("vss", "Metal2", 0.0, vss_rail[0], 2.0, vss_rail[1])
+
+    # M2A's sources out of the west edge on TopMetal2
+    # The strips that join the row's source band to the bottom rail are
+    # several ohms, shared with M1, and degenerate M2A, so the band is
+    # carried up to TopMetal2 and out to the macro's supply strap.
+    band = rows["band_a"]
+    stack("Metal5", "TopMetal2", xc - 2.2, band[0], rows["x_end"] + 2.2, band[1])
+    rect("TopMetal2", 0.0, band[0], xc - 2.2, band[1])
+    port("vss", "TopMetal2", 0.0, band[0], 2.0, band[1])
 
     # s5 and s5r to the left heads of R5 and R5R
     r5r_low, r5r_high, _ = source["r5r"]

@@ -291,6 +291,16 @@ def record():
     return 0
 
 
+def views():
+    # the blocks that the main configuration takes from their layout
+    import tomllib
+    cells = tomllib.loads(Path("signoff/kerf_lna.toml").read_text()).get("cell", [])
+    drawn = [cell["name"] for cell in cells if cell.get("layout")]
+    others = [cell["name"] for cell in cells if not cell.get("layout")]
+    text = ", ".join(drawn) + " taken from their extractions with the fingers joined"
+    return text + (" and " + ", ".join(others) + " from their schematics" if others else "")
+
+
 def document(results, minutes):
     labels = {(corner, name): label for corner, name, label in runs()}
     drift = max(abs(row["drift_db"]) for found, _ in results.values() for row in found)
@@ -302,7 +312,7 @@ def document(results, minutes):
         "=========================================",
         "",
         f"Every figure below was run on commit {twotone.commit()} by make compression in "
-        f"{minutes:.1f} minutes, with the extracted core and the schematic bias and control. "
+        f"{minutes:.1f} minutes, with {views()}. "
         f"A single tone at {F_TONE / 1e6:g} MHz drives the macro from the 50 ohm source through "
         "the board of the other benches, into the 2 kohm and 250 fF mixer load. Each level is a "
         f"transient of its own, recorded over {PERIODS} whole periods after "
