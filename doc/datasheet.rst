@@ -45,11 +45,11 @@ A listen mode, selected by lp, raises the beta multiplier's resistor by a
 switched segment, so every current of the core about halves while the input
 stays matched and the noise stays cancelled (section 6).
 
-The core is 203.9 by 132.7 um (doc/plots/lna_core_layout.png, doc/layout_notes.rst).
-At typical the macro draws 12.9 mA from 1.2 V in full mode and 6.4 mA in
-listen mode.
+The macro is 262.0 by 346.9 um, with the core at the bottom, the bias above
+it and the control block at the top (section 9, doc/layout_notes.rst). At
+typical it draws 12.96 mA from 1.2 V in full mode and 6.41 mA in listen mode.
 
-.. image:: plots/lna_core_layout.png
+.. image:: plots/kerf_lna_layout.png
    :width: 60%
 
 2. Ports
@@ -110,64 +110,66 @@ out were run once by ``make crossings`` on both views (doc/crossings.rst).
 --------------
 
 The table gives each row of the specification at tt, 1.2 V and 27 C, in full
-mode. The extracted figures are from ``signoff run signoff/kerf_lna.toml
---release -j 5`` on commit a6e6438, with lna_core taken from its layout
-(Magic's capacitance extraction, fingers joined by tools/merge_fingers.py)
-and lna_bias and lna_ctrl from their schematics. The schematic figures are
-from the same command on commit 47d0ef6, before the listen mode, with the
-kit's junction areas and estimated wire loads. The model figures are from the
-Verilog-A model fitted at tt in the extracted run. signoff's own tables call
-every one of these rows "met on the schematic", because two blocks have no
-layout.
+mode. The figures of the three leaves are from ``signoff run
+signoff/kerf_lna.toml --release`` on commit 931730a, with lna_core,
+lna_bias and lna_ctrl each taken from its layout (Magic's capacitance
+extraction, fingers joined by tools/merge_fingers.py). The figures of the
+whole macro are from ``signoff run signoff/kerf_lna_macro.toml`` on the same
+commit, on signoff's own extraction of the drawn macro with the wires'
+resistance, which holds the wiring between the leaves too and writes every
+finger as a device (section 4.3). The model figures are from the Verilog-A
+model fitted at tt in the first run.
 
 ==========================================  ===========  ==============  ==============  ======
-Characteristic                              Limit        Schematic       Extracted       Source
+Characteristic                              Limit        Three leaves    Whole macro     Source
 ==========================================  ===========  ==============  ==============  ======
-Noise figure, 300 to 960 MHz, worst         3.3 dB max   2.37 dB         2.21 dB         noise
-Noise figure at 300 MHz and 960 MHz                                      2.20, 2.21 dB   noise
-Noise figure, worst of 10 mismatch samples  3.3 dB max   2.50 dB         2.27 dB         noise
-Voltage gain, rfin pin to loaded rfout      12 to 18 dB  14.64-15.06 dB  15.12-15.42 dB  ac
-S11, 300 to 960 MHz, worst                  -7 dB max    -11.26 dB       -13.04 dB       ac
-S12 and S22 in the band, worst (dB)                                      -44.2, -13.0    sp
-Rollett K, 10 MHz to 10 GHz, least          1 min        3.94            3.94            sp
-IIP3, 866 and 870 MHz, from the model       -10 dBm min                  -5.40 dBm       model
-Model against transistors, NF at 868 MHz    0.3 dB max                   0.003 dB        model
-Transient tone gain after wake-up           12 to 18 dB  14.70 dB        15.17 dB        wake
-Supply power, amplifier on                  16 mW max    15.49 mW        15.52 mW        power
+Noise figure, 300 to 960 MHz, worst         3.3 dB max   2.21 dB         3.30 dB         noise
+Noise figure at 300 MHz and 960 MHz                      2.20, 2.21 dB                   noise
+Noise figure, worst of 10 mismatch samples  3.3 dB max   2.28 dB                         noise
+Voltage gain, rfin pin to loaded rfout      12 to 18 dB  15.15-15.45 dB  12.69-13.84 dB  ac
+S11, 300 to 960 MHz, worst                  -7 dB max    -13.11 dB       -8.71 dB        ac
+S12 and S22 in the band, worst (dB)                      -44.2, -13.0    -37.5, -12.2    sp
+Rollett K, 10 MHz to 10 GHz, least          1 min        3.95            3.13            sp
+IIP3, 866 and 870 MHz, from the model       -10 dBm min  -5.34 dBm                       model
+Model against transistors, NF at 868 MHz    0.3 dB max   0.003 dB                        model
+Transient tone gain after wake-up           12 to 18 dB  15.21 dB                        wake
+Supply power, amplifier on                  16 mW max    15.56 mW                        power
 ==========================================  ===========  ==============  ==============  ======
 
 The transistors' own two-tone IIP3 at tt lies between -6.29 and -5.01 dBm
 for -40 to -20 dBm in each tone, and is -5.17 dBm at -40 dBm, against the
 model's -5.41 dBm (doc/iip3_transistors.rst, ``make twotone`` on commit
-3237b2a, extracted core, before the listen mode).
+3237b2a, extracted core with the bias and control schematics, before the
+listen mode).
 
 4.2 Over the corners
 --------------------
 
-The table gives the extracted figures at every corner in full mode, from the
-same run on commit a6e6438. Gain is given as its least and greatest value in
-the band, and S12 and S22 as their worst in the band (sp bench, both ports of
-50 ohm coupled through 10 nF).
+The table gives the figures of the three extracted leaves at every corner in
+full mode, from the same run on commit 931730a. Gain is given as its least
+and greatest value in the band, and S12 and S22 as their worst in the band
+(sp bench, both ports of 50 ohm coupled through 10 nF).
 
 ==================================  =========  =========  =========  =========  =========
 Characteristic                      tt         ss_cold    ss_hot     ff_cold    ff_hot
 ==================================  =========  =========  =========  =========  =========
-Noise figure, worst (dB)            2.21       2.15       2.52       2.23       2.32
-Gain, least (dB)                    15.12      14.14      14.65      15.05      15.72
-Gain, greatest (dB)                 15.42      14.52      15.10      15.25      15.95
-S11, worst (dB)                     -13.04     -11.42     -10.15     -14.35     -14.03
-S12, worst (dB)                     -44.2      -42.4      -41.2      -45.6      -45.7
+Noise figure, worst (dB)            2.21       2.15       2.52       2.23       2.31
+Gain, least (dB)                    15.15      14.16      14.67      15.09      15.76
+Gain, greatest (dB)                 15.45      14.54      15.12      15.28      15.99
+S11, worst (dB)                     -13.11     -11.48     -10.19     -14.33     -14.08
+S12, worst (dB)                     -44.2      -42.4      -41.3      -45.7      -45.7
 S22, worst (dB)                     -13.0      -14.9      -13.4      -11.9      -10.8
-Rollett K, least                    3.94       4.29       3.25       4.37       3.75
-IIP3, model (dBm)                   -5.40      -9.34      -6.31      -5.38      -0.48
-Model NF error at 868 MHz (dB)      0.003      0.008      0.007      0.003      0.002
-Tone gain after wake-up (dB)        15.17      14.19      14.71      15.07      15.75
-Supply current (mA)                 12.94      8.33       11.07      14.73      18.97
+Rollett K, least                    3.95       4.29       3.25       4.38       3.76
+IIP3, model (dBm)                   -5.34      -9.29      -6.32      -5.30      -0.39
+Model NF error at 868 MHz (dB)      0.003      0.007      0.006      0.003      0.002
+Tone gain after wake-up (dB)        15.21      14.21      14.73      15.11      15.79
+Supply current (mA)                 12.96      8.34       11.08      14.77      19.02
 ==================================  =========  =========  =========  =========  =========
 
-The least margin is the model's IIP3 at ss_cold, 0.66 dB above its limit,
-which the listen mode left where it was (-9.3355 dBm against -9.3447 dBm on
-commit bd1b86a, doc/design_notes.rst, note 30). The transistors' own
+The least margin is the model's IIP3 at ss_cold, 0.71 dB above its limit.
+It was -9.3355 dBm with the bias and control blocks from their schematics
+and is -9.2902 dBm with them extracted (doc/design_notes.rst, notes 30
+and 41). The transistors' own
 two-tone there reads -8.97 dBm with -40 dBm in each tone, but -10.20 dBm
 with -25 dBm, 0.2 dB below the limit that the model meets, because
 higher-order products add to the third-order ones at those levels
@@ -182,48 +184,56 @@ is judged at tt alone.
 4.3 Extraction views
 --------------------
 
-The rows are judged on the core's extraction with its MOS fingers joined
-into one device each, which is the kit's own model of a multi-finger device.
-signoff's own extraction writes each finger as a device, and the kit's model
-then counts the outer fringe once a finger, which adds about 0.5 pF at X
-(doc/design_notes.rst, note 14). The table gives S11 and Cx (the capacitance
-at the pin at 960 MHz, pad included) on both views. The joined figures are
-from the run above, the split ones from ``signoff sim`` of the ac and
-listen_ac benches on a configuration that includes signoff/lna_core.toml, on
-commit a6e6438.
+The main configuration judges every row on the three leaves' extractions,
+capacitance only, with their MOS fingers joined into one device each, which
+is the kit's own model of a multi-finger device. The macro's configuration
+runs on signoff's own extraction of the whole drawn macro with the wires'
+resistance, which holds the wiring between the leaves and writes each finger
+as a device, so the kit's model counts the outer fringe once a finger and
+adds about 0.5 pF at X (doc/design_notes.rst, note 14). The table gives both
+views, from the release run and from ``signoff run
+signoff/kerf_lna_macro.toml`` on commit 931730a.
 
 =================================  ==============  ==============  ==============  ==============
-Figure                             Joined, tt      Joined, ss_hot  Split, tt       Split, ss_hot
+Figure                             Leaves, tt      Leaves, ss_hot  Macro, tt       Macro, ss_hot
 =================================  ==============  ==============  ==============  ==============
-S11, worst, full mode              -13.04 dB       -10.15 dB       -10.86 dB       -8.85 dB
-Cx at 960 MHz, full mode           1.14 pF         1.14 pF         1.63 pF         1.65 pF
-S11, worst, listen mode            -11.37 dB       -8.87 dB        -9.92 dB        -8.08 dB
-Cx at 960 MHz, listen mode         1.11 pF         1.05 pF         1.56 pF         1.50 pF
-Gain, least and greatest, full     15.12-15.42 dB  14.65-15.10 dB  14.60-15.02 dB  14.09-14.73 dB
+Noise figure, worst                2.21 dB         2.52 dB         3.30 dB         3.61 dB
+Gain, least and greatest           15.15-15.45 dB  14.67-15.12 dB  12.69-13.84 dB  12.13-13.53 dB
+S11, worst                         -13.11 dB       -10.19 dB       -8.71 dB        -7.16 dB
+Cx at 960 MHz                      1.14 pF         1.14 pF         1.67 pF         1.72 pF
+S12, worst                         -44.2 dB        -41.3 dB        -37.5 dB        -34.6 dB
+Rollett K, least                   3.95            3.25            3.13            2.81
 =================================  ==============  ==============  ==============  ==============
 
-The S11 rows (-7 dB) are met on both views in both modes. The S11 stretch row
-(-10 dB) is met on the joined view only (-10.15 dB at ss_hot); the split view
-misses it there with -8.85 dB.
+The wires' resistance costs about 1.5 dB of gain and 1 dB of NF. On the
+whole macro NF at ss_hot misses its limit by 0.31 dB and is listed in
+signoff/pending; gain, S11 and K are met there, and NF at tt by 0.001 dB.
+At ff_cold the macro gives 12.48 to 13.53 dB of gain, -10.66 dB of S11,
+3.18 dB of NF and a K of 3.77. With capacitance only, the whole macro as
+first drawn gave 2.37 and 2.71 dB of NF and -10.89 and -8.87 dB of S11 at tt
+and ss_hot (commit f8a06ad). The layout changes that the resistance asked
+for, and the share that remains, are in doc/design_notes.rst, note 42, and
+doc/design_review.rst, section 8. The S11 stretch row (-10 dB) is met on the
+leaves' view only (-10.19 dB at ss_hot).
 
 4.4 Compression and linearity
 -----------------------------
 
 ``make compression`` sweeps a single 868 MHz tone on the transistors, with
-the extracted core, and reads the gain from the source's available voltage
-to the loaded output (doc/compression.rst, on commit a613f80 with the
-compression script, 29 minutes). The input P1dB is the available power at
-which the gain has fallen 1 dB below its small-signal value. The gain first
-rises by up to 0.6 dB before it compresses, except at ss_hot. The table
+the three extracted leaves, and reads the gain from the source's available
+voltage to the loaded output (doc/compression.rst, on commit 931730a). The
+input P1dB is the available power at which the gain has fallen 1 dB below its
+small-signal value. The gain first rises before it compresses, except at
+ss_hot. The table
 gives the figures.
 
 ==============  =================  ===============  ================  ==========================
 Corner, mode    Small-signal gain  Peak gain        Input P1dB        rfout DC shift at P1dB
 ==============  =================  ===============  ================  ==========================
-tt, full        15.83 dB           16.12 dB         -10.59 dBm        +77 mV
-ss_cold, full   15.32 dB           15.91 dB         -10.41 dBm        +136 mV
-ss_hot, full    16.29 dB           no expansion     -12.93 dBm        +82 mV
-tt, listen      15.00 dB           15.14 dB         -10.16 dBm        +58 mV
+tt, full        15.83 dB           16.11 dB         -10.61 dBm        +77 mV
+ss_cold, full   15.32 dB           15.91 dB         -10.41 dBm        +135 mV
+ss_hot, full    16.29 dB           no expansion     -12.95 dBm        +82 mV
+tt, listen      15.01 dB           15.15 dB         -10.16 dBm        +58 mV
 ==============  =================  ===============  ================  ==========================
 
 The gain here is taken from the available voltage, so it reads about 0.5 dB
@@ -233,12 +243,13 @@ above the pin-to-output gain of the ac bench.
 ----------
 
 The plots below are made by ``make plots`` (tools/plots.py) on commit
-1af4b37, whose netlists and benches are those of commit a6e6438, from the
-ac, noise, sp, wake, mode and listen-mode benches on the extracted core. NF
-is computed by meas/noise_figure.py and S11 and K by meas/twoport.py. The S11
-curve of the sp bench, whose ports are coupled through 10 nF, reads 0.2 to
-1.3 dB below the judged figure of the ac bench behind the 100 pF DC block,
-and the plot also draws the ac bench's curve at tt.
+1ce5728, before the layout changes of doc/design_notes.rst, note 42, which
+move the leaves' figures by a few hundredths, from the
+ac, noise, sp, wake, mode and listen-mode benches on the three extracted
+leaves. NF is computed by meas/noise_figure.py and S11 and K by
+meas/twoport.py. The S11 curve of the sp bench, whose ports are coupled
+through 10 nF, reads 0.2 to 1.3 dB below the judged figure of the ac bench
+behind the 100 pF DC block, and the plot also draws the ac bench's curve at tt.
 
 .. image:: plots/kerf_lna_nf.png
 .. image:: plots/kerf_lna_gain.png
@@ -255,10 +266,10 @@ divided by the current's own share at X. The residue is 0 when
 gm2/gm3 = 1 + R_F/RS and 1 with no cancelling path, and the board's DC block
 and pad alone leave about 0.05. The ac bench also gives the drop from the
 band's greatest gain to the gain at 30 MHz and the low -3 dB corner of the
-whole amplifier. The table gives both at every corner and mode, from the run
-on commit a6e6438. Each figure is a binding row, with a bound set about 1.35
-times over the clean worst for the residue and at 0.5 dB for the drop
-(doc/design_notes.rst, note 32).
+whole amplifier. The table gives both at every corner and mode, from the
+release run on commit 931730a. Each figure is a binding row, with a bound
+set about 1.35 times over the clean worst for the residue and at 0.5 dB for
+the drop (doc/design_notes.rst, note 32).
 
 =========  ==================  ==================  =================  ==================
 Corner     Residue, full       Residue, listen     Drop at 30 MHz     Low corner
@@ -269,14 +280,15 @@ ss_cold    0.16, 0.29          0.20, 0.37          0.05, 0.00 dB      4.0, 3.9 M
 ss_hot     0.39, 0.49          0.43, 0.55          -0.01, -0.04 dB    3.0, 2.9 MHz
 ff_cold    0.16, 0.23          0.17, 0.27          0.23, 0.22 dB      6.7, 6.5 MHz
 ff_hot     0.17, 0.27          0.20, 0.31          0.09, 0.10 dB      4.9, 4.8 MHz
-Bound      0.55, 0.65          0.60, 0.75          0.5 dB             
+Bound      0.55, 0.65          0.60, 0.75          0.5 dB
 =========  ==================  ==================  =================  ==================
 
 5. Output DC level
 ==================
 
 rfout is DC-coupled to the mixer, whose input sees the levels below (the sp
-and listen_sp benches' operating points, extracted core, commit a6e6438).
+and listen_sp benches' operating points, three extracted leaves, release run
+on commit 931730a).
 The level follows the follower's gate, which sits near vdd, so it moves with
 the supply and the threshold. It rises in listen mode, where the follower
 carries less current, so the mixer's input sees a step of 61 to 101 mV at
@@ -286,7 +298,7 @@ each mode change.
 Corner     Full mode (V)    Listen mode (V)
 =========  ===============  ===============
 tt         0.490            0.569
-ss_cold    0.354            0.415
+ss_cold    0.353            0.415
 ss_hot     0.356            0.443
 ff_cold    0.618            0.694
 ff_hot     0.620            0.721
@@ -306,26 +318,27 @@ because gm1 sets the input match, and the cascode bias vcas steps up by
 about 50 mV, which keeps M2a out of triode at the lower current
 (doc/design_notes.rst, notes 26 to 29). gm2/gm3 keeps its ratio, so the
 noise stays cancelled. The listen-mode rows are the project's own. The
-table gives them at every corner, extracted, from the run on commit a6e6438.
+table gives them at every corner on the three extracted leaves, from the
+release run on commit 931730a.
 
 ===================================  ===========  =========  =========  =========  =========  =========
 Characteristic                       Limit        tt         ss_cold    ss_hot     ff_cold    ff_hot
 ===================================  ===========  =========  =========  =========  =========  =========
-Supply power (mW)                    8 max        7.68
-Supply current (mA)                               6.40       4.04       5.48       7.28       9.37
-Noise figure, worst (dB)             4.0 max      3.02       3.05       3.34       2.96       3.02
-Noise figure, 10 mismatch samples    4.0 max      3.09
-Gain, least (dB)                     9 to 18      13.65      12.39      13.44      13.65      14.51
-Gain, greatest (dB)                  9 to 18      14.27      13.23      14.30      14.10      14.96
-S11, worst (dB)                      -7 max       -11.37     -9.52      -8.87      -13.90     -12.82
-S12, worst (dB)                                   -41.6      -40.4      -40.6      -42.7      -42.9
+Supply power (mW)                    8 max        7.70
+Supply current (mA)                               6.41       4.05       5.49       7.30       9.40
+Noise figure, worst (dB)             4.0 max      3.02       3.05       3.34       2.95       3.01
+Noise figure, 10 mismatch samples    4.0 max      3.14
+Gain, least (dB)                     9 to 18      13.68      12.41      13.47      13.68      14.55
+Gain, greatest (dB)                  9 to 18      14.30      13.25      14.33      14.14      15.00
+S11, worst (dB)                      -7 max       -11.44     -9.57      -8.92      -13.95     -12.90
+S12, worst (dB)                                   -41.7      -40.4      -40.6      -42.7      -42.9
 S22, worst (dB)                                   -14.0      -11.7      -12.5      -15.1      -15.5
-Rollett K, least                     1 min        4.94       5.54       4.70       5.24       4.56
-Current after start-up (mA)          2 min        6.40       4.04       5.48       7.28       9.37
+Rollett K, least                     1 min        4.95       5.54       4.71       5.25       4.56
+Current after start-up (mA)          2 min        6.41       4.05       5.49       7.30       9.40
 Mode change, settled (us)            1 max        0.078      0.078      0.157      0.059      0.078
-Wake-up into listen, gain (us)       1 max        0.215      0.353      0.313      0.196      0.176
-Wake-up into listen, bias (us)       1 max        0.274      0.490      0.548      0.215      0.215
-IIP3, model (dBm)                                 -7.05      -10.00     -7.14      -7.13      -4.36
+Wake-up into listen, gain (us)       1 max        0.255      0.392      0.372      0.215      0.176
+Wake-up into listen, bias (us)       1 max        0.294      0.529      0.607      0.235      0.196
+IIP3, model (dBm)                                 -7.00      -9.97      -7.11      -7.07      -4.29
 Model NF error at 868 MHz (dB)                    0.015      0.023      0.017      0.013      0.011
 ===================================  ===========  =========  =========  =========  =========  =========
 
@@ -339,7 +352,7 @@ operating point, the power-down state, converged only through ngspice's
 transient fallback; the deck prints pd and fs at vdd and rfin at 0.05 to
 0.07 V at t = 0 at every corner, which is that state.
 
-The listen-mode IIP3 of the model is -10.00 dBm at ss_cold, with no row of
+The listen-mode IIP3 of the model is -9.97 dBm at ss_cold, with no row of
 its own. The input P1dB at tt is -10.16 dBm (section 4.4).
 
 .. image:: plots/kerf_lna_listen_nf.png
@@ -356,17 +369,26 @@ networks in their fast-settle state for 8 clock cycles (250 ns at 32 MHz),
 and ready rises 4 cycles after fs falls. The wake bench runs the whole
 circuit with the sequencer in d_cosim from the power-down operating point and
 releases pd_req just after a clock edge. The table gives its figures in full
-mode on the extracted core (commit a6e6438) and the power-down current.
+mode on the three extracted leaves (release run on commit 931730a) and the
+power-down current.
 
 ===============================================  ===========  ==============  ==============
 Characteristic                                    Limit        tt              Worst
 ===============================================  ===========  ==============  ==============
-Gain within 1 dB of its final value               1 us max     0.215 us        0.294 us (ss_cold)
-Output bias within 2% of its final value          1 us max     0.235 us        0.450 us (ss_hot)
+Gain within 1 dB of its final value               1 us max     0.235 us        0.333 us (ss_hot)
+Output bias within 2% of its final value          1 us max     0.255 us        0.529 us (ss_hot)
 ready after release                                            0.437 us        0.437 us
-Supply current after start-up, lesser of two      4 mA min     12.94 mA        8.33 mA (ss_cold)
+Supply current after start-up, lesser of two      4 mA min     12.96 mA        8.34 mA (ss_cold)
 Power-down current, ff_hot, 1.32 V, 85 C          5 uA max                     3.51 uA
 ===============================================  ===========  ==============  ==============
+
+The wake-up is slower than with the bias from its schematic (0.294 and
+0.450 us at ss_hot), because the drawn bias carries 34 fF on the start-up
+node st, which the weak MS1 must charge before the loop starts
+(doc/design_notes.rst, note 41). On the whole extracted macro, with the
+control lines' wiring between the leaves, fingers joined, the wake bench
+reads 0.333 and 0.529 us at ss_hot as well (``signoff sim`` of a
+configuration that takes kerf_lna from that netlist, commit f8a06ad).
 
 The start-up figure is the lesser of a 20 us supply ramp and a start from the
 zero-current state of the beta multiplier with the supply up.
@@ -421,9 +443,9 @@ It then prints the model's IIP3 from the same two-tone on the model, read by
 meas/intercept.py and referred to the available power of the 50 ohm source,
 and its errors against the transistors, under names of their own in listen
 mode (listen_iip3_dbm, listen_nf_error_db). The specification's rows read
-full mode. On the extracted run (commit a6e6438) the gain error is at most
-0.043 dB in full mode and 0.069 dB in listen mode, and the S11 error at most
-0.16 and 0.34 dB, over the band at every corner. The fit was checked on the
+full mode. On the release run (commit 931730a) the gain error is at most
+0.042 dB in full mode and 0.069 dB in listen mode, and the S11 error at most
+0.16 and 0.33 dB, over the band at every corner. The fit was checked on the
 model itself with known parameters (tests/test_model_fit.py).
 
 The table gives the fitted parameters of each corner and mode in that run.
@@ -432,16 +454,16 @@ The table gives the fitted parameters of each corner and mode in that run.
 Corner, mode   r_in    c_in     r_out   c_out    v_out_dc  a_v0    f_hp     f_p     k3        e_w
                (ohm)   (pF)     (ohm)   (pF)     (V)               (MHz)    (GHz)   (1/V^2)   (V^2/Hz)
 =============  ======  =======  ======  =======  ========  ======  =======  ======  ========  ========
-tt             60.8    0.934    36.2    0.947    0.499     -6.02   4.23     9.08    40.2      1.46e-19
-ss_cold        69.5    0.960    44.7    0.949    0.361     -5.47   4.01     8.79    90.4      1.58e-19
-ss_hot         78.9    0.927    39.2    1.051    0.363     -5.81   2.91     7.21    -39.2     2.14e-19
-ff_cold        45.4    0.997    32.9    0.932    0.628     -5.89   6.49     12.75   52.8      1.06e-19
-ff_hot         54.2    0.956    30.1    0.960    0.629     -6.37   4.76     9.97    14.3      1.38e-19
-tt, listen     71.8    0.885    60.7    0.895    0.586     -5.37   4.20     6.96    51.2      2.56e-19
-ss_cold, lst   84.6    0.921    73.7    0.896    0.430     -4.83   3.97     6.26    91.0      2.91e-19
-ss_hot, lst    92.5    0.833    68.3    0.917    0.458     -5.42   2.93     5.51    43.3      3.53e-19
-ff_cold, lst   54.1    0.967    54.9    0.881    0.713     -5.24   6.38     9.10    66.9      1.91e-19
-ff_hot, lst    63.0    0.898    50.8    0.892    0.739     -5.77   4.72     7.88    30.5      2.31e-19
+tt             60.3    0.935    36.2    0.947    0.498     -6.04   4.24     9.06    39.8      1.45e-19
+ss_cold        69.0    0.962    44.7    0.949    0.361     -5.48   4.01     8.77    89.9      1.57e-19
+ss_hot         78.5    0.930    39.2    1.051    0.363     -5.82   2.92     7.21    -39.4     2.13e-19
+ff_cold        45.1    0.998    32.9    0.933    0.628     -5.91   6.50     12.72   52.3      1.05e-19
+ff_hot         53.8    0.958    30.1    0.961    0.629     -6.40   4.77     9.95    14.1      1.37e-19
+tt, listen     71.3    0.886    60.7    0.895    0.586     -5.39   4.21     6.95    51.0      2.54e-19
+ss_cold, lst   84.1    0.923    73.7    0.897    0.430     -4.84   3.97     6.25    90.7      2.90e-19
+ss_hot, lst    91.9    0.835    68.3    0.918    0.458     -5.44   2.93     5.51    43.2      3.51e-19
+ff_cold, lst   53.6    0.968    54.9    0.882    0.713     -5.26   6.38     9.08    66.6      1.89e-19
+ff_hot, lst    62.5    0.899    50.8    0.893    0.739     -5.79   4.73     7.88    30.2      2.29e-19
 =============  ======  =======  ======  =======  ========  ======  =======  ======  ========  ========
 
 The third-order products have a phase 45 to 73 degrees away from the real
@@ -463,12 +485,12 @@ with the card of the mode in use, for example at tt:
 
 ::
 
-   .model kerf_fit kerf_lna r_in=60.8 c_in=0.934p v_in_dc=0.5336 r_out=36.2
-   + c_out=0.947p v_out_dc=0.4985 a_v0=-6.02 f_hp=4.23meg f_p=9.08g k3=40.2
-   + e_w=1.46e-19 e_lo=9.40e-4 e_hi=6.34e-39
-   .model kerf_listen kerf_lna r_in=71.8 c_in=0.885p v_in_dc=0.5094 r_out=60.7
-   + c_out=0.895p v_out_dc=0.5862 a_v0=-5.37 f_hp=4.20meg f_p=6.96g k3=51.2
-   + e_w=2.56e-19 e_lo=1.25e-3 e_hi=8.17e-39
+   .model kerf_fit kerf_lna r_in=60.3 c_in=0.935p v_in_dc=0.5348 r_out=36.2
+   + c_out=0.947p v_out_dc=0.4985 a_v0=-6.04 f_hp=4.24meg f_p=9.06g k3=39.8
+   + e_w=1.45e-19 e_lo=9.23e-4 e_hi=6.34e-39
+   .model kerf_listen kerf_lna r_in=71.3 c_in=0.886p v_in_dc=0.5103 r_out=60.7
+   + c_out=0.895p v_out_dc=0.5862 a_v0=-5.39 f_hp=4.21meg f_p=6.95g k3=51.0
+   + e_w=2.54e-19 e_lo=1.23e-3 e_hi=8.19e-39
    NLNA rfin rfout 0 kerf_fit
 
 The model bench leaves the card of each corner and mode in its run folder
@@ -477,19 +499,74 @@ kerf_lna_listen_fit.mod). Its decks solve at reltol 1e-7, because the
 products of a two-tone sit about 60 dB below the tones. The model has no lp
 pin, so a mode change is modelled by a change of card.
 
-9. Planted faults
-=================
+9. Layout
+=========
+
+The macro is drawn as one cell, kerf_lna, that holds the three leaves as
+instances, each drawn by its own script on the kit's PCells and, for the
+control block, the kit's standard cells (doc/layout_notes.rst). The bias
+lines run in Metal3 channels along the west and east sides, and vdd and vss
+in 6 um TopMetal1 straps on both sides, vss outermost. rfin enters from the
+east on TopMetal2, rfout leaves to the west on Metal2, and pd, fs and lp
+enter from the north, far from both. ``make macro`` draws the macro and
+writes its LEF abstract (build/lef/kerf_lna.lef), in which every metal but
+the pins is an obstruction over the whole outline.
+
+The blocks' sizes and checks are given below, from ``signoff run`` of each
+block's configuration on commit 931730a. The wiring capacitance is Magic's
+extraction of each cell, capacitance only.
+
+==========  ==================  ================  ==========  ==============================  ================
+Block       Size (um)           Configuration     DRC         LVS                             Wiring
+==========  ==================  ================  ==========  ==============================  ================
+lna_core    203.9 x 132.7       lna_core.toml     no error    24 devices and 12 ports match   1272 fF
+lna_bias    204.0 x 171.8       lna_bias.toml     no error    34 devices and 12 ports match   796 fF
+lna_ctrl    21.9 x 11.6         lna_ctrl.toml     no error    22 devices and 15 ports match   25 fF
+kerf_lna    262.0 x 346.9       kerf_lna_macro    no error    80 devices and 7 ports match    2408 fF
+==========  ==================  ================  ==========  ==============================  ================
+
+signoff's LEF check finds the abstract true of the layout: its size, 7 pins
+each on its own net's metal, and no metal under neither a pin nor an
+obstruction. Density and antenna rules are not run (signoff runs density
+rules only on cells marked as finished tiles).
+
+.. include:: macro_pins.rst
+
+Each drawn block has one row of its own at tt, ss_hot and ff_cold, on its
+own extraction with the other leaves from their schematics, and the macro
+has four on the whole extracted macro, with the wires' resistance and split
+fingers. The table gives them.
+
+================  ========================================  ===========  ==============  ==============  ==============
+Row               Figure                                    Limit        tt              ss_hot          ff_cold
+================  ========================================  ===========  ==============  ==============  ==============
+core_gain         gain, lna_core as drawn                   12 to 18 dB  14.60-15.02 dB  14.09-14.72 dB  14.52-14.80 dB
+bias_startup      start-up current, lna_bias as drawn       4 mA min     12.96 mA        11.08 mA        14.77 mA
+ctrl_pd_current   power-down current, lna_ctrl as drawn     5 uA max     0.058 uA        0.097 uA        0.060 uA
+macro_gain        gain, whole macro                         12 to 18 dB  12.69-13.84 dB  12.13-13.53 dB  12.48-13.53 dB
+macro_s11         S11, whole macro                          -7 dB max    -8.71 dB        -7.16 dB        -10.66 dB
+macro_nf          noise figure, whole macro                 3.3 dB max   3.30 dB         3.61 dB, open   3.18 dB
+macro_stability   Rollett K, whole macro                    1 min        3.13            2.81            3.77
+================  ========================================  ===========  ==============  ==============  ==============
+
+10. Planted faults
+==================
 
 Each fault below is a patch that ``signoff run`` applies to a copy of the
-project, and each is a slip that a designer could make. The table gives what
-caught it in the release run on commit a6e6438.
+project, and each is a slip that a designer could make. A fault in a drawn
+block patches its layout script as well as its netlist, and its build draws
+and extracts the block again, so that the simulated netlist holds the fault
+(design review L4). The table gives what caught each in the release run on
+commit 931730a and in the macro's run.
 
 ======================  ===========  ====================================================  ============================================
 Fault                   Where        Slip                                                  Result
 ======================  ===========  ====================================================  ============================================
 startup_device_missing  circuit      start-up device MS3 left out of the beta multiplier   caught by startup, 0.24 mA at ss_cold
-i3_feed_narrow          circuit      vbp2r feed XMO3 at 2 um in place of 20 um             caught by the model's iip3, -14.15 dBm at ss_cold
+i3_feed_narrow          circuit      vbp2r feed XMO3 at 2 um in place of 20 um             caught by the model's iip3, -14.11 dBm at ss_cold
 m5r_source_open         layout       s5r line drawn to the first M5R part only             caught by LVS (signoff/lna_core.toml)
+pins_pd_fs_swapped      layout       the macro's pins pd and fs drawn on each other's      caught by LVS (signoff/kerf_lna_macro.toml)
+                                     input of the control block
 sync_one_flop           logic        pd taken from the first synchroniser flop             caught by the logic testbench, 8 failed checks
 rf_half_width           circuit      R_F at half its width, netlist and layout             caught by cancel_960, residue 1.05 at ss_hot
 fs3_gate_polarity       circuit      FS3's PMOS driven by fs rather than fs_b              caught by coupling, drop 2.19 dB at ff_hot
@@ -500,10 +577,16 @@ specification, because each leaves a circuit that meets it. The cancellation
 and coupling rows of section 4.6 catch them, and no circuit was changed to do
 so.
 
-10. Open items
+11. Open items
 ==============
 
-signoff/pending is empty, and ``signoff run signoff/kerf_lna.toml --release``
-gave SIGNOFF PASS on commit a6e6438. lna_bias and lna_ctrl are still
-simulated from their schematics with estimated wire loads, and the drawing
-of the whole macro (design review L4) is the next step.
+``signoff run signoff/kerf_lna.toml --release`` gave SIGNOFF PASS on commit
+931730a, with every row of the specification met on the three leaves'
+extractions. Those are capacitance only and leave out the wiring between
+the leaves. On the whole macro with the wires' resistance the noise figure
+at ss_hot is 3.61 dB against 3.3 dB, which signoff/pending lists, and
+``signoff run signoff/kerf_lna_macro.toml`` reads SIGNOFF OPEN for it. The
+layout review's findings that were not acted on are in
+doc/design_review.rst, section 8: local decoupling of vbp2 and vcas, the
+antenna ratio on M1's gates (which signoff does not run), fill and density,
+and finger-edge matching.

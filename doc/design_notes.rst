@@ -883,3 +883,68 @@ that took lna_ctrl from its extraction and the other leaves from their
 schematics, gave the schematic's settle times at tt and ss_hot (0.215 and
 0.235 us at tt, 0.294 and 0.450 us at ss_hot) on its grid of 17 tone
 periods.
+
+41. Figures with the bias and control blocks drawn
+==================================================
+
+With every leaf taken from its extraction, every row stays met (release run
+in the README). Two figures moved more than a few hundredths. The model's
+IIP3 at ss_cold rose from -9.3355 to -9.2930 dBm. The wake-up at ss_hot
+slowed from 0.294 to 0.333 us for the gain and from 0.450 to 0.529 us for
+the output bias, and the wake-up into listen mode from 0.548 to 0.607 us.
+
+The slower wake-up comes from the start-up node st. After the release, MQ3
+lets go of st and the weak MS1 (0.5 by 16 um) charges it until MS3 pulls pb
+down and the loop starts. The drawn bias puts 34 fF on st, where the
+schematic had none. Each cause was tried alone with ``signoff sim`` of the
+wake bench at ss_hot in a copy of the tree, with the bias from a netlist of
+the copy's own.
+
+=====================================================  ================  ================
+Bias netlist                                           Gain settled      Bias settled
+=====================================================  ================  ================
+Schematic with its old wire loads                      0.294 us          0.450 us
+Schematic with 124 fF on pb and 62.5 fF on nb          0.294 us          0.450 us
+Schematic with 34 fF on st alone                       0.372 us          0.548 us
+Extraction without its wiring capacitors               0.294 us          0.431 us
+Extraction as drawn                                    0.333 us          0.529 us
+=====================================================  ================  ================
+
+The loop nodes' wiring does not matter, and st's alone accounts for the
+change. MS1 was left as it is, because a stronger MS1 would fight MS2 once
+the loop runs, and the wake-up keeps 0.47 us of margin.
+
+42. Whole macro with wire resistance
+====================================
+
+Every extraction of the leaves is capacitance only, so no row saw the
+resistance of the drawn wiring. A layout review of the drawn macro traced the
+ground and the input nets in the GDS and found M2A's source current reaching
+the bottom rail through narrow Metal1 strips that it shared with M1's return
+(about 6 ohm), C2's current running 21 um along the 0.36 um X line under M1,
+a single TopVia2 at the rfin landing and a single Via1 at R_F's foot. Its
+own decks with those resistances gave 7.6 to 8.1 dB of gain and 5.8 dB of
+NF at tt. signoff's own extraction with resistance (parasitics "rc") of the
+whole macro confirmed the direction. The macro's configuration now runs its
+rows on that view, and the figures of each attempt are given below
+(``signoff run`` of the macro's configuration with parasitics "rc", spec
+group, tt, ss_hot and ff_cold).
+
+==============================================================  ==============  ==============  ==============
+Layout                                                          Gain, least     NF, tt          NF, ss_hot
+==============================================================  ==============  ==============  ==============
+As first drawn (commit f8a06ad)                                 10.56 dB        4.32 dB         4.77 dB
+M2A's source band out on TopMetal2 to the west strap, rfin      12.08 dB        3.32 dB         3.63 dB
+landing of four TopVia2 with TopMetal1 straight to C2B, two
+cuts at R_F's foot
+And a vss apron under the core from strap to strap              12.13 dB        3.30 dB         3.61 dB
+==============================================================  ==============  ==============  ==============
+
+S11 is -7.16 dB at ss_hot and K 2.81 least on the last layout, both met.
+NF at ss_hot stays 0.31 dB over its limit and is listed in signoff/pending.
+The review puts the next share in the bias lines: vbp2 and vcas reach their
+filter capacitors in the bias through about 80 ohm of wire, which its decks
+found worth 0.36 dB of NF at 960 MHz and 1 dB of S11 at ss_hot. Local
+decoupling beside the M5 and M2B rows is the fix it asks for, and it was not
+made. The leaves' rows, judged with capacitance only, are unchanged by the
+first two steps beyond a few hundredths.

@@ -403,22 +403,29 @@ script finds every port from the leaf's own pin shapes and stops when a port
 is missing or lies on the wrong edge.
 
 rfout leaves the core's west edge on its 1.2 um Metal2 rail straight to the
-west edge of the macro. rfin is lifted from the end of the X line to a 3 um
-TopMetal2 line that runs to the east edge over the core's east part. The
-script checks that the landing meets no shape of the core on any metal but
-the X line itself. pd, fs and lp leave the control block straight to the
-north edge.
+west edge of the macro. rfin is lifted from the end of the X line on a 5 um
+landing with four TopVia2 cuts to a 5 um TopMetal2 line that runs to the
+east edge over the core's east part, and TopMetal1 runs from the landing
+straight to the core's strap on the C2B plate, so that C2's current does not
+run along the narrow X line. The script checks that the landing and that
+link meet no shape of the core on any metal but X's own. pd, fs and lp leave
+the control block straight to the north edge.
 
 vdd and vss run in 6 um TopMetal1 straps on both sides, vss outermost, from
 the south edge to the north edge, and each leaf's rails are carried out to
 them on their highest metal other than Metal3. Each strap carries a pin at
-both ends.
+both ends. M2A's source band, the core's largest current, is carried up to
+TopMetal2 inside the core and out of its west edge to the vss strap, and a
+vss apron on Metal1 to Metal5 under the core joins the bottom rail to both
+vss straps (doc/design_notes.rst, note 42).
 
 11. Open items
 ==============
 
 The stretch S11 of -10 dB at ss_hot is met on the main configuration's view,
 with Magic's fingers joined, and missed on signoff's own extraction, in which
-every finger is a device (doc/datasheet.rst, section 4.3). Wire resistance
-is not extracted (parasitics "c"), so the TopMetal2 rfin line and the X line
-inside the core add no series resistance in any run.
+every finger is a device (doc/datasheet.rst, section 4.3). The leaves are
+extracted with capacitance only; the macro's configuration extracts the
+whole macro with the wires' resistance, where the noise figure at ss_hot is
+3.61 dB against 3.3 dB (signoff/pending). The layout review's findings that
+were not acted on are listed in doc/design_review.rst, section 8.
