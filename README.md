@@ -220,7 +220,13 @@ CI runs `.ci/run`, which installs make if it is missing, removes build/, calls
 `make test` with an empty HOME and prints its own wall time as its last line.
 `make test` runs `signoff run` on each of the five configurations in
 signoff/ and accepts SIGNOFF PASS, or SIGNOFF OPEN where every failure is on
-the pending list, which is the macro's noise figure at ss_hot.
+the pending list, which is the macro's noise figure at ss_hot. On a clean
+clone of commit 0269a3e with 8 cores, an empty HOME and a bare environment,
+CI passed in 1484 s: pytest 334 passed, the testbench 27 checks,
+`signoff run signoff/kerf_lna.toml` SIGNOFF PASS (spec group 649 s, planted
+faults 661 s; the lock item reads not applicable in a clone with nothing
+beside it), signoff/lna_core.toml, lna_bias.toml and lna_ctrl.toml SIGNOFF
+PASS, and signoff/kerf_lna_macro.toml SIGNOFF OPEN on its pending row.
 `signoff run signoff/kerf_lna.toml --release -j 5` on commit 931730a, in the
 working checkout with the lock beside it, gave SIGNOFF PASS with every row
 met on the three extracted leaves and every planted fault caught, in 29
