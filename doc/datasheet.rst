@@ -205,13 +205,14 @@ S12, worst                         -44.2 dB        -41.3 dB        -37.5 dB     
 Rollett K, least                   3.95            3.25            3.13            2.81
 =================================  ==============  ==============  ==============  ==============
 
-The wires' resistance costs about 1.5 dB of gain and 1 dB of NF. On the
-whole macro NF at ss_hot misses its limit by 0.31 dB and is listed in
+Against the same split extraction with capacitance only, on the layout as
+first drawn (commit f8a06ad), the wires' resistance costs 1.2 to 2.0 dB of
+gain and about 0.9 dB of NF. On the whole macro NF at ss_hot misses its limit by 0.31 dB and is listed in
 signoff/pending; gain, S11 and K are met there, and NF at tt by 0.001 dB.
 At ff_cold the macro gives 12.48 to 13.53 dB of gain, -10.66 dB of S11,
 3.18 dB of NF and a K of 3.77. With capacitance only, the whole macro as
-first drawn gave 2.37 and 2.71 dB of NF and -10.89 and -8.87 dB of S11 at tt
-and ss_hot (commit f8a06ad). The layout changes that the resistance asked
+first drawn gave 14.63 to 15.05 dB of gain, 2.37 and 2.71 dB of NF and
+-10.89 and -8.87 dB of S11 at tt and ss_hot. The layout changes that the resistance asked
 for, and the share that remains, are in doc/design_notes.rst, note 42, and
 doc/design_review.rst, section 8. The S11 stretch row (-10 dB) is met on the
 leaves' view only (-10.19 dB at ss_hot).

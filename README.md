@@ -129,7 +129,9 @@ at ss_hot missed by 0.31 dB, which signoff/pending lists.
 | Noise figure | 3.3 dB max | 3.30 dB | 3.61 dB, missed | 3.18 dB |
 | Rollett K | 1 min | 3.13 | 2.81 | 3.77 |
 
-The wires cost about 1.5 dB of gain and 1 dB of NF. As first drawn the
+Against the same extraction with capacitance only on the layout as first
+drawn (14.63 to 15.05 dB, NF 2.37 and 2.71 dB at tt and ss_hot), the wires
+cost 1.2 to 2.0 dB of gain and about 0.9 dB of NF. As first drawn the
 macro gave 10.56 dB of gain and 4.77 dB of NF on that view; a layout review
 (doc/design_review.rst, section 8) traced the loss to M2A's ground and the
 input wiring, and both were redrawn (doc/design_notes.rst, note 42). The
