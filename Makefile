@@ -149,6 +149,20 @@ headroom: model extracted ## core devices' margins and currents under two tones 
 	$(PYTHON) -m model.headroom record
 
 # ----------------------------------------------------------------------------
+# Whole macro with wire resistance
+# ----------------------------------------------------------------------------
+
+.PHONY: macro-corners wire-check
+
+# the record is committed, so it is made on request only
+macro-corners: macro ## both modes at the five corners, with wire resistance and capacitance only (doc/macro_corners.rst)
+	$(PYTHON) tools/macro_corners.py
+
+wire-check: macro ## resistance of the RF paths in the macro's extraction with wire resistance
+	signoff extract signoff/kerf_lna_macro.toml kerf_lna
+	$(PYTHON) tools/net_resistance.py $(BUILD)/extracted/kerf_lna.spice
+
+# ----------------------------------------------------------------------------
 # Device figures on the schematic
 # ----------------------------------------------------------------------------
 

@@ -74,9 +74,6 @@ XMNC  vcas vcas sc   vss  sg13_lv_nmos w=1u  l=0.13u ng=1
 * wide, because its drop there lifts vcas and takes M2b's margin at ss_hot.
 XRCS  sc   vss  vss  rsil w=0.5u l=80u
 XMCS  sc   lp_b vss  vss  sg13_lv_nmos w=96u l=0.13u ng=16
-* M2b's gate needs its own AC ground, and 6 pF keeps the diode's noise
-* below 30 MHz, since it reaches rfout through M2a's output conductance
-XCCS  vcas vss  cap_cmim w=63u l=63u
 
 * vbp, M4 replica at 1/20
 * its feed sets M1 near 1.8 mA; the stage's drops then leave this feed and M4
@@ -98,19 +95,18 @@ XMB3P vb3  pd   vdd  vdd  sg13_lv_pmos w=2u l=0.13u ng=1
 XMB3N vb3  pd   vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1
 
 * ----------------------------------------------------------------------------
-* Filters
+* Filter resistors
 * ----------------------------------------------------------------------------
 
-* vbp filter
+* The filter capacitors stand in the core beside the devices that each line
+* drives, so the line's wire lies inside the filter's series resistance.
+
+* vbp filter, into CF4
 * the replica noise is mirrored 20 times into Y, where cancellation is incomplete at 960 MHz
 XRF4  vbpr vbp  vss  rsil w=0.5u l=140u
-XCF4  vdd  vbp  cap_cmim w=58u l=58u
 
-* vbp2 filter
-
+* vbp2 filter, into CF2A and CF2B
 * 1 kohm into 10 pF, 16 MHz corner, so the replica noise is 25 dB down at 300 MHz
 XRF2  vbp2r vbp2 vss rsil w=0.5u l=70u
-XCF2A vdd  vbp2 cap_cmim w=58u l=58u
-XCF2B vdd  vbp2 cap_cmim w=58u l=58u
 
 .ends lna_bias

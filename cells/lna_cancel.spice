@@ -58,6 +58,24 @@ XM5   rfout vbp2 s5  vdd  sg13_lv_pmos w=640u l=0.13u ng=128
 XR5   vdd  s5   vss  rsil w=20u l=56u
 
 * ----------------------------------------------------------------------------
+* Bias-line capacitors
+* ----------------------------------------------------------------------------
+
+* Each stands beside the row that its line drives, so the line's wire lies
+* inside its filter's series resistance and adds no noise at the gates.
+
+* vbp2 filter, fed through RF2 in the bias
+* 10 pF returned to vdd, as M5's source is; top plates on vbp2
+XCF2A vbp2 vdd  cap_cmim w=43.13u l=78u
+XCF2B vbp2 vdd  cap_cmim w=43.13u l=78u
+
+* vcas ground for M2b
+* 6 pF keeps the diode's noise below 30 MHz, since it reaches rfout through
+* M2a's output conductance. Returned at M2a's source strap, never to z2,
+* which would short the cascode.
+XCCS  vcas vss  cap_cmim w=50.885u l=78u
+
+* ----------------------------------------------------------------------------
 * Replicas, 1/40 of the output branch
 * ----------------------------------------------------------------------------
 

@@ -19,4 +19,9 @@ XRF   y    x    vss  rsil w=1u l=35.2u
 XM4   y    vbp  s4   vdd  sg13_lv_pmos w=120u l=0.13u ng=24
 XR4   vdd  s4   vss  rsil w=5u l=70u
 
+* vbp filter, fed through RF4 in the bias
+* 5 pF in the core, its plate joined to M4's gate bar on the top metal,
+* returned to vdd as M4's source is
+XCF4  vbp  vdd  cap_cmim w=43.13u l=78u
+
 .ends lna_match

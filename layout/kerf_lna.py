@@ -7,7 +7,7 @@ import sys
 
 import klayout.db as db
 
-from shapes import LAYERS, METALS, PIN, layer, layout, nm, pin, rect, snap, stack, start
+from shapes import LAYERS, METALS, PIN, cuts, layer, layout, nm, pin, rect, snap, stack, start
 
 top = start("kerf_lna", kit=False)
 
@@ -108,7 +108,7 @@ class Leaf:
             self.merged[metal] = region.transformed(db.Trans(db.Point(nm(self.x), nm(self.y))))
         region = self.merged[metal]
         near = db.Box(*[nm(v) for v in (box[0] - CLEAR, box[1] - CLEAR, box[2] + CLEAR, box[3] + CLEAR)])
-        return [p for p in region.each() if p.bbox().overlaps(near) or p.bbox().touches(near)]
+        return list(region.interacting(db.Region(near)).each())
 
 
 def clear_of(leaf, metal, box, what, own=None):
@@ -300,16 +300,19 @@ def build(folder):
 
     # vss apron under the core, from strap to strap
     # It widens the core's bottom rail, which carries M1's and the follower's
-    # return, on every metal up to Metal5. It joins the rail in Metal1 and
-    # Metal2 only, whose cuts the core places on a grid of its own.
+    # return, on every metal up to Metal5 and on TopMetal2, which passes over
+    # the vdd straps. It joins the rail in plain metal, since the core places
+    # its cuts on a grid of its own.
     c = core.outline()
     low, high = 0.5, snap(c[1] - 0.4)
     for x1, x2 in straps["vss"]:
-        stack("Metal1", "TopMetal1", x1, low, x2, high, grid=False)
+        stack("Metal1", "TopMetal2", x1, low, x2, high, grid=False)
+    inner = (2 * STRAP + STRAP_GAP + 2.0, width - 2 * STRAP - STRAP_GAP - 2.0)
     stack("Metal1", "Metal5", STRAP + 0.5, low, width - STRAP - 0.5, high, grid=False)
-    for level in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5"):
+    stack("Metal5", "TopMetal2", inner[0], low, inner[1], high, grid=False)
+    for level in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal2"):
         rect(level, 0.0, low, width, high)
-    for level in ("Metal1", "Metal2"):
+    for level in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5"):
         rect(level, c[0], high, c[2], c[1] + 1.0)
 
     # every leaf's rails out to the straps of their net
@@ -323,6 +326,21 @@ def build(folder):
                 if box[3] - box[1] < 1.6:
                     raise ValueError("%s: %s port is %.2f um high" % (leaf.cell.name, net, box[3] - box[1]))
                 rail(leaf, net, spans, box)
+
+    # TopMetal2 over the west vss strap, the whole height
+    # The rows' ground reaches the macro's vss pin along this strap, and rfin
+    # leaves on TopMetal2 over the east one, which keeps TopMetal1 alone. Its
+    # cuts fill the stretches that the rails' own cuts leave free.
+    x1, x2 = straps["vss"][0]
+    rect("TopMetal2", x1, 0.0, x2, height)
+    taken = sorted((b.bottom / 1000, b.top / 1000)
+                   for b in (s.bbox() for s in top.shapes(layer["TopVia2"]).each())
+                   if b.right > nm(x1) and b.left < nm(x2))
+    y = 0.5
+    for low, high in taken + [(height + 0.56, height + 0.56)]:
+        if low - 1.06 - y >= 0.9:
+            cuts("TopVia2", x1 + 0.5, y, x2 - 0.5, low - 1.06, grid=False)
+        y = max(y, high + 1.06)
     return core, bias, ctrl
 
 

@@ -7,7 +7,7 @@ import os
 import re
 import sys
 
-from shapes import (Mos, cmim, cuts, layout, ntap, pcell, port, ptap, rect, snap, stack, start,
+from shapes import (Mos, cuts, layout, ntap, pcell, port, ptap, rect, snap, stack, start,
                     transform, um, via)
 
 top = start("lna_bias")
@@ -61,15 +61,6 @@ RES = {
     "RF2":  ("rsil",    0.5,  70.0,    2,       "vbp2r", "vbp2"),
 }
 
-# cmim, top plate first
-#           w (um)   l (um)   top     bottom
-CAP = {
-    "CCS":  (63.0,    63.0,    "vcas", "vss"),
-    "CF4":  (58.0,    58.0,    "vdd",  "vbp"),
-    "CF2A": (58.0,    58.0,    "vdd",  "vbp2"),
-    "CF2B": (58.0,    58.0,    "vdd",  "vbp2"),
-}
-
 # Matched rows, left to right, one letter a PCell instance and D a dummy.
 # Every order is its own mirror image, so each device has its centroid in
 # the middle of its row.
@@ -95,7 +86,7 @@ TRACK  = 0.40       # channel tracks (Metal4) and risers (Metal3)
 PITCH  = 0.90       # channel track pitch
 DROP   = 0.60       # Metal5 drops into the channel
 CLEAR  = 0.30       # between risers of different nets
-WEST   = 6.00       # the control drops run west of the PMOS well and CCS
+WEST   = 6.00       # the control drops run west of the PMOS well
 
 
 # ----------------------------------------------------------------------------
@@ -125,7 +116,7 @@ def read_schematic():
 def check_table():
     # every device of the netlist once, with its nets and sizes
     devices = read_schematic()
-    drawn = set(MOS) | set(RES) | set(CAP)
+    drawn = set(MOS) | set(RES)
     if drawn != set(devices):
         raise ValueError("table and schematic differ in %s" % sorted(drawn ^ set(devices)))
     for name, (kind, w, l, ng, parts, gate, drain, source) in MOS.items():
@@ -138,10 +129,6 @@ def check_table():
     for name, (kind, w, l, segments, a, b) in RES.items():
         nodes, model, p = devices[name]
         if (nodes, model, float(p["w"]), float(p["l"])) != ([a, b, "vss"], kind, w, l):
-            raise ValueError("%s differs from the schematic" % name)
-    for name, (w, l, plate, bottom) in CAP.items():
-        nodes, model, p = devices[name]
-        if (nodes, model, float(p["w"]), float(p["l"])) != ([plate, bottom], "cap_cmim", w, l):
             raise ValueError("%s differs from the schematic" % name)
 
 
@@ -486,13 +473,12 @@ def draw_rb(x, y):
 
 
 def draw_filters(x, y):
-    # filter and replica resistors upright, both ends at the foot; RF4 comes
-    # first, under CF4, with a lane east of it for the vbp strap
+    # filter and replica resistors upright, both ends at the foot
     heads = {}
     for name in ("RF4", "R4R", "RCS", "RF2"):
         a, b = resistor(name, x, y + 1.5)
         heads[name] = (a, b)
-        x = b[2] + (5.0 if name == "RF4" else 3.0)
+        x = b[2] + 3.0
     return heads
 
 
@@ -500,20 +486,11 @@ def draw_block():
     bands = draw_bands()
     channel_y, vdd_line = bands["channel_y"], bands["vdd_line"]
 
-    # CCS, R_B and the filters above the PMOS band, the vdd capacitors
-    # under the vdd rail
+    # R_B and the filters above the PMOS band
     y_f = snap(bands["well"][3] + 1.5)
-    ccs_plate, ccs_bottom = cmim(CAP["CCS"], WEST, y_f + 0.6)
-    y_t = snap(ccs_bottom[3] + 1.5)
-    x = WEST
-    caps = {}
-    for name in ("CF2A", "CF2B", "CF4"):
-        caps[name] = cmim(CAP[name], x, y_t + 0.6)
-        x = caps[name][1][2] + 1.6
-    height = snap(caps["CF4"][1][3] + 1.5 + RAIL)
-
     rb = draw_rb(78.0, y_f)
     filters = draw_filters(snap(rb["east"] + 14.0), y_f)
+    height = snap(top.dbbox().top + 1.5 + RAIL)
 
     # rails
     stack("Metal3", "Metal5", 0.0, 0.0, WIDTH, RAIL)
@@ -526,25 +503,6 @@ def draw_block():
     stack("Metal3", "Metal4", WIDTH - 2.5, vdd_line[0], WIDTH - 0.5, height - RAIL)
     via("Via2", WIDTH - 2.5, WIDTH - 0.5, *vdd_line)
 
-    # vdd plates up into the rail
-    for name in ("CF2A", "CF2B", "CF4"):
-        plate = caps[name][0]
-        rect("TopMetal1", plate[0] + 1.0, plate[3] - 1.0, plate[2] - 1.0, height - 0.2)
-        stack("Metal5", "TopMetal1", plate[0] + 1.0, height - RAIL + 0.1, plate[2] - 1.0, height - 0.2)
-
-    # vbp2 plates joined, one drop from CF2B past CCS
-    a, b = caps["CF2A"][1], caps["CF2B"][1]
-    rect("Metal5", a[2], a[1] + 10.0, b[0], a[3] - 10.0)
-    vbp2_x = snap(ccs_bottom[2] + 3.0)
-    channel.drop("vbp2", vbp2_x, b[1] + 2.0)
-
-    # CCS: vcas plate to a pad east of it, vss plate down to the rail
-    tab = (ccs_plate[2] - 2.0, y_f + 1.5, ccs_bottom[2] + 2.2, y_f + 3.3)
-    rect("TopMetal1", *tab)
-    stack("Metal5", "TopMetal1", ccs_bottom[2] + 0.5, tab[1], tab[2], tab[3])
-    channel.drop("vcas", ccs_bottom[2] + 0.5, tab[3])
-    rect("Metal5", ccs_bottom[0] + 0.6, 0.0, ccs_bottom[0] + 1.6, ccs_bottom[1] + 2.0)
-
     # R_B: sb and sl into the channel, its foot down to the rail
     for net in ("sb", "sl"):
         head = rb[net]
@@ -556,11 +514,11 @@ def draw_block():
     head_down(head, x + DROP / 2)
     rect("Metal5", x, 0.0, x + DROP, head[1] - 0.2)
 
-    # filters: each end to its own drop; vbp up to the CF4 plate as well,
-    # vdd onto the vdd line, vss down to the rail
+    # filters: each end to its own drop, vdd onto the vdd line, vss down to
+    # the rail
     for name, (a, b) in filters.items():
         for head, net in zip((a, b), RES[name][4:]):
-            x = snap(head[2] + 1.2) if net == "vbp" else snap(centre(head) - DROP / 2)
+            x = snap(centre(head) - DROP / 2)
             head_down(head, x + DROP / 2)
             top_y = head[1] - 0.2
             if net == "vss":
@@ -568,10 +526,6 @@ def draw_block():
             elif net == "vdd":
                 rect("Metal5", x, vdd_line[0], x + DROP, top_y)
                 stack("Metal2", "Metal5", x, vdd_line[0], x + DROP, vdd_line[1])
-            elif net == "vbp":
-                if x + DROP > caps["CF4"][1][2] - 1.0:
-                    raise ValueError("vbp strap %.2f um east of CF4" % (x + DROP - caps["CF4"][1][2]))
-                channel.drop(net, x, caps["CF4"][1][1] + 2.0)
             else:
                 channel.drop(net, x, top_y)
 

@@ -55,7 +55,14 @@ CAP = {
     "C2A":  (63.0,    63.0),
     "C2B":  (63.0,    63.0),
     "C3":   (45.0,    45.0),
+    "CCS":  (50.885,  78.0),
+    "CF2A": (43.13,   78.0),
+    "CF2B": (43.13,   78.0),
+    "CF4":  (43.13,   78.0),
 }
+
+# bias-line capacitors in one band over the vdd rail, west to east
+BAND = ("CCS", "CF2A", "CF2B", "CF4")
 
 # Column order of the matched rows, left to right. A, R and Q are parts of
 # M2A/M2B, M2AR/M2BR and M2AQ/M2BQ; M and R are parts of M5 and M5R; D is a
@@ -184,17 +191,24 @@ def draw_match(x0, y0):
     stack("Metal1", "Metal3", strap_x, head[0], strap_x + 1.0, head[1])
     y_strap = rect("Metal3", strap_x, rail[0], strap_x + 1.0, head[1])
 
-    # substrate tie under the X line, joined to the M1 sources
+    # substrate tie under the X line
+    # M1's sources come down to the vss sheet under the tie in Metal3 bridges
+    # over the X line, and X comes down from TopMetal1 between them, so that
+    # neither M1's source return nor its gate line is a narrow strip.
     sub_tap = ptap(m1.x, m1.y - 2.2, m1.width, 1.0)
-    sources = m1.strips("S")
-    for k in (sources[len(sources) // 4], sources[3 * len(sources) // 4]):
-        c = m1.strip(k)
-        stack("Metal2", "Metal3", c - 0.2, m1.y + 0.25, c + 0.2, m1.y + 1.0)
-        rect("Metal3", c - 0.2, sub_tap[1], c + 0.2, m1.y + 1.0)
-        stack("Metal1", "Metal3", c - 0.2, sub_tap[1], c + 0.2, sub_tap[3])
+    sheet_top = m1.y - 1.85
+    x, end = m1.x + 0.3, m1.x + m1.width - 0.3
+    while True:
+        rect("Metal3", x, m1.y - 3.0, x + 0.6, m1.y + 2.25)
+        via("Via2", x, x + 0.6, m1.y + 0.25, m1.y + 2.25)
+        via("Via2", x, x + 0.6, m1.y - 3.0, sheet_top)
+        if x + 0.9 + 1.4 + 0.3 + 0.6 > end:
+            break
+        stack("Metal2", "TopMetal1", x + 0.9, m1.y - 1.6, x + 2.3, m1.y - 0.2)
+        x += 2.6
 
-    return {"m1": m1, "x_line": x_line, "y_strap": y_strap, "vbp": vbp,
-            "s4_band": s4_band, "well_tap": well_tap, "sub_tap": sub_tap}
+    return {"m1": m1, "m4": m4, "x_line": x_line, "y_strap": y_strap, "vbp": vbp,
+            "s4_band": s4_band, "well_tap": well_tap, "sub_tap": sub_tap, "sheet_top": sheet_top}
 
 
 # ----------------------------------------------------------------------------
@@ -299,13 +313,15 @@ def draw_cascode(xc, yc):
     rect("Metal2", span("A")[0], z2_line[0], span("A")[1], z2_line[1])
     rect("Metal3", span("R")[0] + 0.1, z2r_line[0], span("R")[1] - 0.1, z2r_line[1])
     rect("Metal3", span("Q")[0] + 0.1, z2q_line[0], span("Q")[1] - 0.1, z2q_line[1])
-    vcas = rect("Metal2", first.gate_centre(0) - 0.13, yt + 0.20,
-                last.gate_centre(last.ng - 1) + 0.13, yt + 0.56)
+    vcas = (first.gate_centre(0) - 0.13, yt + 0.20, last.gate_centre(last.ng - 1) + 0.13, yt + 0.56)
+    rect("Metal2", vcas[0], yt + 0.20, vcas[2], yt + 1.90)
     rect("Metal4", xc - 3.2, vb2_high[0], span("R")[1], vb2_high[1])
     rect("Metal3", xc - 3.2, vb2_low[0], max(span("R")[1], span("Q")[1]), vb2_low[1])
     rect("Metal3", xc - 3.2, vb2_low[0], xc - 2.6, vb2_high[1])
     via("Via3", xc - 3.2, xc - 2.6, *vb2_high)
     stack("Metal1", "Metal2", xc - 0.3, out_rail[0], x_end + 0.3, out_rail[1])
+    # Metal3 over the rail joins the M2B tracks' own cuts
+    rect("Metal3", xc - 0.3, out_rail[0], x_end + 0.3, out_rail[1])
 
     # substrate tie under the rows, joined to the sources at both ends
     sub_tap = ptap(xc - 2.2, yc - 3.2, x_end - xc + 4.4, 1.0)
@@ -392,7 +408,10 @@ def draw_source(xm, rows):
     # lines along the row
     mains = [m for l, m in columns if l == "M"]
     reps = [m for l, m in columns if l == "R"]
-    vbp2 = rect("Metal4", mains[0].x, ytop + 0.20, mains[-1].x + mains[-1].width, ytop + 0.56)
+    # vbp2 along the row on Metal4 to TopMetal1, where the filter's plates
+    # come down to it
+    vbp2 = (mains[0].x, ytop + 0.20, mains[-1].x + mains[-1].width, ytop + 0.56)
+    stack("Metal4", "TopMetal1", vbp2[0], ytop + 0.20, vbp2[2], ytop + 2.00)
     for (l1, m1), (l2, m2) in zip(columns, columns[1:]):
         if l1 == l2 == "M":
             rect("Metal2", m1.x + m1.width - 0.1, band_s[0], m2.x + 0.1, band_s[1])
@@ -558,7 +577,7 @@ def draw_core():
     x0, y0 = c2_right + 3.3, 10.0
     match = draw_match(x0, y0)
     stack("Metal2", "TopMetal1", x0 - 2.4, y0 - 2.0, x0 - 0.6, y0 - 0.2)
-    rect("TopMetal1", c2["plate_b"][2] - 2.0, y0 - 2.0, x0 - 0.6, y0 - 0.2)
+    rect("TopMetal1", c2["plate_b"][2] - 2.0, y0 - 2.0, match["m1"].x + match["m1"].width, y0 - 0.2)
 
     # C3 above the matching stage, Y onto its top plate
     strap = match["y_strap"]
@@ -567,12 +586,13 @@ def draw_core():
     rect("TopMetal1", strap[0] - 0.4, strap[3], strap[0] + 1.4, c3["plate"][1] + 1.0)
 
     # g3 from the follower gate to the C3 bottom plate
+    # Wide and with many cuts, because the line's resistance sits in series
+    # with M3's gate and its noise reaches rfout uncancelled.
     g3, tap = follower["g3_bar"], follower["sub_tap"]
-    rect("Metal2", g3[0], g3[1], tap[2] + 1.6, g3[3])
-    stack("Metal2", "Metal5", tap[2] + 0.6, g3[1], tap[2] + 1.6, g3[3])
+    rect("Metal2", g3[0], g3[1], tap[2] + 4.0, g3[1] + 1.8)
+    stack("Metal2", "Metal5", tap[2] - 0.35, g3[1], tap[2] + 4.0, g3[1] + 1.8)
     plate = c3["bottom"]
-    rect("Metal5", tap[2] + 0.6, g3[1] - 0.8, plate[0] + 2.0, g3[3] + 0.8)
-    rect("Metal5", plate[0], min(g3[1] - 0.8, plate[3] - 2.0), plate[0] + 2.0, g3[3] + 0.8)
+    rect("Metal5", tap[2] - 0.35, g3[1] - 2.0, plate[0] + 2.0, g3[1] + 4.0)
 
     # R4 beside C3, from the M4 sources up toward vdd
     s4 = match["s4_band"]
@@ -591,6 +611,69 @@ def draw_core():
 
 
 # ----------------------------------------------------------------------------
+# Bias-line capacitors
+# ----------------------------------------------------------------------------
+
+def draw_band(p, vdd_rail):
+    # CCS, CF2A, CF2B and CF4 side by side over the vdd rail, top plates on
+    # their lines, which come down to the rows on the top metals
+    rows, source, match = p["rows"], p["source"], p["match"]
+    y = snap(vdd_rail[1] + 1.3)
+    x = 10.0
+    caps = {}
+    for name in BAND:
+        caps[name] = cmim(CAP[name], x + 0.6, y + 0.6)
+        x = caps[name][1][2] + 1.6
+
+    # vdd plates down into the rail
+    for name in ("CF2A", "CF2B", "CF4"):
+        bottom = caps[name][1]
+        rect("Metal5", bottom[0] + 1.0, vdd_rail[0], bottom[2] - 1.0, bottom[1] + 1.0)
+
+    # vbp2: TopMetal1 from both plates down to the line along the M5 row
+    a, b = caps["CF2A"][0], caps["CF2B"][0]
+    line = source["vbp2"]
+    # in straps of 20 um at most, since wider TopMetal1 needs slits
+    x1, x2 = snap(max(a[0] + 1.0, line[0] + 1.0)), snap(min(b[2] - 1.0, line[2] - 1.0))
+    count = math.ceil((x2 - x1 + 2.0) / 22.0)
+    width = snap((x2 - x1 - 2.0 * (count - 1)) / count)
+    for k in range(count):
+        left = snap(x1 + k * (width + 2.0))
+        rect("TopMetal1", left, line[1], left + width, a[1] + 1.0)
+
+    # vcas: TopMetal1 from the CCS plate down west of the rows, then through
+    # a stack onto the vcas line's run to the west edge
+    plate = caps["CCS"][0]
+    vcas = rows["vcas"]
+    drop = (11.0, vcas[1], 27.0, vcas[1] + 1.28)
+    clear("vcas drop west of the rows", p["xc"] - 3.2 - 0.6, drop[2])
+    stack("Metal2", "TopMetal1", *drop)
+    rect("TopMetal1", drop[0], drop[1], drop[2], plate[1] + 1.0)
+
+    # vss plate of CCS out west to a TopMetal2 strap that runs down onto
+    # M2A's source band, clear of the ports on the west edge
+    bottom = caps["CCS"][1]
+    band = rows["band_a"]
+    tab = (4.5, bottom[1] + 2.0, 8.5, bottom[1] + 6.0)
+    rect("Metal5", tab[0], tab[1], bottom[0] + 1.0, tab[3])
+    stack("Metal5", "TopMetal2", *tab)
+    rect("TopMetal2", tab[0], band[0], tab[2], tab[3])
+
+    # vbp: TopMetal2 from the CF4 plate down to a tower on M4's gate bar
+    plate = caps["CF4"][0]
+    bar = match["vbp"]
+    m4 = match["m4"]
+    tower = (snap(bar[0] + 0.3), bar[1], snap(bar[2] - 0.3), bar[1] + 2.2)
+    strap = (snap(plate[0] + 1.0), tower[1], snap(plate[0] + 9.0), plate[1] + 4.0)
+    via("Via2", tower[0], tower[2], bar[1], bar[3])
+    stack("Metal3", "TopMetal2", *tower)
+    rect("TopMetal2", tower[0], tower[1], strap[2], tower[3])
+    rect("TopMetal2", *strap)
+    stack("TopMetal1", "TopMetal2", strap[0], plate[1] + 1.0, strap[2], strap[3])
+    return caps
+
+
+# ----------------------------------------------------------------------------
 # Supplies, bias lines and ports
 # ----------------------------------------------------------------------------
 
@@ -606,9 +689,10 @@ def route_core(p):
     vdd_rail = (ceiling + 3.3, ceiling + 6.3)
     vss_rail = (-3.0, -1.0)
 
-    # vdd rail on top, vss rail at the bottom
+    # vdd rail over the rows, vss rail at the bottom
     stack("Metal3", "Metal5", 0.0, vdd_rail[0], right, vdd_rail[1])
-    stack("Metal1", "Metal2", 0.0, vss_rail[0], right, vss_rail[1])
+    draw_band(p, vdd_rail)
+    stack("Metal1", "Metal5", 0.0, vss_rail[0], right, vss_rail[1])
     port("vdd", "Metal4", 0.0, vdd_rail[0], 2.0, vdd_rail[1])
     port("vss", "Metal2", 0.0, vss_rail[0], 2.0, vss_rail[1])
 
@@ -616,10 +700,13 @@ def route_core(p):
     # The strips that join the row's source band to the bottom rail are
     # several ohms, shared with M1, and degenerate M2A, so the band is
     # carried up to TopMetal2 and out to the macro's supply strap.
+    # The TopMetal2 over the band is widened up over the rows, clear of C2's
+    # top plate, since 0.2 ohm in M2A's source return costs about 2% of gm2.
     band = rows["band_a"]
     stack("Metal5", "TopMetal2", xc - 2.2, band[0], rows["x_end"] + 2.2, band[1])
-    rect("TopMetal2", 0.0, band[0], xc - 2.2, band[1])
-    port("vss", "TopMetal2", 0.0, band[0], 2.0, band[1])
+    sheet = (snap(p["c2"]["plate_b"][3] + 1.6), snap(rows["out_rail"][0] - 1.0))
+    rect("TopMetal2", 0.0, sheet[0], rows["x_end"] + 2.2, sheet[1])
+    port("vss", "TopMetal2", 0.0, sheet[0], 2.0, sheet[1])
 
     # s5 and s5r to the left heads of R5 and R5R
     r5r_low, r5r_high, _ = source["r5r"]
@@ -670,9 +757,10 @@ def route_core(p):
     rect("Metal2", v1, sub[1] - 0.4, v2, sub[1])
     rect("Metal2", v1, m1.y + 0.25, m1.x + 0.5, m1.y + 1.75)
 
-    # vss from the M1 substrate tie to the bottom rail
+    # vss sheet from the M1 substrate tie to the bottom rail
     tap = match["sub_tap"]
-    rect("Metal1", tap[0] + 0.5, vss_rail[0], tap[0] + 3.0, tap[3])
+    stack("Metal1", "Metal2", tap[0], vss_rail[0], tap[2], match["sheet_top"])
+    rect("Metal1", tap[0], vss_rail[0], tap[2], tap[3])
 
     # vdd up the right edge from the M4 well tie, R4 and the FS3 well tie
     vx1, vx2 = right - 2.0, right
@@ -739,8 +827,9 @@ def route_core(p):
     rect("Metal4", 0.0, line[0], source["vbp2r"][0], line[1])
     port("vbp2r", "Metal4", 0.0, line[0], 1.0, line[1])
     rail = rows["out_rail"]
-    rect("Metal2", 0.0, rail[0], xc, rail[1])
-    port("rfout", "Metal2", 0.0, rail[0], 1.0, rail[1])
+    exit = (rail[0], snap(rail[0] + 3.0))
+    rect("Metal2", 0.0, exit[0], xc, exit[1])
+    port("rfout", "Metal2", 0.0, exit[0], 1.0, exit[1])
     line = source["vbp2"]
     rect("Metal4", 0.0, line[1], line[0], line[3])
     port("vbp2", "Metal4", 0.0, line[1], 1.0, line[3])
