@@ -131,7 +131,10 @@ $(BUILD)/model:
 # VIEW is schematic, extracted or both
 VIEW   ?= both
 
-.PHONY: crossings mismatch-hot twotone compression headroom
+# MODE is full or listen
+MODE   ?= full
+
+.PHONY: crossings mismatch-hot twotone compression headroom noise-share
 
 crossings: ## ac, noise, sp and probe at the crossings outside CI (VIEW=schematic|extracted|both)
 	$(PYTHON) tools/crossings.py crossings --view $(VIEW)
@@ -147,6 +150,13 @@ compression: model extracted ## input 1 dB compression of the transistors at 868
 
 headroom: model extracted ## core devices' margins and currents under two tones at ss_cold, with drain and bias offsets (doc/iip3_headroom.rst)
 	$(PYTHON) -m model.headroom record
+
+# Each target below extracts the macro afresh, and reads the netlist that its
+# own signoff sim extracted again, because Magic names the pieces of a net
+# differently from one extraction to the next.
+noise-share: macro ## ten largest output noise contributors and the wires' share, whole macro with wire resistance (CORNER=tt MODE=full)
+	signoff extract signoff/kerf_lna_macro.toml kerf_lna
+	$(PYTHON) tools/macro_meas.py noise-share --corner $(CORNER) --mode $(MODE)
 
 # ----------------------------------------------------------------------------
 # Device figures on the schematic
