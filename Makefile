@@ -134,7 +134,7 @@ VIEW   ?= both
 # MODE is full or listen
 MODE   ?= full
 
-.PHONY: crossings mismatch-hot twotone compression headroom noise-share
+.PHONY: crossings mismatch-hot twotone compression headroom noise-share supply-check gate-resistance
 
 crossings: ## ac, noise, sp and probe at the crossings outside CI (VIEW=schematic|extracted|both)
 	$(PYTHON) tools/crossings.py crossings --view $(VIEW)
@@ -157,6 +157,14 @@ headroom: model extracted ## core devices' margins and currents under two tones 
 noise-share: macro ## ten largest output noise contributors and the wires' share, whole macro with wire resistance (CORNER=tt MODE=full)
 	signoff extract signoff/kerf_lna_macro.toml kerf_lna
 	$(PYTHON) tools/macro_meas.py noise-share --corner $(CORNER) --mode $(MODE)
+
+supply-check: macro ## vdd at M4 and M4R and M1's current against the schematic's, tt and ss_hot, whole macro with wire resistance
+	signoff extract signoff/kerf_lna_macro.toml kerf_lna
+	$(PYTHON) tools/macro_meas.py supply-check
+
+gate-resistance: macro ## NF at tt and ss_hot with each RF finger's gate resistance estimated from its drawn gate, whole macro with wire resistance
+	signoff extract signoff/kerf_lna_macro.toml kerf_lna
+	$(PYTHON) tools/macro_meas.py gate-resistance
 
 # ----------------------------------------------------------------------------
 # Device figures on the schematic

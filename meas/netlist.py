@@ -46,6 +46,8 @@ class Device:
     path: tuple
     model: str
     nodes: list
+    params: dict = field(default_factory=dict)
+    nets: list = field(default_factory=list)
 
 
 # ----------------------------------------------------------------------------
@@ -143,27 +145,31 @@ def base_net(node):
     return node.split("__", 1)[0].lower()
 
 
-def flatten(subckts, top):
-    """Leaf devices of a subcircuit, nets named as the extraction names them (x1/n is x1_n)."""
+def flatten(subckts, top, ports=None, joiner="_", prefix=()):
+    """Leaf devices of a subcircuit.
+
+    Inner nets are named as the extraction names them (x1/n is x1_n), or with
+    joiner "." and the instance as prefix as ngspice names them (xdut.x1.n);
+    ports take the nets given, or their own names."""
     if top not in subckts:
         raise NetlistError(f"no subcircuit {top}")
     devices = []
 
     def walk(subckt, path, nets):
         for item in subckt.elements:
-            nodes = [nets.get(node, node if node == "0" else "_".join(path + (node,)).lower())
+            nodes = [nets.get(node, node if node == "0" else joiner.join(prefix + path + (node,)).lower())
                      for node in item.nodes]
             child = subckts.get(item.model) if item.kind == "x" else None
             if child is None:
-                devices.append(Device(path + (item.name,), item.model, nodes))
+                devices.append(Device(path + (item.name,), item.model, nodes, item.params))
                 continue
             if len(child.ports) != len(nodes):
                 raise NetlistError(f"{item.name}: {len(nodes)} nodes against {len(child.ports)} "
                                    f"ports of {child.name}")
             walk(child, path + (item.name,), dict(zip(child.ports, nodes)))
 
-    ports = subckts[top].ports
-    walk(subckts[top], (), dict(zip(ports, ports)))
+    own = subckts[top].ports
+    walk(subckts[top], (), ports if ports is not None else dict(zip(own, own)))
     return devices
 
 
@@ -267,3 +273,49 @@ def device_names(elements, reference):
             key = ("+".join(sorted({part.model for part in chain})), tuple(sorted(ends)))
         names[item.name] = label(keys[key]) if key in keys else f"unmatched {describe(key)}"
     return names
+
+
+def device_parts(text, cell, reference, path, ports, instance="xdut"):
+    """Parts of one schematic device, with nodes as ngspice names them, in either view.
+
+    The schematic view is flattened here, and its part keeps the schematic
+    path. In an extraction the parts (fingers or segments) are found by
+    device_names, and each keeps its own element name as its path. The nets
+    of each part are the schematic's."""
+    subckts, _ = read(text)
+    if cell not in subckts:
+        raise NetlistError(f"no subcircuit {cell}")
+    top = subckts[cell]
+    if any(item.kind == "x" and item.model in subckts for item in top.elements):
+        found = [(device, named) for device, named in zip(flatten(subckts, cell, ports, ".", (instance,)),
+                                                          flatten(subckts, cell))
+                 if device.path == path]
+        if len(found) != 1:
+            raise NetlistError(f"{'.'.join(path)} is not one device of {cell}")
+        device, named = found[0]
+        device.nets = named.nodes
+        return [device]
+    names = device_names(top.elements, reference)
+    parts = [Device((item.name,), item.model, [ports.get(node, f"{instance}.{node}") for node in item.nodes],
+                    item.params, [base_net(node) for node in item.nodes])
+             for item in top.elements if names.get(item.name) == label([path])]
+    if not parts:
+        raise NetlistError(f"no part of {'.'.join(path)} in {cell}")
+    return parts
+
+
+def device_ends(text, cell, reference, path, ports, instance="xdut"):
+    """ngspice node at each end of one schematic device, and its parts; each end must be one node."""
+    wanted = [device for device in reference if device.path == path]
+    if len(wanted) != 1:
+        raise NetlistError(f"{'.'.join(path)} is not one device of the schematic")
+    parts = device_parts(text, cell, reference, path, ports, instance)
+    ends = {net: set() for net in wanted[0].nodes[:2]}
+    for part in parts:
+        for net, node in zip(part.nets[:2], part.nodes[:2]):
+            if net in ends:
+                ends[net].add(node)
+    for net, nodes in ends.items():
+        if len(nodes) != 1:
+            raise NetlistError(f"{'.'.join(path)} meets {net} at {len(nodes)} nodes, not one")
+    return {net: nodes.pop() for net, nodes in ends.items()}, parts
