@@ -134,7 +134,8 @@ VIEW   ?= both
 # MODE is full or listen
 MODE   ?= full
 
-.PHONY: crossings mismatch-hot twotone compression headroom noise-share supply-check gate-resistance
+.PHONY: crossings mismatch-hot twotone compression headroom noise-share supply-check gate-resistance \
+        pad-capacitance
 
 crossings: ## ac, noise, sp and probe at the crossings outside CI (VIEW=schematic|extracted|both)
 	$(PYTHON) tools/crossings.py crossings --view $(VIEW)
@@ -165,6 +166,10 @@ supply-check: macro ## vdd at M4 and M4R and M1's current against the schematic'
 gate-resistance: macro ## NF at tt and ss_hot with each RF finger's gate resistance estimated from its drawn gate, whole macro with wire resistance
 	signoff extract signoff/kerf_lna_macro.toml kerf_lna
 	$(PYTHON) tools/macro_meas.py gate-resistance
+
+pad-capacitance: macro ## NF and S11 at tt and ss_hot with 200, 400 and 600 fF at the pin, whole macro with wire resistance
+	signoff extract signoff/kerf_lna_macro.toml kerf_lna
+	$(PYTHON) tools/macro_meas.py pad-capacitance
 
 # ----------------------------------------------------------------------------
 # Device figures on the schematic

@@ -11,8 +11,10 @@ VDD   vdd   0     {vdd}
 XDUT  rfin  rfout pd  fs  lp  vdd  0  kerf_lna
 
 * off-chip DC block and bond pad
+* cpad is the pad and ESD capacitance at the pin; 200 fF unless a run sets it
+.param cpad=200f
 CBLK  src   rfin  100p
-CPAD  rfin  0     200f
+CPAD  rfin  0     {cpad}
 
 * mixer input
 * its noise belongs to the mixer, so the load resistor is kept silent

@@ -129,3 +129,22 @@ def test_gate_resistors_give_their_known_noise(tmp_path):
     found = float(re.search(r"^out_noise = (\S+)$", result.stdout, re.M).group(1))
     expected = math.sqrt(2 * 4 * 1.380649e-23 * 300.15 * round(ohm, 4) * 100)
     assert found == pytest.approx(expected, rel=1e-4)
+
+
+# ----------------------------------------------------------------------------
+# Pad capacitance
+# ----------------------------------------------------------------------------
+
+def test_board_pad_is_200_fF_unless_set():
+    board = (ROOT / "benches" / "board.inc").read_text()
+    assert re.search(r"^\.param cpad=200f$", board, re.M)
+    assert re.search(r"^CPAD\s+rfin\s+0\s+\{cpad\}$", board, re.M)
+
+
+def test_pin_capacitance_grows_by_what_was_added():
+    rows = {200: {"cx_pf": 1.6737}, 400: {"cx_pf": 1.8737}, 600: {"cx_pf": 2.0737}}
+    macro_meas.check_pad(rows, "tt")
+    for wrong in ({**rows, 600: {"cx_pf": 1.8737}}, {**rows, 400: {"cx_pf": 1.4737}},
+                  {200: rows[200], 400: rows[400], 600: {"cx_pf": 2.4737}}):
+        with pytest.raises(RunError, match="Cx grew by"):
+            macro_meas.check_pad(wrong, "tt")

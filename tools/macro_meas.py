@@ -127,10 +127,11 @@ def configuration(setup, name, benches):
 # Runs
 # ----------------------------------------------------------------------------
 
-def simulate(config, benches, corner, out, view, schematic=False):
+def simulate(config, benches, corner, out, view, schematic=False, at=None):
     """signoff sim on one core; its closing line must name the view."""
     command = ["signoff", "sim", config, *benches, "--corner", corner, "-j", "1", "--out", str(out)]
     command += ["--schematic"] if schematic else []
+    command += ["--at", at] if at else []
     run(command, Path(f"{out}.log"))
     output = Path(f"{out}.log").read_text()
     closing = [line.strip() for line in output.splitlines() if line.startswith("Not a sign-off")]
@@ -517,13 +518,60 @@ def gate_resistance():
 
 
 # ----------------------------------------------------------------------------
+# Pad capacitance
+# ----------------------------------------------------------------------------
+
+# cpad is the board's parameter (benches/board.inc), which signoff sets with --at
+PAD_VALUES = (200, 400, 600)
+PAD_AT     = ("tt", "ss_hot")
+PAD_AC     = ("s11_db", "cx_pf")
+
+
+def check_pad(rows, corner):
+    """Cx at the pin must grow by exactly the capacitance added, or cpad did not reach the pad."""
+    first = min(rows)
+    for value, found in rows.items():
+        added = found["cx_pf"] - rows[first]["cx_pf"]
+        if abs(added - (value - first) / 1000) > 1e-3:
+            raise RunError(f"{corner}: Cx grew by {added:.4f} pF from {first} to {value} fF at the pin")
+
+
+def pad_capacitance():
+    ac = Bench("pad_ac", "s11_db", "S11 with the pad capacitance set, no limit", deck="benches/ac.sp")
+    noise = Bench("pad_noise", "nf_db", "NF with the pad capacitance set, no limit", deck="benches/noise.sp")
+    config = configuration(MACRO, f"{MACRO.cell}_pad", [ac, noise])
+    out = OUT / "pad"
+    values = ",".join(f"{value}f" for value in PAD_VALUES)
+    command = simulate(config, [ac.name, noise.name], ",".join(PAD_AT), out, "Extracted netlists",
+                       at=f"cpad={values}")
+
+    lines = ["S11 and NF with the capacitance at the pin (cpad) set, full mode",
+             f"  {' '.join(command)}", "",
+             f"  {'corner':<8} {'cpad (fF)':>9} {'S11 (dB)':>9} {'NF 300 (dB)':>11} {'NF 960 (dB)':>11} "
+             f"{'NF worst (dB)':>13} {'Cx 960 (pF)':>11}"]
+    for corner in PAD_AT:
+        rows = {}
+        for value in PAD_VALUES:
+            where = f"{corner}_cpad_{value}f"
+            rows[value] = printed(out / "spec" / ac.name / where / "run.log", PAD_AC)
+            rows[value].update(printed(out / "spec" / noise.name / where / "run.log", NF_FIGURES))
+        check_pad(rows, corner)
+        for value, found in rows.items():
+            lines.append(f"  {corner:<8} {value:>9} {found['s11_db']:>9.2f} {found['nf_300_db']:>11.3f} "
+                         f"{found['nf_960_db']:>11.3f} {found['nf_db']:>13.3f} {found['cx_pf']:>11.4f}")
+    text = "\n".join(lines) + "\n"
+    (out.parent / "pad.txt").write_text(text)
+    print("\n" + text, end="")
+
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 
 def main():
     parser = argparse.ArgumentParser(description="Noise shares and checks on the extracted macro")
     parser.add_argument("target", choices=["noise-share", "noise-share-divider", "supply-check", "supply-bench",
-                                           "gate-resistance", "gate-bench"])
+                                           "gate-resistance", "gate-bench", "pad-capacitance"])
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--mode", choices=list(MODES), default="full")
     args = parser.parse_args()
@@ -539,8 +587,10 @@ def main():
             supply_bench(args.mode)
         elif args.target == "gate-resistance":
             gate_resistance()
-        else:
+        elif args.target == "gate-bench":
             gate_bench()
+        else:
+            pad_capacitance()
     except (RunError, noise_share.ShareError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
         sys.exit(f"macro_meas.py: {error}")
 
