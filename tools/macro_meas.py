@@ -17,7 +17,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from meas import netlist, noise_share  # noqa: E402
-from tools.crossings import RunError, printed, run  # noqa: E402
+from tools.crossings import RunError, printed, provenance, run  # noqa: E402
 from tools.merge_fingers import NetlistError, value  # noqa: E402
 
 OUT         = Path("build/macro_meas")
@@ -142,6 +142,13 @@ def simulate(config, benches, corner, out, view, schematic=False, at=None):
     return command
 
 
+def record(path, lines):
+    """A target's record, under its heading, the commit it ran on and the lines given."""
+    text = "\n".join([lines[0], f"  {provenance()}", *lines[1:]]) + "\n"
+    Path(path).write_text(text)
+    print("\n" + text, end="")
+
+
 def corners_of(config):
     data = tomllib.loads(Path(config).read_text())
     return [corner["name"] for corner in data.get("corner", [])]
@@ -184,9 +191,7 @@ def run_noise_share(corner, mode, setup=MACRO, count=10):
         if key in figures:
             heading += f", NF {figures[key]:.3f} dB"
         lines += [""] + noise_share.report(result, hertz, heading, count)
-    text = "\n".join(lines) + "\n"
-    (OUT / "noise_share" / f"{setup.cell}_{mode}_{corner}.txt").write_text(text)
-    print("\n" + text, end="")
+    record(OUT / "noise_share" / f"{setup.cell}_{mode}_{corner}.txt", lines)
     return result
 
 
@@ -372,9 +377,7 @@ def supply_check(mode="full"):
     verdict = (f"M1's current moves by more than {100 * MOVE:g}% against the schematic at {', '.join(moved)}"
                if moved else f"M1's current stays within {100 * MOVE:g}% of the schematic's at every corner")
     lines += ["", f"  {verdict}"]
-    text = "\n".join(lines) + "\n"
-    (OUT / "supply" / f"{mode}.txt").write_text(text)
-    print("\n" + text, end="")
+    record(OUT / "supply" / f"{mode}.txt", lines)
 
 
 # ----------------------------------------------------------------------------
@@ -512,9 +515,7 @@ def gate_resistance():
         for label, prefix in (("as drawn", "plain_"), ("gate R", "")):
             lines.append(f"  {corner:<8} {gate[prefix + 'nf_300_db']:>11.3f} {gate[prefix + 'nf_960_db']:>11.3f} "
                          f"{gate[prefix + 'nf_db']:>13.3f}   {label}")
-    text = "\n".join(lines) + "\n"
-    (out.parent / "gate.txt").write_text(text)
-    print("\n" + text, end="")
+    record(out.parent / "gate.txt", lines)
 
 
 # ----------------------------------------------------------------------------
@@ -559,9 +560,7 @@ def pad_capacitance():
         for value, found in rows.items():
             lines.append(f"  {corner:<8} {value:>9} {found['s11_db']:>9.2f} {found['nf_300_db']:>11.3f} "
                          f"{found['nf_960_db']:>11.3f} {found['nf_db']:>13.3f} {found['cx_pf']:>11.4f}")
-    text = "\n".join(lines) + "\n"
-    (out.parent / "pad.txt").write_text(text)
-    print("\n" + text, end="")
+    record(out.parent / "pad.txt", lines)
 
 
 # ----------------------------------------------------------------------------
