@@ -948,3 +948,76 @@ found worth 0.36 dB of NF at 960 MHz and 1 dB of S11 at ss_hot. Local
 decoupling beside the M5 and M2B rows is the fix it asks for, and it was not
 made. The leaves' rows, judged with capacitance only, are unchanged by the
 first two steps beyond a few hundredths.
+
+43. Noise shares on a known divider
+===================================
+
+Before the figures of ``make noise-share`` were trusted, the whole tool
+(generated deck and configuration, ``signoff sim``, the raw file of the plot
+noise1, and the grouping by net and by schematic device) was run on a
+divider written as an extraction would write it
+(tests/cases/noise_share_divider.spice). Its wires Rw0 to Rw3 join pieces
+of in, out and vss, R1 is one device of 170 ohm and R2 is two fingers of
+480 ohm, with tests/cases/noise_share_divider_schematic.spice as its
+schematic. A silent 50 ohm source drives it and its output is open, so both
+arms are 250 ohm and each resistor's noise power at the output goes as R
+g^2, with g = 1/2 for every resistor but the output wire (g = 1). The run
+(``python3 tools/macro_meas.py noise-share-divider`` on commit 133b2ca, at
+tt) read the shares below at both 300 and 960 MHz.
+
+=====================  ===============  =========
+Contributor            Expected         Read
+=====================  ===============  =========
+XR2, two fingers       60/142.5         42.11%
+XR1                    42.5/142.5       29.82%
+wires of out           30/142.5         21.05%
+wires of in, two       7.5/142.5        5.26%
+wires of vss           2.5/142.5        1.75%
+every wire             40/142.5         28.07%
+=====================  ===============  =========
+
+The output noise read 1.5369 nV/rtHz, which is sqrt(4 k T 142.5 ohm) at
+27 C. tests/test_noise_share.py repeats the run in ngspice alone to 1e-6,
+and reads a hand-made raw file of two wires on one net and two fingers of
+one device, whose shares swap order between its two frequencies.
+
+44. Supply check on known answers
+=================================
+
+Each run of ``make supply-check`` carries its own known answer. The copy of
+R4 must carry M1's drain current, summed over M1's parts in the same
+operating point (30 fingers in the extraction, one device in the
+schematic), because Y has no other DC path, and the tool stops when the two
+differ by more than 1e-4. On commit 133b2ca they agreed to 1e-6 at tt and
+ss_hot in both views (1.590732 mA extracted and 1.795601 mA schematic at
+tt). The schematic view reads the ideal supply at both heads (1.2000 V at
+tt, 1.0800 V at ss_hot), with no gap. A copy of a resistor drawn in
+segments, such as R4R, runs its segments in series, and a copy of fingers
+runs them in parallel (tests/test_macro_meas.py).
+
+45. Gate resistance on a known stage
+====================================
+
+The script that puts a resistor in series with every finger's gate was run
+on tests/cases/gate_stand_in.sp, two fingers of one device that each stand
+in for a MOS as 10 mS from gate to drain with 1 fF of gate capacitance,
+into a silent 1 kohm load. With 104.74 ohm in each gate, the output noise
+equals sqrt(2 x 4 k T x 104.74 ohm x 100) to 1e-4 (tests/test_macro_meas.py),
+so each finger has its own resistor of the value given, in series with its
+gate. The script stops when an extracted finger's width or length differs
+from the layout table's. On the macro, the same command runs the noise
+bench on the netlist as extracted beside the patched one, and the tool
+checks that it reproduces the noise bench's own NF on the same extraction to
+0.001 dB. On commit 133b2ca both gave 3.299 dB at tt and 3.611 dB at
+ss_hot.
+
+46. Pad capacitance as a board parameter
+========================================
+
+benches/board.inc takes CPAD from the parameter cpad, 200 fF unless a run
+sets it. ``signoff sim signoff/kerf_lna.toml ac --corner tt`` printed the
+same figures before and after the change (gain 15.154 to 15.448 dB, S11
+-13.113 dB, Cx 1.1425 pF, drop to 30 MHz 0.06415 dB), and ``--at cpad=400f``
+raised Cx by 0.2000 pF. Each run of ``make pad-capacitance`` checks that Cx
+at the pin grows by exactly the capacitance added. On commit 133b2ca it grew
+by 0.2000 and 0.4000 pF at tt and ss_hot.

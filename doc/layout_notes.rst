@@ -429,3 +429,169 @@ extracted with capacitance only; the macro's configuration extracts the
 whole macro with the wires' resistance, where the noise figure at ss_hot is
 3.61 dB against 3.3 dB (signoff/pending). The layout review's findings that
 were not acted on are listed in doc/design_review.rst, section 8.
+
+12. The macro measured with wire resistance
+===========================================
+
+Four targets of tools/macro_meas.py measure the whole macro on signoff's
+extraction with wire resistance (parasitics "rc", every finger a device),
+the view of the macro's configuration. They are listed below.
+
+========================  ==================================================================
+Target                    Result
+========================  ==================================================================
+``make noise-share``      ten largest output noise contributors and the wires' share, at 300
+                          and 960 MHz (CORNER=tt, MODE=full or listen)
+``make supply-check``     vdd at the heads of R4 and R4R and M1's current against the
+                          schematic's, tt and ss_hot
+``make gate-resistance``  NF with each RF finger's gate resistance in series, tt and ss_hot
+``make pad-capacitance``  NF and S11 with 200, 400 and 600 fF at the pin, tt and ss_hot
+========================  ==================================================================
+
+Each target draws the macro (``make macro``), runs ``signoff extract
+signoff/kerf_lna_macro.toml kerf_lna`` and then ``signoff sim`` on a
+configuration that it writes in build/macro_meas/. That configuration
+includes signoff/kerf_lna_macro.toml and adds the target's benches under
+rows without a limit. Magic names the pieces of a net differently in each
+extraction, so a target reads the netlist that its own run simulated
+(cells.spice in the run folder). A wire resistor belongs to the net that its
+pieces are named after (NET__suffix), and an extracted device belongs to the
+schematic device with the same model, gate and channel nets. Resistor
+segments are followed through the nets that the schematic does not have.
+Each target stops when a file that it reads is missing or does not parse.
+Its record is written to build/macro_meas/.
+
+The figures below come from these targets on commit 133b2ca, whose layout
+scripts and schematics are those of commit 40e5085. They are figures of
+signoff's extraction of the whole macro with wire resistance.
+
+12.1 Noise shares
+-----------------
+
+``make noise-share`` runs the noise bench of the mode (benches/noise.sp or
+listen_noise.sp) with each element's contribution kept, and writes the plot
+noise1 as an ascii raw file. A device's share is the power summed over its
+fingers or segments and a net's share the power summed over its wire
+resistors, each against the total output noise. The source and the load are
+silent in the bench, so that total is the amplifier's own. The contributors
+in the ten largest at either frequency, and every wire net above 1%, are
+given below for ``make noise-share CORNER=tt MODE=full`` and ``MODE=listen``.
+The element counts are those of the full-mode run, and another extraction
+differs from them by a few wire resistors.
+
+=================  ======  =========  ==========  ==========  ==========  ==========
+Contributor        Kind    Elements   Full,       Full,       Listen,     Listen,
+                                      300 MHz     960 MHz     300 MHz     960 MHz
+=================  ======  =========  ==========  ==========  ==========  ==========
+R_F (XRF)          device  1          24.40%      23.74%      17.49%      17.13%
+M2A                device  160        20.26%      18.46%      22.95%      20.74%
+vbp2               wires   33         14.26%      13.40%      19.20%      17.97%
+M1                 device  30         3.10%       5.84%       2.26%       4.69%
+M3                 device  12         5.25%       4.83%       6.18%       5.81%
+vcas               wires   61         2.88%       4.83%       1.80%       3.42%
+R5                 device  4          4.89%       4.64%       6.53%       6.13%
+M5                 device  128        4.12%       4.01%       7.86%       7.72%
+vss                wires   4057       3.57%       3.59%       2.45%       2.45%
+rfout              wires   1186       1.85%       2.15%       1.36%       1.77%
+rfin               wires   7          2.16%       2.11%       1.52%       1.48%
+xcore_xcancel_g3   wires   6          2.05%       2.02%       1.46%       1.44%
+xcore_y            wires   55         1.94%       1.93%       1.39%       1.39%
+xcore_xcancel_g2   wires   23         1.82%       1.57%       1.31%       1.13%
+vdd                wires   1051       0.79%       0.84%       0.99%       1.02%
+R2                 device  8          2.39%       1.12%       1.64%       0.72%
+Every wire                 8645       32.33%      33.72%      32.42%      33.29%
+NF                                    3.092 dB    3.299 dB    3.955 dB    4.229 dB
+=================  ======  =========  ==========  ==========  ==========  ==========
+
+A third of the amplifier's output noise comes from wire resistors in both
+modes. The vbp2 line carries about 40% of that in full mode and more than
+half in listen mode. It runs from the filter capacitors CF2A and CF2B in the
+bias block to M5's gates in the core.
+
+12.2 Supply at M4 and M4R
+-------------------------
+
+M4 is mirrored from M4R in the bias block. ``make supply-check`` reads vdd
+at R4's head in the core and at R4R's head in the bias, and each branch's
+current from a copy of its resistor whose ends follow the resistor's own
+ends, on the extraction and again on the schematic (``--schematic``). M1
+carries M4's current, because Y has no other DC path. The figures are given
+below in full mode, with M1's change against the schematic at the same
+corner.
+
+======  =========  ==========  ===========  ========  =========  ======  ==========  =======
+Corner  View       vdd at R4   vdd at R4R   Gap       I(M4R)     Ratio   I(M1)       Change
+======  =========  ==========  ===========  ========  =========  ======  ==========  =======
+tt      schematic  1.2000 V    1.2000 V     0.00 mV   95.60 uA   18.78   1.7956 mA
+tt      extracted  1.1673 V    1.1754 V     8.06 mV   91.02 uA   17.48   1.5907 mA   -11.41%
+ss_hot  schematic  1.0800 V    1.0800 V     0.00 mV   77.96 uA   18.12   1.4125 mA
+ss_hot  extracted  1.0526 V    1.0590 V     6.32 mV   74.03 uA   17.16   1.2704 mA   -10.06%
+======  =========  ==========  ===========  ========  =========  ======  ==========  =======
+
+M1's current falls by more than 2% at both corners. Two causes add up. The
+mirror's input, M4R's current, falls by 4.8% at tt and 5.0% at ss_hot with
+the bias loop's current, which this check does not trace. The ratio of M4's
+current to M4R's falls by 7.0% and 5.3%. The gap of 8 mV between the two
+heads, across R4 and 1/gm4, is worth about 2% of it. An operating-point deck
+run once on the same extraction at tt (not kept) found a further 15 mV
+between R4's foot and the sources of M4's fingers, about 10 ohm of wire in
+series with R4's 100 ohm, which accounts for most of the rest.
+
+12.3 Gate resistance
+--------------------
+
+Every finger of the RF devices is 5 um wide and 0.13 um long
+(layout/lna_core.py) and is contacted at one end, where the poly strap has
+one contact a finger. With a gate sheet of 7 ohm a square, a finger's gate
+resistance is 7 x 5 / (3 x 0.13) ohm of poly and 15 ohm of contact, 104.74
+ohm in all. ``make gate-resistance`` puts it in series with every finger's
+gate of M1, M4, M2A, M2B, M3 and M5 in a copy of the run's netlist and runs
+the noise bench on it beside the bench on the netlist as extracted. The
+device's resistance is the finger's divided by the fingers.
+
+======  =======  ===================
+Device  Fingers  Gate resistance
+======  =======  ===================
+M1      30       3.491 ohm
+M4      24       4.364 ohm
+M2A     160      0.655 ohm
+M2B     160      0.655 ohm
+M3      12       8.729 ohm
+M5      128      0.818 ohm
+======  =======  ===================
+
+The noise figure in full mode with and without it is given below.
+
+======  =====================  =============  =============  =============
+Corner  Netlist                NF, 300 MHz    NF, 960 MHz    NF, worst
+======  =====================  =============  =============  =============
+tt      as extracted           3.092 dB       3.299 dB       3.299 dB
+tt      with gate resistance   3.159 dB       3.371 dB       3.371 dB
+ss_hot  as extracted           3.327 dB       3.611 dB       3.611 dB
+ss_hot  with gate resistance   3.394 dB       3.683 dB       3.683 dB
+======  =====================  =============  =============  =============
+
+The drawn gates cost 0.07 dB of NF at both corners. The kit's rfmode = 1 is
+the model of its rfnmos cells and is not used for this figure.
+
+12.4 Capacitance at the pin
+---------------------------
+
+The board's pad capacitance is the parameter cpad of benches/board.inc, 200
+fF unless a run sets it, and ``make pad-capacitance`` sets it with
+``signoff sim --at cpad=200f,400f,600f``. The figures are given below in full
+mode. Cx is the capacitance at the pin at 960 MHz, pad included.
+
+======  ======  ========  ===========  ===========  ===========  ==========
+Corner  cpad    S11       NF, 300 MHz  NF, 960 MHz  NF, worst    Cx
+======  ======  ========  ===========  ===========  ===========  ==========
+tt      200 fF  -8.71 dB  3.092 dB     3.299 dB     3.299 dB     1.6737 pF
+tt      400 fF  -8.13 dB  3.106 dB     3.376 dB     3.376 dB     1.8737 pF
+tt      600 fF  -7.60 dB  3.120 dB     3.459 dB     3.459 dB     2.0737 pF
+ss_hot  200 fF  -7.16 dB  3.327 dB     3.611 dB     3.611 dB     1.7212 pF
+ss_hot  400 fF  -6.72 dB  3.344 dB     3.704 dB     3.704 dB     1.9212 pF
+ss_hot  600 fF  -6.30 dB  3.362 dB     3.806 dB     3.806 dB     2.1212 pF
+======  ======  ========  ===========  ===========  ===========  ==========
+
+Each 200 fF at the pin costs 0.4 to 0.6 dB of S11 and 0.08 to 0.10 dB of NF
+at 960 MHz. At ss_hot S11 misses its -7 dB limit with 400 fF.
