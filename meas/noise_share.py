@@ -20,8 +20,6 @@ HEADER    = re.compile(r"^(Title|Date|Command|Plotname|Flags|No\. Variables|No\.
 # sixteen digits, so a larger gap means a vector was misread or left out.
 SUM_TOLERANCE = 1e-6
 
-KINDS = ("wires", "device", "tie", "bench")
-
 
 class ShareError(Exception):
     pass
