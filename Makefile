@@ -131,7 +131,11 @@ $(BUILD)/model:
 # VIEW is schematic, extracted or both
 VIEW   ?= both
 
-.PHONY: crossings mismatch-hot twotone compression headroom
+# MODE is full or listen
+MODE   ?= full
+
+.PHONY: crossings mismatch-hot twotone compression headroom noise-share supply-check gate-resistance \
+        pad-capacitance
 
 crossings: ## ac, noise, sp and probe at the crossings outside CI (VIEW=schematic|extracted|both)
 	$(PYTHON) tools/crossings.py crossings --view $(VIEW)
@@ -147,6 +151,25 @@ compression: model extracted ## input 1 dB compression of the transistors at 868
 
 headroom: model extracted ## core devices' margins and currents under two tones at ss_cold, with drain and bias offsets (doc/iip3_headroom.rst)
 	$(PYTHON) -m model.headroom record
+
+# Each target below extracts the macro afresh, and reads the netlist that its
+# own signoff sim extracted again, because Magic names the pieces of a net
+# differently from one extraction to the next.
+noise-share: macro ## ten largest output noise contributors and the wires' share, whole macro with wire resistance (CORNER=tt MODE=full)
+	signoff extract signoff/kerf_lna_macro.toml kerf_lna
+	$(PYTHON) tools/macro_meas.py noise-share --corner $(CORNER) --mode $(MODE)
+
+supply-check: macro ## vdd at M4 and M4R and M1's current against the schematic's, tt and ss_hot, whole macro with wire resistance
+	signoff extract signoff/kerf_lna_macro.toml kerf_lna
+	$(PYTHON) tools/macro_meas.py supply-check
+
+gate-resistance: macro ## NF at tt and ss_hot with each RF finger's gate resistance estimated from its drawn gate, whole macro with wire resistance
+	signoff extract signoff/kerf_lna_macro.toml kerf_lna
+	$(PYTHON) tools/macro_meas.py gate-resistance
+
+pad-capacitance: macro ## NF and S11 at tt and ss_hot with 200, 400 and 600 fF at the pin, whole macro with wire resistance
+	signoff extract signoff/kerf_lna_macro.toml kerf_lna
+	$(PYTHON) tools/macro_meas.py pad-capacitance
 
 # ----------------------------------------------------------------------------
 # Whole macro with wire resistance
