@@ -20,7 +20,7 @@ top = start("kerf_lna", kit=False)
 # lines run in a channel along the west side and a short one along the east.
 LEAVES    = ("lna_core", "lna_bias", "lna_ctrl")
 BLOCK_GAP = 4.0      # between leaves, and from a leaf to a channel track
-STRAP     = 6.0      # TopMetal1 supply straps on the west and east sides
+STRAP     = 8.0      # TopMetal1 supply straps on the west and east sides
 STRAP_GAP = 2.0
 TRACK     = 0.5      # Metal3 channel tracks
 PITCH     = 1.3
@@ -327,21 +327,36 @@ def build(folder):
                     raise ValueError("%s: %s port is %.2f um high" % (leaf.cell.name, net, box[3] - box[1]))
                 rail(leaf, net, spans, box)
 
-    # TopMetal2 over the west vss strap, the whole height
-    # The rows' ground reaches the macro's vss pin along this strap, and rfin
-    # leaves on TopMetal2 over the east one, which keeps TopMetal1 alone. Its
-    # cuts fill the stretches that the rails' own cuts leave free.
+    # TopMetal2 over the west straps
+    # The core's ground and supply reach the macro's pins along these straps,
+    # and rfin leaves on TopMetal2 over the east ones, which keep TopMetal1
+    # alone. On vss it runs the whole height, and its cuts fill the
+    # stretches that the rails' own cuts leave free. On vdd it stops short of
+    # the vss rails that cross it on TopMetal2.
     x1, x2 = straps["vss"][0]
     rect("TopMetal2", x1, 0.0, x2, height)
-    taken = sorted((b.bottom / 1000, b.top / 1000)
-                   for b in (s.bbox() for s in top.shapes(layer["TopVia2"]).each())
-                   if b.right > nm(x1) and b.left < nm(x2))
-    y = 0.5
-    for low, high in taken + [(height + 0.56, height + 0.56)]:
-        if low - 1.06 - y >= 0.9:
-            cuts("TopVia2", x1 + 0.5, y, x2 - 0.5, low - 1.06, grid=False)
-        y = max(y, high + 1.06)
+    for low, high in free(x1, x2, height, "TopVia2", 1.06):
+        cuts("TopVia2", x1 + 0.5, low, x2 - 0.5, high, grid=False)
+    x1, x2 = straps["vdd"][0]
+    for low, high in free(x1, x2, height, "TopMetal2", 2.0):
+        rect("TopMetal2", x1, low, x2, high)
+        if high - low > 2.0:
+            cuts("TopVia2", x1 + 0.5, low + 0.5, x2 - 0.5, high - 0.5, grid=False)
     return core, bias, ctrl
+
+
+def free(x1, x2, height, name, space):
+    # stretches of a strap that the shapes of one layer already on it leave
+    # free, each at least 0.9 um long
+    taken = sorted((b.bottom / 1000, b.top / 1000)
+                   for b in (s.bbox() for s in top.shapes(layer[name]).each())
+                   if b.right > nm(x1) and b.left < nm(x2))
+    stretches, y = [], 0.5
+    for low, high in taken + [(height - 0.5 + space, height)]:
+        if low - space - y >= 0.9:
+            stretches.append((snap(y), snap(low - space)))
+        y = max(y, high + space)
+    return stretches
 
 
 if __name__ == "__main__":

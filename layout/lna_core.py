@@ -185,11 +185,14 @@ def draw_match(x0, y0):
     x_line = rect("Metal2", m1.x - 2.4, m1.y - 0.56, rf_low[2] + 0.5, m1.y - 0.20)
 
     # Y strap in Metal3 from the rail to the top of R_F
-    stack("Metal1", "Metal3", strap_x, rail[0], strap_x + 1.0, rail[1])
+    # It widens west over M4, since its resistance adds to R_F's.
+    wide = strap_x - 2.65
+    stack("Metal1", "Metal3", wide, rail[0], strap_x + 1.0, rail[1])
     head = (rf_high[1] - 0.15, rf_high[3] + 0.15)
-    rect("Metal1", strap_x, head[0], rf_high[2], head[1])
-    stack("Metal1", "Metal3", strap_x, head[0], strap_x + 1.0, head[1])
-    y_strap = rect("Metal3", strap_x, rail[0], strap_x + 1.0, head[1])
+    rect("Metal1", wide, head[0], rf_high[2], head[1])
+    stack("Metal1", "Metal3", wide, head[0], strap_x + 1.0, head[1])
+    rect("Metal3", wide, rail[0], strap_x + 1.0, head[1])
+    y_strap = (strap_x, rail[0], strap_x + 1.0, head[1])
 
     # substrate tie under the X line
     # M1's sources come down to the vss sheet under the tie in Metal3 bridges
@@ -197,15 +200,16 @@ def draw_match(x0, y0):
     # neither M1's source return nor its gate line is a narrow strip.
     sub_tap = ptap(m1.x, m1.y - 2.2, m1.width, 1.0)
     sheet_top = m1.y - 1.85
-    x, end = m1.x + 0.3, m1.x + m1.width - 0.3
+    x, end = m1.x + 0.2, m1.x + m1.width - 0.2
     while True:
-        rect("Metal3", x, m1.y - 3.0, x + 0.6, m1.y + 2.25)
-        via("Via2", x, x + 0.6, m1.y + 0.25, m1.y + 2.25)
-        via("Via2", x, x + 0.6, m1.y - 3.0, sheet_top)
-        if x + 0.9 + 1.4 + 0.3 + 0.6 > end:
+        rect("Metal3", x, m1.y - 10.5, x + 1.0, m1.y + 2.25)
+        via("Via2", x, x + 1.0, m1.y + 0.25, m1.y + 2.25)
+        via("Via2", x, x + 1.0, m1.y - 10.5, sheet_top)
+        if x + 1.3 + 1.3 + 0.3 + 1.0 > end:
             break
-        stack("Metal2", "TopMetal1", x + 0.9, m1.y - 1.6, x + 2.3, m1.y - 0.2)
-        x += 2.6
+        stack("Metal2", "Metal3", x + 1.3, m1.y - 1.6, x + 2.6, m1.y - 0.2)
+        stack("Metal3", "TopMetal1", x + 1.3, m1.y - 7.0, x + 2.6, m1.y - 0.2)
+        x += 2.9
 
     return {"m1": m1, "m4": m4, "x_line": x_line, "y_strap": y_strap, "vbp": vbp,
             "s4_band": s4_band, "well_tap": well_tap, "sub_tap": sub_tap, "sheet_top": sheet_top}
@@ -578,6 +582,7 @@ def draw_core():
     match = draw_match(x0, y0)
     stack("Metal2", "TopMetal1", x0 - 2.4, y0 - 2.0, x0 - 0.6, y0 - 0.2)
     rect("TopMetal1", c2["plate_b"][2] - 2.0, y0 - 2.0, match["m1"].x + match["m1"].width, y0 - 0.2)
+    rect("TopMetal1", match["m1"].x, y0 - 7.0, match["m1"].x + match["m1"].width, y0 - 0.2)
 
     # C3 above the matching stage, Y onto its top plate
     strap = match["y_strap"]
@@ -598,8 +603,16 @@ def draw_core():
     s4 = match["s4_band"]
     r4 = rsil("R4", c3["bottom"][2] + 1.5, (s4[1] + s4[3]) / 2 + 0.2)
     r4_low = r4[0]
-    rect("Metal2", s4[2] - 0.5, r4_low[1] - 0.1, r4_low[2], r4_low[3] + 0.1)
     cuts("Via1", r4_low[0] + 0.05, r4_low[1] + 0.035, r4_low[2] - 0.05, r4_low[3] - 0.035)
+
+    # s4 from the M4 sources to R4 on Metal2 and Metal4, several um wide
+    # A few ohms here add to R4 and move M4's current, which is M1's, off
+    # the replica's in the bias.
+    line = (s4[1] - 2.3, match["vbp"][1] - 0.35)
+    rect("Metal2", s4[0], line[0], r4_low[2], line[1])
+    stack("Metal2", "Metal4", s4[2] - 3.0, line[0], s4[2], line[1])
+    stack("Metal2", "Metal4", r4_low[0], line[0], r4_low[2], line[1])
+    rect("Metal4", s4[2] - 3.0, line[0], r4_low[2], line[1])
     clear("R4 under FS3", c3["switch"]["well_tap"][1] - 0.5, r4[1][3])
 
     # R2 and FS2 left of C2A, g2 onto the C2A bottom plate
@@ -703,7 +716,8 @@ def route_core(p):
     # The TopMetal2 over the band is widened up over the rows, clear of C2's
     # top plate, since 0.2 ohm in M2A's source return costs about 2% of gm2.
     band = rows["band_a"]
-    stack("Metal5", "TopMetal2", xc - 2.2, band[0], rows["x_end"] + 2.2, band[1])
+    # Metal5 and TopMetal1 run on over the rows, for more cuts up to TopMetal2
+    stack("Metal5", "TopMetal2", xc - 2.2, band[0], rows["x_end"] + 2.2, rows["yt"] - 0.5)
     sheet = (snap(p["c2"]["plate_b"][3] + 1.6), snap(rows["out_rail"][0] - 1.0))
     rect("TopMetal2", 0.0, sheet[0], rows["x_end"] + 2.2, sheet[1])
     port("vss", "TopMetal2", 0.0, sheet[0], 2.0, sheet[1])
