@@ -87,7 +87,7 @@ $(BUILD)/extracted/%_joined.spice: $(BUILD)/gds/%.gds tools/merge_fingers.py cel
 # Macro
 # ----------------------------------------------------------------------------
 
-.PHONY: macro macro-plot macro-pins
+.PHONY: macro macro-plot macro-pins antenna
 
 macro: $(BUILD)/gds/kerf_lna.gds $(BUILD)/lef/kerf_lna.lef ## place and wire the leaves, write the LEF abstract
 
@@ -107,6 +107,10 @@ macro-plot: $(BUILD)/gds/kerf_lna.gds ## redraw doc/plots/kerf_lna_layout.png
 
 $(BUILD)/lef:
 	mkdir -p $@
+
+# signoff runs no antenna rules on an analog cell, so the kit's deck does
+antenna: macro ## the kit's antenna rules on the macro, failing on any violation
+	$(PYTHON_EXE) tools/kit_deck.py antenna $(BUILD)/gds/kerf_lna.gds kerf_lna $(BUILD)/antenna
 
 # ----------------------------------------------------------------------------
 # Verilog-A model

@@ -7,9 +7,9 @@ import sys
 
 import klayout.db as db
 
-from shapes import LAYERS, METALS, PIN, layer, layout, nm, pin, rect, snap, stack, start
+from shapes import LAYERS, METALS, PIN, layer, layout, nm, pcell, pin, rect, snap, stack, start, um
 
-top = start("kerf_lna", kit=False)
+top = start("kerf_lna")
 
 # ----------------------------------------------------------------------------
 # Floorplan
@@ -45,6 +45,30 @@ X_STRAP_Y = 9.0
 # spacing kept from other shapes of a leaf where a macro wire crosses it
 CLEAR = 0.6
 
+# antenna diode on X under the rfin landing, the kit's least dantenna
+DIODE      = 0.48
+DIODE_KEEP = 1.0     # from every front-end shape and Metal1 of the macro
+DIODE_STEP = 0.25    # grid of the places tried in the landing
+
+# resistor bodies: RES, PolyRes and EXTBlock
+RESISTORS = [(24, 0), (128, 0), (111, 0)]
+
+# front-end layers kept clear of the diode: shapes.py's own, nSD, the diode
+# marker and the resistor bodies
+FRONT_END = [LAYERS[name] for name in ("Activ", "GatPoly", "Cont", "pSD", "NWell", "Metal1", "Via1")] + \
+            [(7, 0), (99, 31)] + RESISTORS
+
+# No-fill markers over the core, every MIM, every resistor body and the
+# macro's RF wires: the kit's NoMetFiller for every metal, GatPoly's own
+# marker for poly and Activ, whose filler keeps out of it too. Magic reads
+# the metals' and Activ's own markers (datatype 23) as obstructions, which
+# hide the wires' capacitance from the extraction and, on Activ, break the
+# devices under them. Front-end fill beside the bias's resistors broke
+# their extraction as well.
+NO_METAL_FILL = (160, 0)
+NO_POLY_FILL  = (5, 23)
+MIM           = (36, 0)
+FILL_MARGIN   = 2.0
 
 # ----------------------------------------------------------------------------
 # Leaves
@@ -183,6 +207,60 @@ def rail(leaf, net, spans, box):
 
 
 # ----------------------------------------------------------------------------
+# Antenna diode and fill markers
+# ----------------------------------------------------------------------------
+
+def front_end(box, keep):
+    # the macro's front-end shapes and Metal1 within keep of box, so far
+    near = db.Box(*[nm(v) for v in (box[0] - keep, box[1] - keep, box[2] + keep, box[3] + keep)])
+    found = db.Region()
+    for number in FRONT_END:
+        found += db.Region(top.begin_shapes_rec_touching(layout.layer(*number), near))
+    return found & db.Region(near)
+
+
+def antenna_diode(landing, metal):
+    # The place in the landing nearest its centre that keeps DIODE_KEEP from
+    # every front-end shape. The diode is stacked up to the landing's lowest
+    # metal, so it joins X before any metal above it is etched.
+    x1, y1, x2, y2 = landing
+    cx, cy = (x1 + x2) / 2, (y1 + y2) / 2
+    steps = int((x2 - x1 - DIODE) / 2 / DIODE_STEP)
+    places = sorted(((cx + i * DIODE_STEP, cy + j * DIODE_STEP)
+                     for i in range(-steps, steps + 1) for j in range(-steps, steps + 1)),
+                    key=lambda p: (p[0] - cx) ** 2 + (p[1] - cy) ** 2)
+    for px, py in places:
+        box = (snap(px - DIODE / 2), snap(py - DIODE / 2), snap(px + DIODE / 2), snap(py + DIODE / 2))
+        if front_end(box, DIODE_KEEP).is_empty():
+            break
+    else:
+        raise ValueError("antenna diode: no place in the rfin landing keeps %.2f um from the core" % DIODE_KEEP)
+
+    # The dantenna goes without its diode marker (99/31). Magic's resistance
+    # extraction, which the macro's rows use, crashes on the marked device,
+    # while the kit's antenna deck counts any contacted diffusion on a net.
+    # LVS then sees a plain n+ junction on X and no device.
+    pcell("dantenna", {"w": um(DIODE), "l": um(DIODE), "addRecLayer": "f"}, box[0], box[1])
+    stack("Metal1", metal, *box, grid=False)
+    return box
+
+
+def no_fill(leaves, wires, width, height):
+    core = leaves[0]
+    region = db.Region(db.Box(*[nm(v) for v in core.outline()]))
+    for leaf in leaves:
+        for number in [MIM] + RESISTORS:
+            found = db.Region(leaf.cell.begin_shapes_rec(layout.layer(*number))).merged()
+            found = found.transformed(db.Trans(db.Point(nm(leaf.x), nm(leaf.y))))
+            region += found.sized(nm(FILL_MARGIN))
+    for box in wires:
+        region += db.Region(db.Box(*[nm(v) for v in box])).sized(nm(FILL_MARGIN))
+    region = (region & db.Region(db.Box(0, 0, nm(width), nm(height)))).merged()
+    for marker in (NO_METAL_FILL, NO_POLY_FILL):
+        top.shapes(layout.layer(*marker)).insert(region)
+    return region
+
+# ----------------------------------------------------------------------------
 # Macro
 # ----------------------------------------------------------------------------
 
@@ -255,7 +333,7 @@ def build(folder):
 
     # rfout straight out of the west edge
     metal, box = core.port("rfout", "west")
-    rect(metal, 0.0, box[1], box[0], box[3])
+    rfout = rect(metal, 0.0, box[1], box[0], box[3])
     pin("rfout", metal, 0.0, box[1], 2.0, box[3])
 
     # rfin up to TopMetal2 east of the core's port, then out of the east edge
@@ -265,6 +343,7 @@ def build(folder):
     for level in METALS[METALS.index(metal) + 1:]:
         clear_of(core, level, landing, "rfin landing")
     clear_of(core, metal, landing, "rfin landing", own=((box[0] + box[2]) / 2, (box[1] + box[3]) / 2))
+    antenna_diode(landing, metal)
     stack(metal, "TopMetal2", *landing, grid=False)
 
     # TopMetal1 from the landing straight to the core's X strap on C2B, so
@@ -277,7 +356,7 @@ def build(folder):
     link = (west, landing[1], landing[0] + 0.5, landing[3])
     clear_of(core, "TopMetal1", link, "X link", own=point)
     rect("TopMetal1", *link)
-    rect("TopMetal2", landing[0], landing[1], width, landing[3])
+    rfin = rect("TopMetal2", landing[0], landing[1], width, landing[3])
     pin("rfin", "TopMetal2", width - 3.0, landing[1], width, landing[3])
 
     # pd, fs and lp straight out of the north edge
@@ -292,11 +371,16 @@ def build(folder):
         "vdd": [(STRAP + STRAP_GAP, 2 * STRAP + STRAP_GAP),
                 (width - 2 * STRAP - STRAP_GAP, width - STRAP - STRAP_GAP)],
     }
+    # Each strap is a pin over its whole length. The extraction ties a supply
+    # where its labels are, so each strap is labelled at both ends, not in
+    # its middle, far from the core.
+    pins = top.shapes(layout.layer(LAYERS["TopMetal1"][0], PIN))
     for net, spans in straps.items():
         for x1, x2 in spans:
             rect("TopMetal1", x1, 0.0, x2, height)
-            pin(net, "TopMetal1", x1, 0.0, x2, 2.0)
-            pin(net, "TopMetal1", x1, height - 2.0, x2, height)
+            pins.insert(db.Box(nm(x1), 0, nm(x2), nm(height)))
+            for y in (1.0, height - 1.0):
+                pins.insert(db.Text(net, db.Trans(nm((x1 + x2) / 2), nm(y))))
 
     # vss apron under the core, from strap to strap
     # It widens the core's bottom rail, which carries M1's and the follower's
@@ -323,6 +407,8 @@ def build(folder):
                 if box[3] - box[1] < 1.6:
                     raise ValueError("%s: %s port is %.2f um high" % (leaf.cell.name, net, box[3] - box[1]))
                 rail(leaf, net, spans, box)
+
+    no_fill((core, bias, ctrl), (rfout, rfin, link), width, height)
     return core, bias, ctrl
 
 

@@ -29,6 +29,23 @@ METALS = {
 }
 PIN = 2
 
+# cut below each metal
+#            GDS layer
+CUTS = {
+    "Metal1":    6,      # Cont
+    "Metal2":    19,
+    "Metal3":    29,
+    "Metal4":    49,
+    "Metal5":    66,
+    "TopMetal1": 125,
+    "TopMetal2": 133,
+}
+ACTIV     = 1
+GAT_POLY  = 5
+RESISTORS = (24, 128)    # RES and PolyRes, which split poly at a resistor body
+
+SIGNALS = [net for net, (direction, use) in PINS.items() if use not in ("POWER", "GROUND")]
+
 
 def um(value):
     return "%.3f" % (value / 1000.0)
@@ -69,7 +86,9 @@ def read_pins(gds, name):
             found = [b for b in boxes if b.contains(db.Point(s.text.x, s.text.y))]
             if len(found) != 1:
                 raise ValueError("%s: label %s on %s lies in %d pin boxes" % (name, net, metal, len(found)))
-            pins[net].setdefault(metal, []).append(found[0])
+            boxes_of_net = pins[net].setdefault(metal, [])
+            if found[0] not in boxes_of_net:
+                boxes_of_net.append(found[0])
     for net, found in pins.items():
         if not found:
             raise ValueError("%s: pin %s is not drawn" % (name, net))
@@ -77,7 +96,72 @@ def read_pins(gds, name):
     return outline, pins
 
 
-def abstract(outline, pins, name):
+# ----------------------------------------------------------------------------
+# Antenna areas
+# ----------------------------------------------------------------------------
+
+def antenna_areas(gds, name, pins):
+    # Gate area (poly over Activ) and diffusion area (Activ beside the
+    # gates, contacted) on each signal pin's net, in um2. Poly under a
+    # resistor marker joins nothing, so R_F does not join X to Y.
+    layout = db.Layout()
+    layout.read(gds)
+    cell = layout.cell(name)
+    cell.flatten(True)
+    netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+
+    def shapes(number):
+        return netlist.make_layer(layout.layer(number, 0))
+
+    activ, poly = shapes(ACTIV), shapes(GAT_POLY)
+    resistors = db.Region()
+    for number in RESISTORS:
+        resistors += db.Region(cell.begin_shapes_rec(layout.layer(number, 0)))
+    gate = poly & activ
+    diffusion = activ - poly
+    wiring = poly - resistors - gate
+    netlist.register(gate, "gate")
+    netlist.register(diffusion, "diffusion")
+    netlist.register(wiring, "poly")
+    for region in (gate, diffusion, wiring):
+        netlist.connect(region)
+    netlist.connect(gate, wiring)
+
+    below = None
+    metals = {}
+    for metal, number in METALS.items():
+        cut, layer = shapes(CUTS[metal]), shapes(number)
+        metals[metal] = layer
+        netlist.connect(cut)
+        netlist.connect(layer)
+        netlist.connect(cut, layer)
+        if below is None:
+            netlist.connect(cut, wiring)
+            netlist.connect(cut, diffusion)
+        else:
+            netlist.connect(below, cut)
+        below = layer
+    netlist.extract_netlist()
+
+    areas = {}
+    for net in SIGNALS:
+        found = set()
+        for metal, boxes in pins[net].items():
+            for box in boxes:
+                probed = netlist.probe_net(metals[metal], box.center())
+                if probed is None:
+                    raise ValueError("%s: pin %s has no %s under its centre" % (name, net, metal))
+                found.add(probed.cluster_id)
+                held = probed
+        if len(found) != 1:
+            raise ValueError("%s: pin %s lies on %d nets" % (name, net, len(found)))
+        area = [netlist.shapes_of_net(held, region, True).merged().area() * 1e-6
+                for region in (gate, diffusion)]
+        areas[net] = tuple(area)
+    return areas
+
+
+def abstract(outline, pins, name, areas):
     text = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
             "MACRO %s" % name, "  CLASS BLOCK ;", "  ORIGIN 0 0 ;",
             "  FOREIGN %s 0 0 ;" % name,
@@ -87,6 +171,11 @@ def abstract(outline, pins, name):
         text += ["  PIN %s" % net, "    DIRECTION %s ;" % direction, "    USE %s ;" % use]
         if use in ("POWER", "GROUND"):
             text.append("    SHAPE ABUTMENT ;")
+        gate, diffusion = areas.get(net, (0.0, 0.0))
+        if gate > 0:
+            text.append("    ANTENNAGATEAREA %.4f ;" % gate)
+        if diffusion > 0:
+            text.append("    ANTENNADIFFAREA %.4f ;" % diffusion)
         for metal, boxes in pins[net].items():
             text += ["    PORT", "      LAYER %s ;" % metal]
             text += ["        " + line(b) for b in boxes]
@@ -113,6 +202,8 @@ def side(outline, box):
     found = [edge for edge, reached in edges.items() if reached]
     if not found:
         raise ValueError("pin box %s reaches no edge" % box)
+    if sorted(found) in (["north", "south"], ["east", "west"]):
+        return " to ".join(sorted(found, key=list(edges).index))
 
     # a pin in a corner belongs to the edge that it runs along
     along = {"west": box.height(), "east": box.height(), "south": box.width(), "north": box.width()}
@@ -144,8 +235,9 @@ def pin_table(outline, pins, gds, name):
 if __name__ == "__main__":
     gds, name, lef = sys.argv[1:4]
     outline, pins = read_pins(gds, name)
+    areas = antenna_areas(gds, name, pins)
     with open(lef, "w") as output:
-        output.write(abstract(outline, pins, name))
+        output.write(abstract(outline, pins, name, areas))
     if len(sys.argv) > 4:
         with open(sys.argv[4], "w") as output:
             output.write(pin_table(outline, pins, gds, name))

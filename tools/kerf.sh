@@ -76,6 +76,9 @@ run_tests() {
         esac
     done
 
+    # the kit's antenna deck, which signoff does not run on an analog cell
+    make -s antenna || status=1
+
     echo
     echo "Open items (signoff/pending):"
     # grep finds nothing in an empty list, which is no failure
