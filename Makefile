@@ -28,7 +28,7 @@ test: ## set up, then pytest, the logic testbench and signoff run on every confi
 # Builds
 # ----------------------------------------------------------------------------
 
-all: rtl $(BUILD)/lna_wake_tb.vvp extracted macro model ## build everything that the benches and checks need
+all: rtl $(BUILD)/lna_wake_tb.vvp extracted macro filled model ## build everything that the benches and checks need
 
 # sequencer for d_cosim
 # ivlng takes the first root module as the device, so -s keeps lna_wake alone.
@@ -87,7 +87,7 @@ $(BUILD)/extracted/%_joined.spice: $(BUILD)/gds/%.gds tools/merge_fingers.py cel
 # Macro
 # ----------------------------------------------------------------------------
 
-.PHONY: macro macro-plot macro-pins antenna
+.PHONY: macro macro-plot macro-pins antenna filled density
 
 macro: $(BUILD)/gds/kerf_lna.gds $(BUILD)/lef/kerf_lna.lef ## place and wire the leaves, write the LEF abstract
 
@@ -111,6 +111,15 @@ $(BUILD)/lef:
 # signoff runs no antenna rules on an analog cell, so the kit's deck does
 antenna: macro ## the kit's antenna rules on the macro, failing on any violation
 	$(PYTHON_EXE) tools/kit_deck.py antenna $(BUILD)/gds/kerf_lna.gds kerf_lna $(BUILD)/antenna
+
+# the copy that signoff/kerf_lna_filled.toml judges as a finished tile
+filled: $(BUILD)/gds/kerf_lna_filled.gds ## the kit's filler on a copy of the macro
+
+$(BUILD)/gds/kerf_lna_filled.gds: $(BUILD)/gds/kerf_lna.gds layout/kerf_lna_fill.py
+	$(PYTHON_EXE) layout/kerf_lna_fill.py $< kerf_lna $@
+
+density: filled ## the kit's density rules on the filled copy, each missed rule with its figure
+	$(PYTHON_EXE) tools/kit_deck.py density $(BUILD)/gds/kerf_lna_filled.gds kerf_lna $(BUILD)/density
 
 # ----------------------------------------------------------------------------
 # Verilog-A model

@@ -25,7 +25,7 @@ setup() {
         DEBIAN_FRONTEND=noninteractive apt-get install -y -q "${missing[@]}"
     fi
 
-    for tool in ngspice iverilog vvp magic netgen openvaf yosys openroad signoff; do
+    for tool in ngspice iverilog vvp magic netgen klayout openvaf yosys openroad signoff; do
         command -v "$tool" >/dev/null || { echo "kerf.sh: $tool is not installed" >&2; exit 1; }
     done
     "${PYTHON_EXE:-python3}" -c "import klayout.db" 2>/dev/null \
