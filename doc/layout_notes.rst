@@ -429,3 +429,195 @@ extracted with capacitance only; the macro's configuration extracts the
 whole macro with the wires' resistance, where the noise figure at ss_hot is
 3.61 dB against 3.3 dB (signoff/pending). The layout review's findings that
 were not acted on are listed in doc/design_review.rst, section 8.
+
+12. Antenna diode, fill markers and abstract
+============================================
+
+layout/kerf_lna.py draws an antenna diode on X, supply pins along the whole
+straps and no-fill markers, and layout/kerf_lna_lef.py writes the antenna
+areas of every signal pin into the LEF abstract. The diode is placed in the
+rfin landing, which follows the core's rfin port, and the markers follow the
+leaves' outlines, MIMs and resistors, so neither depends on places inside a
+leaf. ``make antenna``, ``make filled`` and ``make density`` run the kit's
+antenna deck, filler and density deck.
+
+12.1 Antenna diode
+------------------
+
+M1's 19.5 um² of gate is joined to C2's TopMetal1 plate inside the core, so
+the kit's antenna deck found a cumulative ratio of 421.5 on TopMetal1 and
+437.5 on TopMetal2 against 200 (Ant.b), 60 violations on M1's 30 gates
+(the deck through tools/kit_deck.py on the layout of commit 40e5085). A
+jumper in the macro cannot clear it, because the gates reach the plate on
+TopMetal1 inside the core.
+
+The diode is the kit's dantenna at its least size, 0.48 by 0.48 um of n+
+Activ in the substrate. It is placed under the rfin landing, as near the
+landing's centre as keeps 1 um from every front-end shape, and its
+Metal1 and one Via1 join it to the landing's Metal2, so X is protected
+before any metal above Metal2 is etched. ``make antenna`` finds no violation
+on commit 0e08454 and on commit 218625e.
+
+The dantenna is drawn without its diode marker (99/31). With the marker,
+Magic's resistance extraction, which the macro's rows use, stopped with a
+segmentation fault on any dantenna in the macro, joined to X or floating.
+The antenna deck counts any contacted diffusion of more than 0.16 um² on a
+net as a diode, so the bare junction clears Ant.b as well, and LVS sees it
+as a part of net X, not as a device. The schematic therefore holds no diode.
+Magic extracts no junction capacitance, so the extraction leaves out the
+diode's own 0.25 fF at X's 0.53 V (0.21 fF of area and 0.04 fF of perimeter
+in the kit's dantenna model at tt, in an ngspice ac run in which an ideal
+1 fF read back 1.000 fF). That is 0.015% of the 1.67 pF at the pin.
+
+12.2 Supply pins
+----------------
+
+Each vdd and vss strap is one pin over its whole length, in the GDS and the
+LEF, so that the chip's grid can join it anywhere. Magic ties a supply where
+its labels are, so each strap is labelled at both ends, as the pins were
+before. With one label in the middle of each strap, in a variant of the
+layout of commit 0e08454, the macro's noise figure at tt read 3.318 dB
+against 3.298 dB and the least gain 12.64 dB against 12.69 dB (``signoff
+sim signoff/kerf_lna_macro.toml`` with the ac and noise benches, wire
+resistance extracted).
+
+12.3 Antenna areas in the abstract
+----------------------------------
+
+The areas of each signal pin are given below. The LEF writer traces each
+pin's net in the flattened GDS, with poly split at every resistor body and
+the two plates of every MIM kept apart, and sums the gate (poly over Activ)
+and the contacted diffusion on it. They equal the sums of w times l and of
+the drain and source areas on the same nets in
+``signoff extract signoff/kerf_lna_macro.toml kerf_lna`` on commit 218625e,
+except the diode, which is no device there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Pin
+     - ANTENNAGATEAREA (um²)
+     - ANTENNADIFFAREA (um²)
+   * - rfin
+     - 19.5 (M1)
+     - 0.2304 (the diode)
+   * - rfout
+     - none
+     - 286.5 (M2B, M5 and M3)
+   * - pd, fs
+     - 0.2132
+     - none
+   * - lp
+     - 0.1807
+     - none
+
+12.4 No-fill markers
+--------------------
+
+The markers cover the core's outline, every MIM of the three leaves and
+every resistor body (RES, PolyRes and EXTBlock), each grown by 2 um, and
+the macro's own rfout wire, rfin line and landing and X link, grown by
+2 um, within the macro's outline. They cover 49.5% of the macro, the MIMs
+alone 26%. Two layers carry them. The kit's NoMetFiller (160/0) keeps the
+filler off every metal from Metal1 to TopMetal2, and GatPoly's no-fill layer
+(5/23) keeps it off poly and Activ, since the kit's Activ filler honours
+that marker too.
+
+The comparisons below come from
+``signoff extract signoff/kerf_lna_macro.toml kerf_lna`` and ``signoff sim``
+at tt on variants of the layout of commit 0e08454 that differ only in the
+markers named.
+
+The metals' own no-fill layers (datatype 23) are not used, because Magic
+reads them as obstructions that hide the wires beneath from its capacitance
+extraction. With them the macro's extracted wiring fell from 2409 to
+1547 fF, and rfin's from 55.6 to 7.9 fF. Activ's (1/23) is not used either,
+because Magic paints it over poly and diffusion and LVS then failed. GatPoly's
+marker hides 15 fF (0.6%) of the macro's wiring capacitance in the same way,
+8 fF of it on rfout. Against the layout of commit 40e5085, which has neither
+diode nor markers, the macro's figures at tt moved by less than 0.01 dB.
+The resistor bodies are covered because Activ and GatPoly fill beside the
+bias's resistors broke their extraction (LVS found 15 rsil in the layout
+against 12).
+
+12.5 Filled copy
+----------------
+
+``make filled`` runs the kit's filler (filler.py) on a copy of the macro,
+build/gds/kerf_lna_filled.gds, with PDK=ihp-sg13g2. The filler fills only
+inside an EdgeSeal ring, so layout/kerf_lna_fill.py draws one around the
+copy's outline for the run and removes it after, and it stops if any fill
+lies inside a marker or the outline has changed. signoff/kerf_lna_filled.toml
+judges the copy as a finished tile (density = true) with DRC, LVS and one
+row, the gain at tt. ``signoff run signoff/kerf_lna_filled.toml -j 2`` on
+commit 218625e gave SIGNOFF OPEN. DRC found no violation but the density
+rules, LVS matched 80 devices and 7 ports, and the gain was met at 12.69 to
+13.84 dB.
+
+The filled tile misses seven of the kit's global density minima, listed
+below from ``make density`` on commit 218625e. Marking the MIMs alone still
+left Metal1 to Metal4 at 23 to 31%, and the core's three MIMs alone Metal3
+and Metal4 at 30.9 and 33.5%, while the filled macro without markers met
+every density rule. The markers were therefore kept over the whole core,
+which also holds whatever the core's redraw moves into it, and the chip's
+fill beside the macro must make up the difference. signoff/pending holds the
+row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Rule
+     - Filled tile
+     - Minimum
+   * - AFil.g, Activ
+     - 22.0%
+     - 35%
+   * - GFil.g, GatPoly
+     - 12.6%
+     - 15%
+   * - M1.j to M4.j
+     - 24.0, 23.9, 18.3, 20.0%
+     - 35%
+   * - TM2.c, TopMetal2
+     - 17.1%
+     - 25%
+
+12.6 Figures with and without fill
+----------------------------------
+
+The full mode's figures at tt are given below, from
+``signoff sim signoff/kerf_lna_macro.toml BENCH --corner tt`` and the same
+on signoff/kerf_lna_filled.toml, for the ac and noise benches on commit
+218625e. Both views are signoff's extraction of the whole layout with wire
+resistance, every finger a device.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure, 300 to 960 MHz
+     - Macro
+     - Filled copy
+   * - Voltage gain
+     - 12.69 to 13.84 dB
+     - 12.69 to 13.84 dB
+   * - S11
+     - -8.72 dB
+     - -8.72 dB
+   * - Noise figure
+     - 3.30 dB
+     - 3.30 dB
+
+Magic extracts no capacitance to floating fill, only the shielding that the
+fill puts under other wires. The supply and bias nets lose 132 fF in the
+filled copy's extraction, while X, Y, g2, g3 and rfout, which the markers
+keep fill away from, carry the same capacitance in both. The equal figures
+therefore show that the fill leaves the signal path's extraction as it was,
+not the fill's load on the other nets.
+
+``signoff run signoff/kerf_lna_macro.toml -j 2`` on commit 218625e gave
+SIGNOFF OPEN with DRC, LVS, LEF and extraction passed, the planted fault
+pins_pd_fs_swapped caught by LVS, and the noise figure at ss_hot, 3.61 dB,
+the one row missed, as before.
