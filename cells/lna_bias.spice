@@ -2,7 +2,7 @@
 * lna_bias.spice  --  beta-multiplier bias, mirrors and filters
 * ============================================================================
 
-.subckt lna_bias vbp vb2 vcas vb3 vbp2 vbp2r pd pd_b lp lp_b vdd vss
+.subckt lna_bias vbpr vb2 vcas vb3 vbp2 vbp2r pd pd_b lp lp_b vdd vss
 
 * ----------------------------------------------------------------------------
 * Beta multiplier
@@ -75,9 +75,9 @@ XMNC  vcas vcas sc   vss  sg13_lv_nmos w=1u  l=0.13u ng=1
 XRCS  sc   vss  vss  rsil w=0.5u l=80u
 XMCS  sc   lp_b vss  vss  sg13_lv_nmos w=96u l=0.13u ng=16
 
-* vbp, M4 replica at 1/20
-* its feed sets M1 near 1.8 mA; the stage's drops then leave this feed and M4
-* in saturation at 1.08 V and 85 C
+* feed of M4's replica, which stands beside M4 in the core
+* it sets M1 near 1.8 mA; the stage's drops then leave this feed and M4 in
+* saturation at 1.08 V and 85 C
 XMON  vbpr nb   vss  vss  sg13_lv_nmos w=18u l=1u ng=8
 * listen-mode share of the feed
 * M1 keeps about 0.7 of its current in listen mode while the rest halves,
@@ -86,8 +86,6 @@ XMON  vbpr nb   vss  vss  sg13_lv_nmos w=18u l=1u ng=8
 * same length so that the two match; its switch drops a few mV at most.
 XMONL vbpr nb   sml  vss  sg13_lv_nmos w=9u  l=1u ng=4
 XMML  sml  lp   vss  vss  sg13_lv_nmos w=4u  l=0.13u ng=1
-XM4R  vbpr vbpr s4r  vdd  sg13_lv_pmos w=6u  l=0.13u ng=2
-XR4R  vdd  s4r  vss  rsil w=0.5u l=140u
 
 * vb3 near vdd in operation, at vss in power-down
 * vb3 carries no DC current, so small switches serve
@@ -100,10 +98,6 @@ XMB3N vb3  pd   vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1
 
 * The filter capacitors stand in the core beside the devices that each line
 * drives, so the line's wire lies inside the filter's series resistance.
-
-* vbp filter, into CF4
-* the replica noise is mirrored 20 times into Y, where cancellation is incomplete at 960 MHz
-XRF4  vbpr vbp  vss  rsil w=0.5u l=140u
 
 * vbp2 filter, into CF2A and CF2B
 * 1 kohm into 10 pF, 16 MHz corner, so the replica noise is 25 dB down at 300 MHz

@@ -2,7 +2,7 @@
 * lna_match.spice  --  shunt-feedback matching stage
 * ============================================================================
 
-.subckt lna_match x y vbp vdd vss
+.subckt lna_match x y vbp vbpr vdd vss
 
 * input device
 * gm1 near 22 mS at 1.8 mA sets Zin near 45 ohm, so ss_hot stays matched
@@ -19,9 +19,17 @@ XRF   y    x    vss  rsil w=1u l=35.2u
 XM4   y    vbp  s4   vdd  sg13_lv_pmos w=120u l=0.13u ng=24
 XR4   vdd  s4   vss  rsil w=5u l=70u
 
-* vbp filter, fed through RF4 in the bias
-* 5 pF in the core, its plate joined to M4's gate bar on the top metal,
-* returned to vdd as M4's source is
+* M4 replica at 1/20, fed from the bias
+* In the core, so that R4R's vdd end is R4's own. A few mV between the two
+* move M1's current by a few percent.
+XM4R  vbpr vbpr s4r  vdd  sg13_lv_pmos w=6u  l=0.13u ng=2
+XR4R  vdd  s4r  vss  rsil w=0.5u l=140u
+
+* vbp filter
+* the replica noise is mirrored 20 times into Y, where cancellation is incomplete at 960 MHz
+* 5 pF with its plate joined to M4's gate bar on the top metal, returned to
+* vdd as M4's source is
+XRF4  vbpr vbp  vss  rsil w=0.5u l=140u
 XCF4  vbp  vdd  cap_cmim w=43.13u l=78u
 
 .ends lna_match

@@ -32,7 +32,7 @@ RF_WIDTH  = 5.0      # rfin on TopMetal2, wide enough for four TopVia2 cuts
 # lie outermost, so that the runs between the bias and the control block
 # cross no line that ends lower.
 WEST = ["fs", "fs_b", "pd", "pd_b", "lp", "lp_b", "vbp2", "vcas", "vb2", "vbp2r"]
-EAST = ["vb3", "vbp"]
+EAST = ["vb3", "vbp", "vbpr"]
 
 # the control block's lines to the bias lines of the core, by side
 CTRL_EAST = ["vbp"]

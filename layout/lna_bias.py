@@ -41,7 +41,6 @@ MOS = {
     "MON":  ("nmos",   18.0,   1.0,    8,   2,    "nb",    "vbpr",  "vss"),
     "MONL": ("nmos",    9.0,   1.0,    4,   1,    "nb",    "vbpr",  "sml"),
     "MML":  ("nmos",    4.0,   0.13,   1,   1,    "lp",    "sml",   "vss"),
-    "M4R":  ("pmos",    6.0,   0.13,   2,   1,    "vbpr",  "vbpr",  "s4r"),
     "MB3P": ("pmos",    2.0,   0.13,   1,   1,    "pd",    "vb3",   "vdd"),
     "MB3N": ("nmos",    1.0,   0.13,   1,   1,    "pd",    "vb3",   "vss"),
 }
@@ -56,8 +55,6 @@ RES = {
     "RLS":  ("rsil",    0.5,  55.7,    1,       "sl",    "sl2"),
     "RLP":  ("rppd",    2.0,  10.26,   1,       "sl2",   "vss"),
     "RCS":  ("rsil",    0.5,  80.0,    2,       "sc",    "vss"),
-    "R4R":  ("rsil",    0.5, 140.0,    4,       "vdd",   "s4r"),
-    "RF4":  ("rsil",    0.5, 140.0,    4,       "vbpr",  "vbp"),
     "RF2":  ("rsil",    0.5,  70.0,    2,       "vbp2r", "vbp2"),
 }
 
@@ -72,7 +69,7 @@ ROWS = {
 
 # NMOS band and PMOS band, west to east
 NBAND = ["MCS", "MNC", "MML", "MON", "MS2", "MS3", "MQ3", "MQ2", "MB3N", "MN", "MLS"]
-PBAND = ["MP", "MS1", "MQ1", "MB3P", "M4R"]
+PBAND = ["MP", "MS1", "MQ1", "MB3P"]
 
 # ----------------------------------------------------------------------------
 # Dimensions
@@ -475,7 +472,7 @@ def draw_rb(x, y):
 def draw_filters(x, y):
     # filter and replica resistors upright, both ends at the foot
     heads = {}
-    for name in ("RF4", "R4R", "RCS", "RF2"):
+    for name in ("RCS", "RF2"):
         a, b = resistor(name, x, y + 1.5)
         heads[name] = (a, b)
         x = b[2] + 3.0
@@ -541,12 +538,12 @@ def draw_block():
     # signal ports on the channel's tracks
     for net in ("vb2", "vcas", "vbp2r", "vbp2"):
         channel.reach[net] = 0.0
-    for net in ("vbp", "vb3"):
+    for net in ("vbpr", "vb3"):
         channel.reach[net] = WIDTH
     tracks = channel.draw(channel_y)
     for net in ("vb2", "vcas", "vbp2r", "vbp2"):
         port(net, "Metal4", 0.0, tracks[net][0], 1.2, tracks[net][1])
-    for net in ("vbp", "vb3"):
+    for net in ("vbpr", "vb3"):
         port(net, "Metal4", WIDTH - 1.2, tracks[net][0], WIDTH, tracks[net][1])
 
     if set(tracks) != bands["nets"]:

@@ -33,6 +33,7 @@ MOS = {
     "FS2P": ("pmos",    8.0,   0.13,    2,   1),
     "FS3N": ("nmos",    2.0,   0.13,    1,   1),
     "FS3P": ("pmos",    4.0,   0.13,    1,   1),
+    "M4R":  ("pmos",    6.0,   0.13,    2,   1),
 }
 
 # rsil: total width and length as in the netlist. Series segments share the
@@ -47,6 +48,8 @@ RES = {
     "R3":   ( 0.5,   440.0,    10,      "series"),
     "R5":   (20.0,    56.0,     4,      "parallel"),
     "R5R":  ( 0.5,    56.0,     1,      "series"),
+    "R4R":  ( 0.5,   140.0,     4,      "series"),
+    "RF4":  ( 0.5,   140.0,     4,      "series"),
 }
 
 # cmim plates
@@ -603,7 +606,8 @@ def draw_core():
     s4 = match["s4_band"]
     r4 = rsil("R4", c3["bottom"][2] + 1.5, (s4[1] + s4[3]) / 2 + 0.2)
     r4_low = r4[0]
-    cuts("Via1", r4_low[0] + 0.05, r4_low[1] + 0.035, r4_low[2] - 0.05, r4_low[3] - 0.035)
+    rect("Metal1", r4_low[0], s4[1] - 2.3, r4_low[2], r4_low[3])
+    cuts("Via1", r4_low[0] + 0.05, s4[1] - 2.2, r4_low[2] - 0.05, r4_low[3] - 0.035)
 
     # s4 from the M4 sources to R4 on Metal2 and Metal4, several um wide
     # A few ohms here add to R4 and move M4's current, which is M1's, off
@@ -683,7 +687,64 @@ def draw_band(p, vdd_rail):
     rect("TopMetal2", tower[0], tower[1], strap[2], tower[3])
     rect("TopMetal2", *strap)
     stack("TopMetal1", "TopMetal2", strap[0], plate[1] + 1.0, strap[2], strap[3])
+    p["vbp_strap"] = strap
     return caps
+
+
+# ----------------------------------------------------------------------------
+# M4's replica
+# ----------------------------------------------------------------------------
+
+def draw_replica(p, vdd_line, right):
+    # R4R and RF4 folded over R3, with both ends of each at the east, and
+    # the diode M4R east of them. R4R's vdd end joins the vdd line up the
+    # east edge a few um above R4's, so that the two see the same supply.
+    x = snap(p["r4"][0][0] - 8.9)
+    y = snap(p["c3"]["vb3"][3] + 1.5)
+    r4r_vdd, r4r_s4r, _ = rsil("R4R", x, y, rotation=1)
+    rf4_vbpr, rf4_vbp, _ = rsil("RF4", x, y + 7.0, rotation=1)
+
+    # diode, drain strip up into its own gate bar
+    kind, finger, length, ng = mos_part("M4R")
+    m = Mos(kind, x + 2.5, r4r_s4r[1] - 0.5, finger, length, ng)
+    m.band("S", m.y + 0.25, m.y + 1.0)
+    m.extend("D", "top", m.top + 0.3)
+    bar = m.gate("top")
+    tap = ntap(m.x, m.y - 2.4, m.width, 1.0)
+    rect("NWell", m.x - 0.31, tap[1] - 0.35, m.x + m.width + 0.31, m.top + 0.31)
+
+    # s4r: the source band to R4R's end
+    head = r4r_s4r
+    rect("Metal1", head[0] - 0.1, head[1], x + 1.4, head[3])
+    rect("Metal2", x + 0.8, m.y + 0.25, m.x + m.width - 0.1, m.y + 1.0)
+    via("Via1", x + 0.8, x + 1.4, m.y + 0.25, m.y + 1.0)
+    rect("Metal1", x + 0.8, head[1], x + 1.4, m.y + 1.0)
+
+    # vbpr: the gate bar to RF4's end, and on to the east edge
+    head = rf4_vbpr
+    rect("Metal1", head[0] - 0.1, head[1], x + 1.4, head[3])
+    rect("Metal1", x + 0.8, bar[1] - 0.2, x + 1.4, head[3])
+    rect("Metal2", x + 0.8, bar[1], right, bar[3])
+    via("Via1", x + 0.8, x + 1.4, bar[1], bar[3])
+    rect("Metal1", x + 0.6, bar[1] - 0.3, x + 1.6, bar[3] + 0.3)
+    port("vbpr", "Metal2", right - 1.0, bar[1], right, bar[3])
+
+    # vdd: R4R's end and the well tie to the east edge's vdd line
+    head = r4r_vdd
+    line = (head[1] - 0.2, head[1] + 0.5)
+    rect("Metal1", head[0] - 0.1, line[0], x + 1.4, head[3])
+    rect("Metal2", x + 0.8, line[0], vdd_line[1], line[1])
+    via("Via1", x + 0.8, x + 1.4, *line)
+    rect("Metal1", tap[0], line[0], tap[0] + 0.6, tap[3])
+    via("Via1", tap[0], tap[0] + 0.6, *line)
+    stack("Metal2", "Metal3", vdd_line[0], line[0], vdd_line[1], line[1])
+
+    # vbp: RF4's far end up to TopMetal2 and west to the CF4 strap
+    head = rf4_vbp
+    tower = (x + 1.0, head[3] - 2.0, x + 5.0, head[3])
+    rect("Metal1", head[0] - 0.1, head[1], tower[0] + 0.5, head[3])
+    stack("Metal1", "TopMetal2", *tower)
+    rect("TopMetal2", p["vbp_strap"][0], tower[1], tower[2], tower[3])
 
 
 # ----------------------------------------------------------------------------
@@ -785,9 +846,11 @@ def route_core(p):
     rect("Metal3", vx1, well[1], vx2, vdd_rail[1])
     rect("Metal4", vx1, well[1], vx2, vdd_rail[1])
     stack("Metal3", "Metal4", vx1, well[3] + 0.5, vx2, vdd_rail[0] - 0.5)
+    # R4's vdd end on a pad of many cuts, since a few ohms here carry M1's
+    # current and set it apart from the replica's
     r4_high = p["r4"][1]
     rect("Metal1", r4_high[0], r4_high[1] - 0.2, vx2, r4_high[3] + 0.2)
-    stack("Metal1", "Metal3", vx1, r4_high[1] - 0.2, vx2, r4_high[3] + 0.2)
+    stack("Metal1", "Metal4", r4_high[0], r4_high[1] - 0.2, vx2, r4_high[3] + 2.6)
     well = c3["switch"]["well_tap"]
     rect("Metal1", well[0], well[1], vx2, well[3])
     stack("Metal1", "Metal3", vx1, well[1], vx2, well[3])
@@ -811,6 +874,9 @@ def route_core(p):
 
     # vss from the left end of the M2 rows to the left edge
     stack("Metal1", "Metal2", 0.2, sub[1], xc - 2.2, sub[3])
+
+    # M4's replica over R3, R4R's vdd end on the vdd line that feeds R4
+    draw_replica(p, (vx1, vx2), right)
 
     # fs and fs_b along the top to both switches
     rect("Metal2", 0.0, fs_line[0], right, fs_line[1])

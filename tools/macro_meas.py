@@ -272,11 +272,11 @@ def echo(figures):
 # Supply at M4 and M4R
 # ----------------------------------------------------------------------------
 
-# R4 is M4's source resistor in the core and R4R M4R's in the bias. Each
+# R4 is M4's source resistor and R4R M4R's, both in the matching stage. Each
 # branch's current is read from a copy of its resistor whose ends follow the
 # resistor's own ends, so that the copy sits at the same potentials.
 R4        = ("XCORE", "XMATCH", "XR4")
-R4R       = ("XBIAS", "XR4R")
+R4R       = ("XCORE", "XMATCH", "XR4R")
 M1        = ("XCORE", "XMATCH", "XM1")
 SUPPLY    = ("vdd_r4", "vdd_r4r", "vdd_gap_mv", "i_m1_ma", "i_m4r_ua", "mirror_ratio", "i_m1_drain_ma")
 

@@ -24,6 +24,7 @@ from matplotlib.ticker import NullFormatter, ScalarFormatter  # noqa: E402
 
 from meas import mode_settle, noise_figure, twoport, wake_settle  # noqa: E402
 from meas.wrdata import MeasureError, read_table, real_column  # noqa: E402
+from tools import macro_corners  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Settings
@@ -31,6 +32,10 @@ from meas.wrdata import MeasureError, read_table, real_column  # noqa: E402
 
 CONFIG      = "signoff/kerf_lna.toml"
 LIMITS      = "signoff/kerf_lna.limits.toml"
+# The sweeps run on the whole macro with wire resistance, at the five
+# corners of the limits, from a configuration written under build/.
+MACRO       = "signoff/kerf_lna_macro.toml"
+SWEEP       = "build/plots/kerf_lna_macro_rc.toml"
 RUNS        = Path("build/signoff")
 LOGS        = Path("build/plots")
 OUT         = Path("doc/plots")
@@ -83,8 +88,8 @@ def made_on():
     return f"commit {commit}"
 
 
-def drawn_cells():
-    cells = tomllib.loads((ROOT / CONFIG).read_text()).get("cell", [])
+def drawn_cells(config=CONFIG):
+    cells = tomllib.loads((ROOT / config).read_text()).get("cell", [])
     return [cell["name"] for cell in cells if cell.get("layout")]
 
 
@@ -100,9 +105,20 @@ def limits():
 # Runs
 # ----------------------------------------------------------------------------
 
+def config_of(bench):
+    return SWEEP if bench in SWEEPS else CONFIG
+
+
 def command(bench, corners):
-    return ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners),
+    return ["signoff", "sim", config_of(bench), bench, "--corner", ",".join(corners),
             "-j", "1", "--samples", "0"]
+
+
+def sweep_config():
+    corners = macro_corners.corners_of_limits()
+    text = macro_corners.config_text((ROOT / MACRO).read_text(), corners, "rc")
+    (ROOT / SWEEP).parent.mkdir(parents=True, exist_ok=True)
+    (ROOT / SWEEP).write_text(text.replace("tools/macro_corners.py", "tools/plots.py", 1))
 
 
 # The wake and mode runs take minutes, so they go alongside the sweeps, one
@@ -147,12 +163,12 @@ def simulate(corners, transient_corner):
         sys.stdout.write(logs[bench].read_text())
         if code != 0:
             raise PlotError(f"signoff sim {bench} exited with {code}")
-    return {bench: view(logs[bench]) for bench, _ in jobs}
+    return {bench: view(logs[bench], bench) for bench, _ in jobs}
 
 
 # signoff's closing line names the blocks that ran from their schematic, or
 # says that every block ran from its extraction
-def view(log):
+def view(log, bench):
     found = [SUMMARY.match(line.strip())
              for line in log.read_text().splitlines()]
     found = [match for match in found if match]
@@ -160,6 +176,10 @@ def view(log):
         raise PlotError(f"{log}: {len(found)} lines name the blocks "
                         f"simulated, not one")
     schematic = [name.strip() for name in (found[0].group(1) or "").split(",") if name.strip()]
+    if bench in SWEEPS:
+        if schematic or drawn_cells(SWEEP) != ["kerf_lna"]:
+            raise PlotError(f"{log}: the macro did not run from its extraction")
+        return "extracted layout (whole macro with wire resistance, every finger a device)"
     drawn = drawn_cells()
     if not drawn or any(name in schematic for name in drawn):
         raise PlotError(f"{log}: a drawn block ran from its schematic "
@@ -176,7 +196,8 @@ def words(names):
 
 
 def run_folder(bench, corner):
-    folder = ROOT / RUNS / f"kerf_lna.sim.{bench}" / "spec" / bench / corner
+    name = Path(config_of(bench)).stem
+    folder = ROOT / RUNS / f"{name}.sim.{bench}" / "spec" / bench / corner
     if not folder.is_dir():
         raise PlotError(f"{folder} is missing")
     return folder
@@ -482,6 +503,7 @@ def main():
     os.chdir(ROOT)
     commit = made_on()
     print(f"Runs made on {commit}", flush=True)
+    sweep_config()
     sources = simulate(CORNERS, "tt")
 
     rows = limits()
