@@ -1021,3 +1021,105 @@ same figures before and after the change (gain 15.154 to 15.448 dB, S11
 raised Cx by 0.2000 pF. Each run of ``make pad-capacitance`` checks that Cx
 at the pin grows by exactly the capacitance added. On commit 133b2ca it grew
 by 0.2000 and 0.4000 pF at tt and ss_hot.
+
+47. Wire budgets of the whole macro, three attempts
+===================================================
+
+On the layout of commit 40e5085 the whole macro with its wires' resistance
+missed NF at ss_hot and ff_hot, the least gain at ss_cold, and listen-mode
+NF at every corner and S11 at ss_hot (``signoff run
+signoff/kerf_lna_macro.toml --only spec`` with both modes added, on that
+layout). The wires cost 0.9 dB of NF and up to 1.9 dB of gain against the
+same extraction with capacitance only. The cause was the bias lines'
+filter capacitors, 75 to 85 ohm of wire away from the gates that they
+ground (``make wire-check``, tools/net_resistance.py), and returns and
+signal paths on narrow metal with few cuts. Magic gives Via1 to Via4 9 ohm a
+cut and TopVia1 2.2 ohm, so a single row of cuts at a stack was often the
+largest share of a path.
+
+Three layouts were made, each run with ``python3 tools/macro_corners.py
+--corners ...`` (both views, the figures that signoff judged). The table
+gives full mode, the wire-resistance view first and the cost against
+capacitance only in brackets.
+
+==========================  ============  ==============  ===============  =================
+Layout                      NF tt         NF ss_hot       Least gain       S11 ss_hot
+==========================  ============  ==============  ===============  =================
+As on commit 40e5085        3.30          3.61            11.73 (ss_cold)  -7.16
+1, commit d6ae0c9           2.66 (+0.28)  3.06 (+0.34)    13.24 (ss_hot)   -8.10 (+0.70)
+2, commit 212dfe6           2.63 (+0.25)  3.01 (+0.28)    13.02 (ss_cold)  -8.34 (+0.43)
+3, commit 0025820           2.63 (+0.25)  3.00 (+0.28)    13.06 (ss_cold)  -8.39 (+0.39)
+==========================  ============  ==============  ===============  =================
+
+1. The filter capacitors CF2A and CF2B (vbp2), CCS (vcas) and CF4 (vbp)
+   moved, at the same area, from the bias block into a band of the core over
+   its vdd rail, with their top plates on the lines. vbp2 comes down on
+   TopMetal1 straps onto a Metal4 to TopMetal1 line along the M5 row, vcas
+   on TopMetal1 to a stack on the vcas line's west run, which is 1.7 um wide
+   along the M2B row, and vbp on TopMetal2 to a stack on M4's gate bar. CCS
+   returns to vss on TopMetal2 onto M2A's source sheet. The g3 line, M2A's
+   source sheet (TopMetal2 over the rows), rfout's rail (Metal3 added) and
+   its exit were widened, M1's sources come down to a vss sheet in Metal3
+   bridges, the core's bottom rail and the apron gained every metal, and the
+   west vss strap gained TopMetal2. The lines' resistance fell from 86, 85
+   and 74 ohm to 1.2, 2.5 and 3.4 ohm and the g3 line's from 17 to 3.5 ohm.
+2. M4's source line to R4 (8.7 ohm on 0.46 um of Metal2, in series with
+   R4's 100 ohm) became Metal2 and Metal4 4.4 um wide, the Y strap 3.65 um,
+   M1's bridges took more cuts and X came down from TopMetal1 between them,
+   M2A's stack to TopMetal2 grew over the rows, and the straps became 8 um
+   with TopMetal2 on the west pair. M1's return fell to 0.88 ohm and M2A's
+   to 0.28 ohm.
+3. M4R, R4R and RF4 moved into the matching stage (note 48), and R4's ends
+   went onto pads of many cuts.
+
+Every row of the macro is met at tt, ss_hot and ss_cold in both modes after
+the first attempt. The budgets of architecture section 13.1 (at most 0.2 dB
+of NF, 0.5 dB of gain and, at the slow corners, 0.3 dB of S11) are still
+missed in full mode at every corner checked and in listen mode for S11 at
+ss_cold, by the figures of doc/macro_corners.rst. What remains is spread
+thin: shorting every wire of one net at a time in the tt decks of attempt
+1 moved the gain by at most 0.39 dB (vss), then 0.18 dB (M5's sources) and
+0.15 dB (rfout), and the NF by at most 0.12 dB (vss). The via and contact
+resistance of Magic's extraction inside the devices, which the
+capacitance-only view does not carry, is part of each.
+
+48. M4's replica beside R4's supply
+===================================
+
+``make supply-check`` found M1's current 11.4% below the schematic's at tt
+on the layout of commit 40e5085: R4's vdd end sat 8 mV below R4R's in the
+bias, about 10 ohm of wire from R4 to M4's sources added to R4, and the
+bias's own feed fell 4.5%. The wider s4 line of note 47 brought it to
+-7.8% and a pad of many cuts at R4's vdd end, where four cuts had dropped
+8 mV, to -5.8%. M4R, R4R and RF4 then moved out of the bias into the
+matching stage, over R3, with R4R's vdd end on the east edge's vdd line 20
+um above R4's, so that the two see the same supply. The bias now hands the
+feed current to the core on the line vbpr, and vbp stays in the core with
+CF4. The gap between the two ends fell to 0.43 mV at tt and 0.25 mV at
+ss_hot and the mirror ratio to within 1.7% of the schematic's. M1's current
+is still 5.8% (tt) and 5.4% (ss_hot) below the schematic's, because M4R's
+own feed from the bias is 4.1% lower on the wire-resistance view, where the
+heads of R_B's parts carry Magic's contact resistance in place of the
+model's. The table gives the runs of ``make supply-check`` on commit
+0025820.
+
+=======  ==========  ==========  ========  ===========  ======  ==========  =======
+Corner   vdd at R4   vdd at R4R  Gap       M4R current  Ratio   M1 current  Change
+=======  ==========  ==========  ========  ===========  ======  ==========  =======
+tt       1.1777 V    1.1782 V    0.43 mV   91.64 uA     18.46   1.6917 mA   -5.79%
+ss_hot   1.0611 V    1.0614 V    0.25 mV   74.68 uA     17.90   1.3369 mA   -5.36%
+=======  ==========  ==========  ========  ===========  ======  ==========  =======
+
+49. Wire resistance and the five-corner record on known answers
+===============================================================
+
+tools/net_resistance.py solves the resistor network of one net between two
+sets of nodes, each shorted. It was checked on tests/cases/net_ladder.spice,
+written as an extraction would write it, where 1 and 2 ohm in series read
+3.000 ohm, two 2 ohm wires in parallel 1.000 ohm, both gates shorted 0.750
+ohm in either direction, and a net with a gap fails
+(tests/test_net_resistance.py). tools/macro_corners.py runs the macro's own
+benches, whose known-answer runs are earlier notes, and reads the figures
+that signoff judged. Its tests take the worst of unequal values in both
+orders and fail on a missing row or a garbled table
+(tests/test_macro_corners.py).

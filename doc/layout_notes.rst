@@ -331,12 +331,9 @@ or size. The block is placed as the table below gives, south to north.
        transistors and Metal5 drops from the passives
    * - PMOS band
      - MP1, MP2 and the mirrors in one NWell with an ntap along its north
-       side, MS1, MQ1, MB3P and M4R beside them
+       side, MS1, MQ1 and MB3P beside them
    * - Passives
-     - CCS at the west, the R_B strips beside it, the filter resistors RF4,
-       RF2, R4R and RCS at the east, 14 um from R_B
-   * - Capacitors
-     - CF2A, CF2B and CF4 in one row under the vdd rail
+     - the R_B strips, and RCS and RF2 at the east, 14 um from R_B
    * - vdd rail
      - 2.5 um on Metal3 to Metal5 along the north edge
 
@@ -363,12 +360,14 @@ own mirror image, and a dummy closes each end.
 R_B is drawn straight in two strips, RBS and RBP in one and RLS and RLP in
 the other, joined at sl. Each of its four parts is therefore extracted with
 the schematic's width and length, and the loop current at tt reads 42.754 uA
-on the schematic and on the extraction. The filter and replica resistors are
-folded in two or four segments, so both heads of each sit at the foot of
-the block, and the few ohms that each extra segment adds do not matter there.
+on the schematic and on the extraction. RCS and RF2 are folded in two segments, so both heads of each sit at the
+foot of the block, and the few ohms that each extra segment adds do not
+matter there. The bias lines' filter capacitors and M4's replica (M4R, R4R
+and RF4) stand in the core (section 10), and the bias hands M4R its feed on
+the line vbpr.
 
 Every port lies on Metal4 at the block's outline. The core's bias lines vb2,
-vcas, vbp2 and vbp2r leave the west edge low, vbp and vb3 the east edge, and
+vcas, vbp2 and vbp2r leave the west edge low, vbpr and vb3 the east edge, and
 pd, pd_b, lp and lp_b enter the west edge higher up. vdd and vss are labelled
 at both ends of their rails.
 
@@ -411,13 +410,24 @@ run along the narrow X line. The script checks that the landing and that
 link meet no shape of the core on any metal but X's own. pd, fs and lp leave
 the control block straight to the north edge.
 
-vdd and vss run in 6 um TopMetal1 straps on both sides, vss outermost, from
+vdd and vss run in 8 um TopMetal1 straps on both sides, vss outermost, from
 the south edge to the north edge, and each leaf's rails are carried out to
-them on their highest metal other than Metal3. Each strap carries a pin at
-both ends. M2A's source band, the core's largest current, is carried up to
-TopMetal2 inside the core and out of its west edge to the vss strap, and a
-vss apron on Metal1 to Metal5 under the core joins the bottom rail to both
-vss straps (doc/design_notes.rst, note 42).
+them on their highest metal other than Metal3. The west straps also carry
+TopMetal2, the whole height on vss and between the crossing vss rails on
+vdd; the east ones do not, because rfin leaves over them on TopMetal2. M2A's
+source band, the core's largest current, is carried up to a TopMetal2 sheet
+over the rows and out of the core's west edge to the vss strap, and a vss
+apron on Metal1 to Metal5 and TopMetal2 under the core joins the bottom rail
+to both vss straps (doc/design_notes.rst, notes 42 and 47).
+
+The core holds the bias lines' filter capacitors in a band over its vdd
+rail, CCS, CF2A, CF2B and CF4 from west to east, each with its top plate on
+its line. vbp2 comes down on TopMetal1 straps onto a line of Metal4 to
+TopMetal1 along the M5 row, vcas on TopMetal1 to the west run of its line,
+and vbp on TopMetal2 to a stack on M4's gate bar. M4's replica (M4R, R4R and
+RF4) lies over R3, with R4R's vdd end on the east edge's vdd line just above
+R4's. The east channel carries vb3, vbp (from the core to the control
+block's clamp) and vbpr (from the bias to M4R).
 
 11. Open items
 ==============
@@ -426,9 +436,11 @@ The stretch S11 of -10 dB at ss_hot is met on the main configuration's view,
 with Magic's fingers joined, and missed on signoff's own extraction, in which
 every finger is a device (doc/datasheet.rst, section 4.3). The leaves are
 extracted with capacitance only; the macro's configuration extracts the
-whole macro with the wires' resistance, where the noise figure at ss_hot is
-3.61 dB against 3.3 dB (signoff/pending). The layout review's findings that
-were not acted on are listed in doc/design_review.rst, section 8.
+whole macro with the wires' resistance, where every row is met in both
+modes at the five corners (doc/macro_corners.rst). The wire budgets that are
+still missed after three attempts, M1's current against the schematic's and
+the filled tile's density are listed in signoff/pending. The layout review's
+findings are followed in doc/design_review.rst, sections 8 and 9.
 
 12. The macro measured with wire resistance
 ===========================================
@@ -595,6 +607,66 @@ ss_hot  600 fF  -6.30 dB  3.362 dB     3.806 dB     3.806 dB     2.1212 pF
 
 Each 200 fF at the pin costs 0.4 to 0.6 dB of S11 and 0.08 to 0.10 dB of NF
 at 960 MHz. At ss_hot S11 misses its -7 dB limit with 400 fF.
+
+12.5 After the layout changes
+-----------------------------
+
+The layout was redrawn in three recorded attempts (doc/design_notes.rst,
+notes 47 and 48), and the targets were run again on commit 0025820. The
+noise shares at tt are given below, from ``make noise-share CORNER=tt
+MODE=full`` and ``MODE=listen``, with every wire net above 0.5% and the
+devices among the ten largest.
+
+=================  ======  ==========  ==========  ==========  ==========
+Contributor        Kind    Full,       Full,       Listen,     Listen,
+                           300 MHz     960 MHz     300 MHz     960 MHz
+=================  ======  ==========  ==========  ==========  ==========
+R_F (XRF)          device  31.96%      31.85%      23.67%      23.56%
+M2A                device  27.58%      25.39%      31.38%      28.54%
+M1                 device  3.64%       7.77%       2.96%       6.56%
+M3                 device  6.75%       6.36%       8.28%       7.91%
+R5                 device  6.09%       6.04%       8.57%       8.44%
+M5                 device  5.10%       4.82%       10.27%      9.84%
+rfin               wires   2.78%       2.75%       2.01%       1.97%
+xcore_xcancel_g2   wires   2.49%       2.19%       1.80%       1.55%
+xcore_y            wires   1.70%       1.72%       1.25%       1.27%
+vss                wires   1.53%       1.53%       1.07%       1.06%
+rfout              wires   1.35%       1.44%       1.02%       1.15%
+xcore_xcancel_g3   wires   0.54%       0.54%       0.40%       0.40%
+vbp2               wires   0.26%       0.25%       0.36%       0.35%
+vcas               wires   0.21%       0.37%       0.13%       0.26%
+Every wire                 11.97%      11.79%      9.38%       9.28%
+NF                         2.486 dB    2.626 dB    3.202 dB    3.416 dB
+=================  ======  ==========  ==========  ==========  ==========
+
+The wires' share fell from about a third to 11.8% at 960 MHz in full mode,
+against the 10% budget, and to 9.3% in listen mode. The filter lines vbp2
+and vcas now carry a quarter to a third of a percent each. What remains is
+spread over the rfin, g2, Y, vss and rfout wires, none above 2.8%.
+
+The resistance of the RF paths on the same extraction is given below, from
+``make wire-check`` (tools/net_resistance.py), which solves each net's
+resistors between the two ends named, each end's nodes shorted, before and
+after.
+
+=================================  ===========  ===========  =========
+Path                               40e5085      0025820      Bound
+=================================  ===========  ===========  =========
+rfin pin to M1's gates             2.59 ohm     1.73 ohm     1 ohm
+M1's sources to the vss pin        2.90 ohm     0.88 ohm     1 ohm
+M2A's sources to the vss pin       0.86 ohm     0.28 ohm
+rfin pin to C2's plates            0.50 ohm     0.49 ohm
+vbp2 capacitors to M5's gates      85.7 ohm     1.22 ohm
+vbp capacitor to M4's gates        84.6 ohm     2.49 ohm
+vcas capacitor to M2B's gates      74.0 ohm     3.41 ohm
+C3 to M3's gates                   17.4 ohm     3.50 ohm
+C2 to M2A's gates                  0.75 ohm     0.75 ohm
+=================================  ===========  ===========  =========
+
+Of the 1.73 ohm from rfin to M1's gates, about 0.8 ohm is M1's own gate
+contacts and Via1 cuts, one of each a finger, which Magic gives 15 and 9 ohm
+each. The vss pin is the label at the south end of the west strap, where
+the benches tie vss to ground.
 
 13. Antenna diode, fill markers and abstract
 ============================================

@@ -135,7 +135,9 @@ def simulate(config, corner, out, cores):
 
 def commit():
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+    # only the files that the runs read can make them differ from the commit
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--",
+                            "cells", "layout", "benches", "signoff", "tools/macro_corners.py"],
                            capture_output=True, text=True)
     if head.returncode:
         raise RunError("git rev-parse failed")

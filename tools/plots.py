@@ -110,8 +110,11 @@ def config_of(bench):
 
 
 def command(bench, corners):
+    # the sweeps on the wire-resistance view take a minute a corner, so
+    # their corners run side by side
+    jobs = "4" if bench in SWEEPS else "1"
     return ["signoff", "sim", config_of(bench), bench, "--corner", ",".join(corners),
-            "-j", "1", "--samples", "0"]
+            "-j", jobs, "--samples", "0"]
 
 
 def sweep_config():
