@@ -39,10 +39,12 @@ NOISE_STEP = 4e6
 # The coupling networks settle with time constants up to about 45 ns, and a
 # tone modulated by a settling bias spreads into the third-order bins 4 MHz
 # away, so the record starts 200 ns after the tones.
+# A 20 ps step costs half as much as 10 ps and moves the IIP3 by at most
+# 0.02 dB in full mode and 0.03 dB in listen mode at tt, ss_cold and ss_hot.
 TWO_EMF    = 20.0e-3
 TWO_SETTLE = 200e-9
 TWO_SPAN   = 250e-9
-TWO_STEP   = "10p"
+TWO_STEP   = "20p"
 
 # ranges of the fits
 F_PORT     = (100e6, 2e9)

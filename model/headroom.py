@@ -47,9 +47,10 @@ SINK      = 175e-6
 
 WORKERS   = 2
 
+# the recorded runs used a 10 ps step, as the transistor two-tone does
 SETTLE    = bench.TWO_SETTLE
 SPAN      = bench.TWO_SPAN
-STEP      = bench.TWO_STEP
+STEP      = twotone.STEP
 
 # Each core device by its schematic instance and subcircuit, and in the
 # extracted core by its gate and drain nets, since the extraction renumbers it.
