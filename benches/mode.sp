@@ -13,8 +13,8 @@ VIN   port  0     sin(0 6.325m 868meg)
 VPD   pd    0     0
 VFS   fs    0     0
 
-* mode select, listen from 101 ns to 1601 ns
-VLPS  lp_src 0    pwl(0 0 101n 0 101.1n {vdd} 1601n {vdd} 1601.1n 0)
+* mode select, listen from 101 ns to 1301 ns
+VLPS  lp_src 0    pwl(0 0 101n 0 101.1n {vdd} 1301n {vdd} 1301.1n 0)
 RLPS  lp_src lp_a 100
 XBLPS lp    lp_a  vdd   0     sg13g2_buf_1
 
@@ -54,8 +54,10 @@ VLPL  lp_l  0     {vdd}
 .control
 save rfin rfout lp rfin_f rfout_f rfin_l rfout_l
 
-* both changes, stopped 1.5 us after the second
-tran 50p 3.10105u 0 100p
+* both changes, 1.2 us apart and stopped 1.2 us after the second
+* Each interval covers the 1 us limit and then the 200 ns from which the
+* final values are taken.
+tran 50p 2.50105u 0 100p
 
 * start state
 let lp_start_v = v(lp)[0]
@@ -73,7 +75,7 @@ set wr_vecnames
 wrdata mode_tran.dat vin vout lp vin_full vout_full vin_listen vout_listen
 
 let t_listen = 101.05e-9
-let t_full = 1601.05e-9
+let t_full = 1301.05e-9
 let f_tone = 868e6
 echo "t_listen t_full f_tone" > mode_ref.dat
 echo "$&t_listen $&t_full $&f_tone" >> mode_ref.dat

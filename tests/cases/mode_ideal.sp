@@ -11,7 +11,7 @@
 * gain      300 ns       0.3654 us       100 ns     0.0988 us
 * bias      150 ns       0.1589 us       500 ns     0.5594 us
 
-.param t_listen=101.05n t_full=1601.05n
+.param t_listen=101.05n t_full=1301.05n
 .param gain_full=5.62341 gain_listen=3.98107
 .param bias_full=0.49 bias_listen=0.52
 .param tau_gain_listen=300n tau_gain_full=100n
@@ -36,7 +36,7 @@ VMID  mid   0     0.53
 RIN   rfin  mid   50
 
 * mode select, recorded only
-VLP   lp    0     pwl(0 0 101n 0 101.1n 1.2 1601n 1.2 1601.1n 0)
+VLP   lp    0     pwl(0 0 101n 0 101.1n 1.2 1301n 1.2 1301.1n 0)
 
 BGAIN gain  0     v = time < t_listen ? gain_full :
 + (time < t_full ?
@@ -66,7 +66,7 @@ CPADL rfin_l 0    200f
 XLSN  rfin_l rfout_l ideal_amp gain={gain_listen} bias={bias_listen}
 
 .control
-tran 50p 3.10105u 0 100p
+tran 50p 2.50105u 0 100p
 let vin = v(rfin)
 let vout = v(rfout)
 let vin_full = v(rfin_f)
@@ -78,7 +78,7 @@ set wr_vecnames
 wrdata mode_tran.dat vin vout v(lp) vin_full vout_full vin_listen vout_listen
 
 let t_listen = 101.05e-9
-let t_full = 1601.05e-9
+let t_full = 1301.05e-9
 let f_tone = 868e6
 echo "t_listen t_full f_tone" > mode_ref.dat
 echo "$&t_listen $&t_full $&f_tone" >> mode_ref.dat
