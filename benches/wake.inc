@@ -48,8 +48,16 @@ VPDR0 pd_r  0     0
 VFSR0 fs_r  0     0
 
 .control
-* wake-up, stopped 1.5 us after the release
-tran 50p 1.60105u 0 100p
+* ngspice lowers trtol from 7 to 1 in a deck that holds XSPICE devices, which
+* roughly halves the step over the whole run. The analog benches' 7 is restored
+* and the step held to 50 ps instead, because with 100 ps the tone gain read
+* up to 0.24 dB low.
+set xtrtol=7
+
+* wake-up, stopped 1.2 us after the release
+* The record covers the 1 us limit and then the 200 ns from which the final
+* values are taken.
+tran 50p 1.30105u 0 50p
 meas tran idd_pd_a avg i(vdd) from=60n to=100n
 let idd_pd_ua = -idd_pd_a*1e6
 print idd_pd_ua
