@@ -106,34 +106,39 @@ out were run once by ``make crossings`` on both views (doc/crossings.rst).
 4. Electrical characteristics
 =============================
 
+The figures are given on two views. The whole macro is simulated from
+signoff's own extraction of the drawn macro with the wires' resistance,
+which holds the wiring between the leaves and writes every finger as a
+device; this is the view that the chip's integrator will see, and the
+macro's configuration (signoff/kerf_lna_macro.toml) judges its rows there.
+The main configuration judges every row of the specification on the three
+leaves' extractions, capacitance only, with their MOS fingers joined into
+one device each (section 4.3).
+
 4.1 At typical
 --------------
 
 The table gives each row of the specification at tt, 1.2 V and 27 C, in full
-mode. The figures of the three leaves are from ``signoff run
-signoff/kerf_lna.toml --release`` on commit 931730a, with lna_core,
-lna_bias and lna_ctrl each taken from its layout (Magic's capacitance
-extraction, fingers joined by tools/merge_fingers.py). The figures of the
-whole macro are from ``signoff run signoff/kerf_lna_macro.toml`` on the same
-commit, on signoff's own extraction of the drawn macro with the wires'
-resistance, which holds the wiring between the leaves too and writes every
-finger as a device (section 4.3). The model figures are from the Verilog-A
-model fitted at tt in the first run.
+mode. The whole macro's figures are from ``make macro-corners`` on commit
+0025820 (doc/macro_corners.rst) and its sp bench there. The three leaves'
+figures are from ``signoff run signoff/kerf_lna.toml --release`` on commit
+@LEAVES@, and the model figures from the Verilog-A model fitted at tt in that
+run.
 
 ==========================================  ===========  ==============  ==============  ======
-Characteristic                              Limit        Three leaves    Whole macro     Source
+Characteristic                              Limit        Whole macro,    Three leaves,   Source
+                                                         wires' R        capacitance
 ==========================================  ===========  ==============  ==============  ======
-Noise figure, 300 to 960 MHz, worst         3.3 dB max   2.21 dB         3.30 dB         noise
-Noise figure at 300 MHz and 960 MHz                      2.20, 2.21 dB                   noise
-Noise figure, worst of 10 mismatch samples  3.3 dB max   2.28 dB                         noise
-Voltage gain, rfin pin to loaded rfout      12 to 18 dB  15.15-15.45 dB  12.69-13.84 dB  ac
-S11, 300 to 960 MHz, worst                  -7 dB max    -13.11 dB       -8.71 dB        ac
-S12 and S22 in the band, worst (dB)                      -44.2, -13.0    -37.5, -12.2    sp
-Rollett K, 10 MHz to 10 GHz, least          1 min        3.95            3.13            sp
-IIP3, 866 and 870 MHz, from the model       -10 dBm min  -5.34 dBm                       model
-Model against transistors, NF at 868 MHz    0.3 dB max   0.003 dB                        model
-Transient tone gain after wake-up           12 to 18 dB  15.21 dB                        wake
-Supply power, amplifier on                  16 mW max    15.56 mW                        power
+Noise figure, 300 to 960 MHz, worst         3.3 dB max   2.63 dB         @NF@         noise
+Noise figure, worst of 10 mismatch samples  3.3 dB max                   @NFM@         noise
+Voltage gain, rfin pin to loaded rfout      12 to 18 dB  14.04-14.51 dB  @GAIN@  ac
+S11, 300 to 960 MHz, worst                  -7 dB max    -10.33 dB       @S11@       ac
+S12 and S22 in the band, worst (dB)                      -39.9, -13.4    @S1222@    sp
+Rollett K, 10 MHz to 10 GHz, least          1 min        4.89            @K@            sp
+IIP3, 866 and 870 MHz, from the model       -10 dBm min                  @IIP3@       model
+Model against transistors, NF at 868 MHz    0.3 dB max                   @MNF@        model
+Transient tone gain after wake-up           12 to 18 dB                  @TONE@        wake
+Supply power, amplifier on                  16 mW max                    @POWER@       power
 ==========================================  ===========  ==============  ==============  ======
 
 The transistors' own two-tone IIP3 at tt lies between -6.29 and -5.01 dBm
@@ -145,79 +150,119 @@ listen mode).
 4.2 Over the corners
 --------------------
 
-The table gives the figures of the three extracted leaves at every corner in
-full mode, from the same run on commit 931730a. Gain is given as its least
-and greatest value in the band, and S12 and S22 as their worst in the band
-(sp bench, both ports of 50 ohm coupled through 10 nF).
+The whole macro's figures with the wires' resistance are given below at
+every corner in both modes, from ``make macro-corners`` on commit 0025820
+(doc/macro_corners.rst, which gives the capacitance-only view of the same
+macro beside them). Gain is given as its least and greatest value in the
+band.
 
 ==================================  =========  =========  =========  =========  =========
-Characteristic                      tt         ss_cold    ss_hot     ff_cold    ff_hot
+Whole macro, full mode              tt         ss_cold    ss_hot     ff_cold    ff_hot
 ==================================  =========  =========  =========  =========  =========
-Noise figure, worst (dB)            2.21       2.15       2.52       2.23       2.31
-Gain, least (dB)                    15.15      14.16      14.67      15.09      15.76
-Gain, greatest (dB)                 15.45      14.54      15.12      15.28      15.99
-S11, worst (dB)                     -13.11     -11.48     -10.19     -14.33     -14.08
-S12, worst (dB)                     -44.2      -42.4      -41.3      -45.7      -45.7
-S22, worst (dB)                     -13.0      -14.9      -13.4      -11.9      -10.8
-Rollett K, least                    3.95       4.29       3.25       4.38       3.76
-IIP3, model (dBm)                   -5.34      -9.29      -6.32      -5.30      -0.39
-Model NF error at 868 MHz (dB)      0.003      0.007      0.006      0.003      0.002
-Tone gain after wake-up (dB)        15.21      14.21      14.73      15.11      15.79
-Supply current (mA)                 12.96      8.34       11.08      14.77      19.02
+Noise figure, worst (dB)            2.63       2.54       3.00       2.41       2.71
+Gain, least (dB)                    14.04      13.06      13.44      13.94      14.62
+Gain, greatest (dB)                 14.51      13.67      14.18      14.27      15.00
+S11, worst (dB)                     -10.33     -9.23      -8.39      -11.91     -11.06
+S12, worst (dB)                     -39.9      -38.3      -36.5      -41.4      -41.2
+S22, worst (dB)                     -13.4      -14.3      -13.1      -12.6      -11.7
+Rollett K, least                    4.89       5.15       3.82       5.53       4.74
+Supply current (mA)                 12.23      7.83       10.53      13.76      17.97
 ==================================  =========  =========  =========  =========  =========
 
-The least margin is the model's IIP3 at ss_cold, 0.71 dB above its limit.
-It was -9.3355 dBm with the bias and control blocks from their schematics
-and is -9.2902 dBm with them extracted (doc/design_notes.rst, notes 30
-and 41). The transistors' own
-two-tone there reads -8.97 dBm with -40 dBm in each tone, but -10.20 dBm
-with -25 dBm, 0.2 dB below the limit that the model meets, because
-higher-order products add to the third-order ones at those levels
-(doc/iip3_transistors.rst, note 25). The follower M3 sets those products: at
-the tones' peaks its 1.75 mA falls to 0.03 mA, and the intercept follows its
-current, not any device's headroom (doc/iip3_headroom.rst, ``make headroom``
-on commit 9140064, note 33).
+==================================  =========  =========  =========  =========  =========
+Whole macro, listen mode            tt         ss_cold    ss_hot     ff_cold    ff_hot
+==================================  =========  =========  =========  =========  =========
+Noise figure, worst (dB)            3.42       3.44       3.80       3.16       3.42
+Gain, least (dB)                    12.63      11.35      12.36      12.65      13.50
+Gain, greatest (dB)                 13.56      12.59      13.64      13.34      14.19
+S11, worst (dB)                     -9.51      -8.21      -7.74      -11.37     -10.47
+Rollett K, least                    5.92       6.54       5.36       6.64       5.58
+==================================  =========  =========  =========  =========  =========
 
-The supply current is taken in the sp bench at the operating point. Power
-is judged at tt alone.
+Every row of the macro is met at the five corners in both modes, and the
+least margin is NF at ss_hot in full mode, 0.30 dB, and S11 at ss_hot in
+listen mode, 0.74 dB. The supply current is taken in the sp bench at the
+operating point, where the wires' drops take 2 to 6% from it.
+
+The three leaves' figures at every corner in full mode are given below,
+from the release run on commit @LEAVES@. S12 and S22 are their worst in the
+band (sp bench, both ports of 50 ohm coupled through 10 nF).
+
+@LEAVESTABLE@
+
+The least margin on the leaves' view is the model's IIP3 at ss_cold, @IIP3MARGIN@ dB
+above its limit. The transistors' own two-tone there reads -8.97 dBm with
+-40 dBm in each tone, but -10.20 dBm with -25 dBm, 0.2 dB below the limit
+that the model meets, because higher-order products add to the third-order
+ones at those levels (doc/iip3_transistors.rst, note 25). The follower M3
+sets those products: at the tones' peaks its 1.75 mA falls to 0.03 mA, and
+the intercept follows its current, not any device's headroom
+(doc/iip3_headroom.rst, ``make headroom`` on commit 9140064, note 33).
+Neither was run again with the bias and control blocks drawn. Power is
+judged at tt alone.
 
 4.3 Extraction views
 --------------------
 
-The main configuration judges every row on the three leaves' extractions,
-capacitance only, with their MOS fingers joined into one device each, which
-is the kit's own model of a multi-finger device. The macro's configuration
-runs on signoff's own extraction of the whole drawn macro with the wires'
-resistance, which holds the wiring between the leaves and writes each finger
-as a device, so the kit's model counts the outer fringe once a finger and
-adds about 0.5 pF at X (doc/design_notes.rst, note 14). The table gives both
-views, from the release run and from ``signoff run
-signoff/kerf_lna_macro.toml`` on commit 931730a.
+The three views of the design are compared below at tt and ss_hot in full
+mode. The leaves' view joins each MOS's fingers into one device, the kit's
+own model of a multi-finger device. signoff's extraction of the whole macro
+writes each finger as a device, so the kit's model counts the outer fringe
+once a finger and adds about 0.5 pF at X (doc/design_notes.rst, note 14);
+it is run with capacitance only and with the wires' resistance (``make
+macro-corners`` on commit 0025820).
 
-=================================  ==============  ==============  ==============  ==============
-Figure                             Leaves, tt      Leaves, ss_hot  Macro, tt       Macro, ss_hot
-=================================  ==============  ==============  ==============  ==============
-Noise figure, worst                2.21 dB         2.52 dB         3.30 dB         3.61 dB
-Gain, least and greatest           15.15-15.45 dB  14.67-15.12 dB  12.69-13.84 dB  12.13-13.53 dB
-S11, worst                         -13.11 dB       -10.19 dB       -8.71 dB        -7.16 dB
-Cx at 960 MHz                      1.14 pF         1.14 pF         1.67 pF         1.72 pF
-S12, worst                         -44.2 dB        -41.3 dB        -37.5 dB        -34.6 dB
-Rollett K, least                   3.95            3.25            3.13            2.81
-=================================  ==============  ==============  ==============  ==============
+=================================  ==============  ==============  ==============  ==============  ==============  ==============
+Figure                             Leaves, tt      Leaves, ss_hot  Macro C, tt     Macro C, ss_hot Macro RC, tt    Macro RC, ss_hot
+=================================  ==============  ==============  ==============  ==============  ==============  ==============
+Noise figure, worst                @VNF@   2.38 dB         2.72 dB         2.63 dB         3.00 dB
+Gain, least and greatest           @VGAIN@   14.58-15.03 dB  14.05-14.73 dB  14.04-14.51 dB  13.44-14.18 dB
+S11, worst                         @VS11@   -10.82 dB       -8.78 dB        -10.33 dB       -8.39 dB
+Rollett K, least                   @VK@   3.70            3.05            4.89            3.82
+=================================  ==============  ==============  ==============  ==============  ==============  ==============
 
-Against the same split extraction with capacitance only, on the layout as
-first drawn (commit f8a06ad), the wires' resistance costs 1.2 to 2.0 dB of
-gain and about 0.9 dB of NF. On the whole macro NF at ss_hot misses its limit by 0.31 dB and is listed in
-signoff/pending; gain, S11 and K are met there, and NF at tt by 0.001 dB.
-At ff_cold the macro gives 12.48 to 13.53 dB of gain, -10.66 dB of S11,
-3.18 dB of NF and a K of 3.77. With capacitance only, the whole macro as
-first drawn gave 14.63 to 15.05 dB of gain, 2.37 and 2.71 dB of NF and
--10.89 and -8.87 dB of S11 at tt and ss_hot. The layout changes that the resistance asked
-for, and the share that remains, are in doc/design_notes.rst, note 42, and
-doc/design_review.rst, section 8. The S11 stretch row (-10 dB) is met on the
-leaves' view only (-10.19 dB at ss_hot).
+The wires' resistance costs 0.25 to 0.28 dB of NF and 0.50 to 0.61 dB of the
+least gain at the five corners in full mode, and 0.39 and 0.52 dB of S11 at
+ss_hot and ss_cold, against budgets of 0.2, 0.5 and 0.3 dB
+(doc/macro_corners.rst). These budgets were missed after three recorded
+layout attempts and are listed in signoff/pending with their best figures
+(doc/design_notes.rst, note 47). In listen mode only S11 at ss_cold misses
+its budget, by 0.01 dB. The S11 stretch row (-10 dB) is met on the leaves'
+view only.
 
-4.4 Compression and linearity
+4.4 Pad capacitance and gate resistance
+---------------------------------------
+
+The benches assume 200 fF at the pin, while the chip's pad and ESD diodes
+may add more. The table gives the whole macro with the wires' resistance in
+full mode with 200, 400 and 600 fF at the pin (``make pad-capacitance`` on
+commit 0025820). Cx is the capacitance at the pin at 960 MHz, pad included.
+
+======  ======  =========  ===========  ===========  ==========
+Corner  Pad     S11        NF, 300 MHz  NF, 960 MHz  Cx
+======  ======  =========  ===========  ===========  ==========
+tt      200 fF  -10.33 dB  2.49 dB      2.63 dB      1.61 pF
+tt      400 fF  -9.59 dB   2.50 dB      2.69 dB      1.81 pF
+tt      600 fF  -8.92 dB   2.51 dB      2.77 dB      2.01 pF
+ss_hot  200 fF  -8.39 dB   2.78 dB      3.00 dB      1.66 pF
+ss_hot  400 fF  -7.85 dB   2.80 dB      3.09 dB      1.86 pF
+ss_hot  600 fF  -7.34 dB   2.81 dB      3.18 dB      2.06 pF
+======  ======  =========  ===========  ===========  ==========
+
+Each 200 fF costs about 0.5 to 0.7 dB of S11 and 0.07 to 0.09 dB of NF at
+960 MHz. Up to 600 fF at the pin every row is still met at ss_hot, with 0.34
+dB of S11 and 0.12 dB of NF to spare.
+
+ngspice's MOS model here (rfmode = 0) has no gate resistance. Each RF
+finger's gate was estimated from its drawn shape as 104.7 ohm (7 ohm a
+square over 5 um by 0.13 um, one end contacted, and 15 ohm of contact), so
+0.65 ohm for M2A and M2B, 0.82 ohm for M5, 3.5 ohm for M1, 4.4 ohm for M4
+and 8.7 ohm for M3. Put in series with every finger's gate in one noise run
+(``make gate-resistance`` on commit 0025820), it raises the whole macro's NF
+from 2.63 to 2.71 dB at tt and from 3.00 to 3.08 dB at ss_hot, still within
+the 3.3 dB limit.
+
+4.5 Compression and linearity
 -----------------------------
 
 ``make compression`` sweeps a single 868 MHz tone on the transistors, with
@@ -240,7 +285,7 @@ tt, listen      15.01 dB           15.15 dB         -10.16 dBm        +58 mV
 The gain here is taken from the available voltage, so it reads about 0.5 dB
 above the pin-to-output gain of the ac bench.
 
-4.5 Curves
+4.6 Curves
 ----------
 
 The plots below are made by ``make plots`` (tools/plots.py) on commit
@@ -257,7 +302,7 @@ behind the 100 pF DC block, and the plot also draws the ac bench's curve at tt.
 .. image:: plots/kerf_lna_s11.png
 .. image:: plots/kerf_lna_stability.png
 
-4.6 Cancellation and coupling corners
+4.7 Cancellation and coupling corners
 -------------------------------------
 
 Two checks of the project's own hold the properties that set the design
@@ -354,7 +399,7 @@ transient fallback; the deck prints pd and fs at vdd and rfin at 0.05 to
 0.07 V at t = 0 at every corner, which is that state.
 
 The listen-mode IIP3 of the model is -9.97 dBm at ss_cold, with no row of
-its own. The input P1dB at tt is -10.16 dBm (section 4.4).
+its own. The input P1dB at tt is -10.16 dBm (section 4.5).
 
 .. image:: plots/kerf_lna_listen_nf.png
 .. image:: plots/kerf_lna_listen_match.png
@@ -471,7 +516,7 @@ The third-order products have a phase 45 to 73 degrees away from the real
 axis, because the 4 MHz second-order products that the coupling networks
 pass add to them. A memoryless cubic holds their magnitude only, so the
 model's compression of a single tone is not fitted (doc/design_notes.rst,
-note 22); section 4.4 gives the transistors' own. Nor does the cubic hold
+note 22); section 4.5 gives the transistors' own. Nor does the cubic hold
 the fifth- and higher-order products: at ss_cold the transistors read up to
 0.86 dB below the model's IIP3 with -25 to -22.5 dBm in each tone
 (doc/iip3_transistors.rst, note 25), so a level plan that drives the
@@ -575,7 +620,7 @@ fs3_gate_polarity       circuit      FS3's PMOS driven by fs rather than fs_b   
 
 rf_half_width and fs3_gate_polarity had passed every row of the
 specification, because each leaves a circuit that meets it. The cancellation
-and coupling rows of section 4.6 catch them, and no circuit was changed to do
+and coupling rows of section 4.7 catch them, and no circuit was changed to do
 so.
 
 11. Open items
