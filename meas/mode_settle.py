@@ -22,9 +22,9 @@ from meas.wake_settle import (BIAS_BAND, FINAL_SPAN, GAIN_BAND_DB, MIN_BIAS_V,
 
 TRAN_FILE         = "mode_tran.dat"
 REF_FILE          = "mode_ref.dat"
-TRAN_COLUMNS      = ("time", "vin", "vout", "vin_full", "vout_full",
-                     "vin_listen", "vout_listen")
-REF_COLUMNS       = ("t_listen", "t_full", "f_tone")
+TRAN_COLUMNS      = ("time", "vin", "vout", "vin_back", "vout_back",
+                     "vin_full", "vout_full", "vin_listen", "vout_listen")
+REF_COLUMNS       = ("t_change", "f_tone")
 
 # a reference copy may wander by a tenth of each band
 STEADY_GAIN_DB    = 0.1 * GAIN_BAND_DB
@@ -64,10 +64,13 @@ def read_traces(directory):
         index = int(np.flatnonzero(steps < 0)[0]) + 1
         raise MeasureError(f"{path.name} time runs backwards at row {index}")
 
-    return {"dut":    Trace(time, columns["vin"], columns["vout"]),
-            "full":   Trace(time, columns["vin_full"], columns["vout_full"]),
-            "listen": Trace(time, columns["vin_listen"],
-                            columns["vout_listen"])}
+    return {"to_listen": Trace(time, columns["vin"], columns["vout"]),
+            "to_full":   Trace(time, columns["vin_back"],
+                               columns["vout_back"]),
+            "full":      Trace(time, columns["vin_full"],
+                               columns["vout_full"]),
+            "listen":    Trace(time, columns["vin_listen"],
+                               columns["vout_listen"])}
 
 
 def read_settings(directory):
@@ -77,29 +80,25 @@ def read_settings(directory):
         raise MeasureError(f"{path.name} holds {len(data)} data rows "
                            f"instead of one")
     columns = pick_columns(path, keys, data, REF_COLUMNS)
-    to_listen, to_full, frequency = (float(columns[name][0])
-                                     for name in REF_COLUMNS)
+    at, frequency = (float(columns[name][0]) for name in REF_COLUMNS)
 
     if frequency <= 0:
         raise MeasureError(f"{path.name} f_tone is not positive")
-    if to_full <= to_listen:
-        raise MeasureError(f"{path.name} t_full is not after t_listen")
-    return to_listen, to_full, frequency
+    return at, frequency
 
 
-def check_coverage(time, to_listen, to_full, frequency):
+def check_coverage(time, at, frequency):
     # span
-    if time[0] > to_listen:
+    if time[0] > at:
         raise MeasureError(f"record starts at {time[0] * 1e6:.6g} us, after "
-                           f"the change to listen at {to_listen * 1e6:.6g} us")
-    for name, start, stop in (("listen", to_listen, to_full),
-                              ("full", to_full, time[-1])):
-        if stop - start < FINAL_SPAN:
-            raise MeasureError(f"{name} mode lasts {(stop - start) * 1e9:.6g} "
-                               f"ns, shorter than {FINAL_SPAN * 1e9:.0f} ns")
+                           f"the change at {at * 1e6:.6g} us")
+    if time[-1] - at < FINAL_SPAN:
+        raise MeasureError(f"record ends {(time[-1] - at) * 1e9:.6g} ns "
+                           f"after the change, shorter than "
+                           f"{FINAL_SPAN * 1e9:.0f} ns")
 
     # sampling
-    first = max(int(np.searchsorted(time, to_listen, "right")) - 1, 0)
+    first = max(int(np.searchsorted(time, at, "right")) - 1, 0)
     steps = np.diff(time[first:])
     longest = int(np.argmax(steps))
     limit = 1 / (STEPS_PER_PERIOD * frequency)
@@ -132,8 +131,9 @@ def window_values(trace, starts, stops, frequency):
 
 
 # The final values come from the copy held in the new mode over the last
-# 200 ns before the next change. The copy must stay steady over the whole
-# interval, so a copy that is still moving cannot pass as a final state.
+# 200 ns of the record. The copy must stay steady over the whole interval
+# after the change, so a copy that is still moving cannot pass as a final
+# state.
 def final_values(change, frequency):
     span = round(FINAL_SPAN * frequency) / frequency
     gain_db = window_gain_db(change.copy, change.stop - span, change.stop,
@@ -191,16 +191,16 @@ def settle_lines(change, frequency, gain_final, vout_final):
 
 
 def measure(directory):
-    to_listen, to_full, frequency = read_settings(directory)
+    at, frequency = read_settings(directory)
     traces = read_traces(directory)
-    time = traces["dut"].time
-    check_coverage(time, to_listen, to_full, frequency)
+    time = traces["to_listen"].time
+    check_coverage(time, at, frequency)
 
-    # full to listen, then listen to full
-    changes = [Change("listen", to_listen, to_full, traces["dut"],
+    # full to listen and listen to full, each macro against its own copy
+    end = float(time[-1])
+    changes = [Change("listen", at, end, traces["to_listen"],
                       traces["listen"]),
-               Change("full", to_full, float(time[-1]), traces["dut"],
-                      traces["full"])]
+               Change("full", at, end, traces["to_full"], traces["full"])]
     finals = {change.mode: final_values(change, frequency)
               for change in changes}
 

@@ -24,9 +24,8 @@ from meas import mode_settle  # noqa: E402
 # ----------------------------------------------------------------------------
 
 F_TONE      = 868e6
-TO_LISTEN   = 100e-9
-TO_FULL     = 1.1e-6
-STOP        = 2.1e-6
+TO_CHANGE   = 100e-9
+STOP        = 1.1e-6
 DELAY       = 50e-12
 AMPLITUDE   = 5e-3
 GAIN_DB     = {"full": 15.0, "listen": 12.0}
@@ -34,18 +33,18 @@ VOUT        = {"full": 0.49, "listen": 0.52}
 GAIN_DIP_DB = -8.0
 BIAS_KICK   = {"full": 0.06, "listen": -0.07}
 WINDOW_US   = 17 / F_TONE * 1e6
-TRAN_NAMES  = ("time", "v(vin)", "v(vout)", "v(lp)", "vin_full",
-               "vout_full", "vin_listen", "vout_listen")
+TRAN_NAMES  = ("time", "v(vin)", "v(vout)", "v(lp)", "vin_back",
+               "vout_back", "lp_back", "vin_full", "vout_full",
+               "vin_listen", "vout_listen")
 FIGURE      = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+OTHER       = {"full": "listen", "listen": "full"}
 
 
 def time_grid(seed):
     rng = np.random.default_rng(seed)
     steps = rng.uniform(10e-12, 100e-12, size=int(STOP / 10e-12) + 1)
     time = np.concatenate(([0.0], np.cumsum(steps)))
-    edges = np.concatenate([at + np.array([0.0, 1e-13, 4e-13, 2e-12, 7e-12,
-                                           DELAY])
-                            for at in (TO_LISTEN, TO_FULL)])
+    edges = TO_CHANGE + np.array([0.0, 1e-13, 4e-13, 2e-12, 7e-12, DELAY])
     return np.unique(np.concatenate((time[time < STOP], edges, [STOP])))
 
 
@@ -57,17 +56,15 @@ def tau_for(settle_us, offset, band):
     return settle_us * 1e-6 / np.log(abs(offset) / band)
 
 
-# Each mode's interval starts off its final value by a given offset and
-# relaxes with the time constant that puts the band crossing at settle_us.
-# The amplifier answers 50 ps after each change, as behind the lp buffers.
-def settling(time, finals, offsets, bands, settle_us, start_value):
+# A macro changing into a mode starts off its final value by a given offset
+# and relaxes with the time constant that puts the band crossing at
+# settle_us. It answers 50 ps after the change, as behind the lp buffer.
+def settling(time, mode, final, offset, band, settle_us, start_value):
     value = np.full_like(time, start_value)
-    for mode, start, stop in (("listen", TO_LISTEN, TO_FULL),
-                              ("full", TO_FULL, np.inf)):
-        inside = (time >= start + DELAY) & (time < stop + DELAY)
-        tau = tau_for(settle_us[mode], offsets[mode], bands[mode])
-        elapsed = time[inside] - start - DELAY
-        value[inside] = finals[mode] + offsets[mode] * np.exp(-elapsed / tau)
+    after = time >= TO_CHANGE + DELAY
+    tau = tau_for(settle_us[mode], offset, band)
+    elapsed = time[after] - TO_CHANGE - DELAY
+    value[after] = final + offset * np.exp(-elapsed / tau)
     return value
 
 
@@ -78,7 +75,7 @@ def write_table(path, names, columns):
 
 def write_case(directory, seed=1, gain_us=None, bias_us=None, gain_end=None,
                bias_end=None, extra=None, copy_extra=None, reference=None,
-               names=TRAN_NAMES, order=(0, 1, 2, 3, 4, 5, 6, 7)):
+               names=TRAN_NAMES, order=tuple(range(11))):
     gain_us = gain_us or {"full": 0.2, "listen": 0.3}
     bias_us = bias_us or {"full": 0.25, "listen": 0.4}
     gain_end = {**GAIN_DB, **(gain_end or {})}
@@ -86,18 +83,20 @@ def write_case(directory, seed=1, gain_us=None, bias_us=None, gain_end=None,
     time = time_grid(seed)
     carrier = 2 * np.pi * F_TONE * time + 0.3
     vin = AMPLITUDE * np.sin(carrier)
-    lp = np.where((time > TO_LISTEN) & (time <= TO_FULL), 1.2, 0.0)
+    lp = {"listen": np.where(time > TO_CHANGE, 1.2, 0.0),
+          "full": np.where(time > TO_CHANGE, 0.0, 1.2)}
 
-    # amplifier that changes mode
-    gain_db = settling(time, gain_end, {"full": GAIN_DIP_DB,
-                                        "listen": GAIN_DIP_DB},
-                       {"full": 1.0, "listen": 1.0}, gain_us, GAIN_DB["full"])
-    bias = settling(time, bias_end, BIAS_KICK,
-                    {mode: 0.02 * VOUT[mode] for mode in VOUT}, bias_us,
-                    VOUT["full"])
-    vout = bias + AMPLITUDE * db(gain_db) * np.sin(carrier + 2.0)
+    # one macro changing into each mode
+    vout = {}
+    for mode in ("listen", "full"):
+        gain_db = settling(time, mode, gain_end[mode], GAIN_DIP_DB, 1.0,
+                           gain_us, GAIN_DB[OTHER[mode]])
+        bias = settling(time, mode, bias_end[mode], BIAS_KICK[mode],
+                        0.02 * VOUT[mode], bias_us, VOUT[OTHER[mode]])
+        vout[mode] = bias + AMPLITUDE * db(gain_db) * np.sin(carrier + 2.0)
     if extra is not None:
-        vout = vout + extra(time)
+        mode, change = extra
+        vout[mode] = vout[mode] + change(time)
 
     # copies held in each mode
     copies = {mode: VOUT[mode] + AMPLITUDE * db(GAIN_DB[mode])
@@ -106,12 +105,12 @@ def write_case(directory, seed=1, gain_us=None, bias_us=None, gain_end=None,
         mode, change = copy_extra
         copies[mode] = copies[mode] + change(time)
 
-    columns = (time, vin, vout, lp, vin, copies["full"], vin,
-               copies["listen"])
+    columns = (time, vin, vout["listen"], lp["listen"], vin, vout["full"],
+               lp["full"], vin, copies["full"], vin, copies["listen"])
     write_table(directory / "mode_tran.dat", [names[i] for i in order],
                 [columns[i] for i in order])
 
-    values = {"t_listen": TO_LISTEN, "t_full": TO_FULL, "f_tone": F_TONE}
+    values = {"t_change": TO_CHANGE, "f_tone": F_TONE}
     values.update(reference or {})
     write_table(directory / "mode_ref.dat", list(values),
                 [np.array([value]) for value in values.values()])
@@ -200,13 +199,13 @@ def test_instant_change_settles_at_once(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("names", [
-    ("TIME", "V(VIN)", "V(VOUT)", "V(LP)", "VIN_FULL", "VOUT_FULL",
-     "VIN_LISTEN", "VOUT_LISTEN"),
-    ("time", "vin", "vout", "lp", "v(vin_full)", "v(vout_full)",
-     "v(vin_listen)", "v(vout_listen)"),
+    ("TIME", "V(VIN)", "V(VOUT)", "V(LP)", "VIN_BACK", "VOUT_BACK",
+     "LP_BACK", "VIN_FULL", "VOUT_FULL", "VIN_LISTEN", "VOUT_LISTEN"),
+    ("time", "vin", "vout", "lp", "v(vin_back)", "v(vout_back)", "lp_back",
+     "v(vin_full)", "v(vout_full)", "v(vin_listen)", "v(vout_listen)"),
 ])
 def test_columns_are_found_by_name(tmp_path, capsys, names):
-    write_case(tmp_path, names=names, order=(3, 7, 5, 0, 2, 6, 1, 4))
+    write_case(tmp_path, names=names, order=(3, 10, 7, 0, 5, 2, 9, 6, 1, 8, 4))
     result = run(tmp_path, capsys)
     assert result.code == 0, result.err
     assert result.figures["listen_bias_settle_us"] == pytest.approx(
@@ -214,17 +213,26 @@ def test_columns_are_found_by_name(tmp_path, capsys, names):
     assert result.figures["full_gain_db"] == pytest.approx(15.0, abs=1e-5)
 
 
-def test_swapped_copies_miss_both_changes(tmp_path, capsys):
-    names = ("time", "vin", "vout", "lp", "vin_listen", "vout_listen",
-             "vin_full", "vout_full")
+# Each changing macro is judged against the copy of the mode that it enters,
+# so swapped copies, or macros read from each other's columns, settle nowhere.
+@pytest.mark.parametrize("names, full_gain_db", [
+    (("time", "vin", "vout", "lp", "vin_back", "vout_back", "lp_back",
+      "vin_listen", "vout_listen", "vin_full", "vout_full"), 12.0),
+    (("time", "vin_back", "vout_back", "lp", "vin", "vout", "lp_back",
+      "vin_full", "vout_full", "vin_listen", "vout_listen"), 15.0),
+])
+def test_swapped_columns_miss_both_changes(tmp_path, capsys, names,
+                                           full_gain_db):
     write_case(tmp_path, names=names)
     result = run(tmp_path, capsys)
 
     assert result.code == 0, result.err
-    assert result.figures["full_gain_db"] == pytest.approx(12.0, abs=1e-5)
+    assert result.figures["full_gain_db"] == pytest.approx(full_gain_db,
+                                                           abs=1e-5)
     assert "settle_us" not in result.figures
-    assert "listen_gain_settle_us" not in result.figures
-    assert "full_gain_settle_us" not in result.figures
+    for mode in ("listen", "full"):
+        assert f"{mode}_gain_settle_us" not in result.figures
+        assert f"{mode}_bias_settle_us" not in result.figures
 
 
 # ----------------------------------------------------------------------------
@@ -263,12 +271,11 @@ def test_bias_left_off_in_full_mode(tmp_path, capsys):
         0.4, abs=WINDOW_US)
 
 
-def test_dropout_before_the_next_change_is_judged(tmp_path, capsys):
+def test_dropout_at_the_end_is_judged(tmp_path, capsys):
     def extra(time):
-        inside = (time > TO_FULL - 10e-9) & (time < TO_FULL)
-        return np.where(inside, 0.05, 0.0)
+        return np.where(time > STOP - 10e-9, 0.05, 0.0)
 
-    write_case(tmp_path, extra=extra)
+    write_case(tmp_path, extra=("listen", extra))
     result = run(tmp_path, capsys)
     assert result.code == 0, result.err
     assert "listen_bias_settle_us" not in result.figures
@@ -304,9 +311,14 @@ def rename_copy(directory):
                  lambda line: line.replace("vout_listen", "vout_lsn"))
 
 
+def rename_back(directory):
+    replace_line(directory / "mode_tran.dat", 0,
+                 lambda line: line.replace("vout_back", "vout_b"))
+
+
 def rename_change(directory):
     replace_line(directory / "mode_ref.dat", 0,
-                 lambda line: line.replace("t_full", "t_back"))
+                 lambda line: line.replace("t_change", "t_switch"))
 
 
 def garble_field(directory):
@@ -344,28 +356,28 @@ def two_ref_rows(directory):
     path.write_text("\n".join(lines + lines[1:]) + "\n")
 
 
-def changes_reversed(directory):
-    write_case(directory, reference={"t_listen": TO_FULL, "t_full": TO_LISTEN})
+def change_after_the_end(directory):
+    write_case(directory, reference={"t_change": STOP + 1e-9})
 
 
-def short_full_interval(directory):
-    write_case(directory, reference={"t_full": STOP - 150e-9})
+def short_record_after_change(directory):
+    write_case(directory, reference={"t_change": STOP - 150e-9})
 
 
 def late_start(directory):
-    write_case(directory, reference={"t_listen": -1e-9})
+    write_case(directory, reference={"t_change": -1e-9})
 
 
 def coarse_steps(directory):
     path = directory / "mode_tran.dat"
     lines = path.read_text().splitlines()
-    path.write_text("\n".join(lines[:30000] + lines[30020:]) + "\n")
+    path.write_text("\n".join(lines[:15000] + lines[15020:]) + "\n")
 
 
 def time_backwards(directory):
     path = directory / "mode_tran.dat"
     lines = path.read_text().splitlines()
-    lines[20000], lines[20001] = lines[20001], lines[20000]
+    lines[10000], lines[10001] = lines[10001], lines[10000]
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -384,13 +396,13 @@ def no_input_tone(directory):
 def listen_copy_drifts(directory):
     # 1% over the listen interval, inside the 2% band but not steady
     write_case(directory, copy_extra=(
-        "listen", lambda time: 0.01 * VOUT["listen"] * time / TO_FULL))
+        "listen", lambda time: 0.01 * VOUT["listen"] * time / STOP))
 
 
 def full_copy_gain_steps(directory):
     def change(time):
         carrier = 2 * np.pi * F_TONE * time + 2.3
-        late = time > TO_FULL + 500e-9
+        late = time > TO_CHANGE + 500e-9
         return np.where(late, AMPLITUDE * db(GAIN_DB["full"])
                         * (db(0.5) - 1) * np.sin(carrier), 0.0)
 
@@ -398,11 +410,11 @@ def full_copy_gain_steps(directory):
 
 
 @pytest.mark.parametrize("damage", [
-    remove_tran, remove_ref, empty_tran, rename_copy, rename_change,
-    garble_field, not_a_number, drop_field, drop_header, repeat_scale,
-    two_ref_rows, changes_reversed, short_full_interval, late_start,
-    coarse_steps, time_backwards, zero_bias_copy, no_input_tone,
-    listen_copy_drifts, full_copy_gain_steps,
+    remove_tran, remove_ref, empty_tran, rename_copy, rename_back,
+    rename_change, garble_field, not_a_number, drop_field, drop_header,
+    repeat_scale, two_ref_rows, change_after_the_end,
+    short_record_after_change, late_start, coarse_steps, time_backwards,
+    zero_bias_copy, no_input_tone, listen_copy_drifts, full_copy_gain_steps,
 ])
 def test_broken_input_fails(tmp_path, capsys, damage):
     write_case(tmp_path)

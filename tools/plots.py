@@ -263,10 +263,10 @@ def wake_record(corner):
 def mode_record(corner):
     folder = run_folder("mode", corner)
     traces = mode_settle.read_traces(folder)
-    to_listen, to_full, _ = mode_settle.read_settings(folder)
+    at, _ = mode_settle.read_settings(folder)
     figures = {name: printed(folder, name, "post.log")
                for name in ("settle_us", "full_rfout_v", "listen_rfout_v")}
-    return traces, (to_listen, to_full), figures
+    return traces, at, figures
 
 
 # ----------------------------------------------------------------------------
@@ -451,20 +451,21 @@ def plot_wake(record, release, ready, source, commit, corner):
                    "transient."), commit)
 
 
-def plot_mode(traces, changes, source, commit, corner):
+def plot_mode(traces, at, source, commit, corner):
     figure, axes = new_plot(f"Mode change at {corner}, rfout with a -40 dBm "
                             f"tone, extracted layout")
-    time = traces["dut"].time * 1e6
+    time = traces["to_listen"].time * 1e6
     for name, colour in (("full", "0.75"), ("listen", "tab:orange")):
         axes.plot(time, traces[name].vout, color=colour, linewidth=0.3,
                   label=f"{name}-mode copy", rasterized=True)
-    axes.plot(time, traces["dut"].vout, color="tab:blue", linewidth=0.3,
-              label="rfout", rasterized=True)
-    for at, name in zip(changes, ("lp rises", "lp falls")):
-        axes.axvline(at * 1e6, color="tab:red", linewidth=0.8, linestyle="--")
-        axes.annotate(name, (at * 1e6, 1), xycoords=("data", "axes fraction"),
-                      xytext=(3, -10), textcoords="offset points", fontsize=7,
-                      color="tab:red")
+    for name, colour, label in (("to_listen", "tab:blue", "full to listen"),
+                                ("to_full", "tab:green", "listen to full")):
+        axes.plot(time, traces[name].vout, color=colour, linewidth=0.3,
+                  label=f"rfout, {label}", rasterized=True)
+    axes.axvline(at * 1e6, color="tab:red", linewidth=0.8, linestyle="--")
+    axes.annotate("lp changes", (at * 1e6, 1),
+                  xycoords=("data", "axes fraction"), xytext=(3, -10),
+                  textcoords="offset points", fontsize=7, color="tab:red")
     axes.set_xlim(time[0], time[-1])
     axes.set_xlabel("Time (us)", fontsize=8)
     axes.set_ylabel("rfout (V)", fontsize=8)
@@ -491,7 +492,7 @@ def main():
     record, release, ready, wake = wake_record("tt")
     listen_noise = noise_curves(CORNERS, "listen_noise")
     listen_ac = gain_curves(CORNERS, "listen_ac")
-    traces, changes, mode = mode_record("tt")
+    traces, change, mode = mode_record("tt")
 
     (ROOT / OUT).mkdir(parents=True, exist_ok=True)
     plot_nf(noise, rows, sources["noise"], commit)
@@ -501,7 +502,7 @@ def main():
     plot_wake(record, release, ready, sources["wake"], commit, "tt")
     plot_listen_nf(listen_noise, rows, sources["listen_noise"], commit)
     plot_listen_match(listen_ac, rows, sources["listen_ac"], commit)
-    plot_mode(traces, changes, sources["mode"], commit, "tt")
+    plot_mode(traces, change, sources["mode"], commit, "tt")
 
     # figures read from the curves
     print()

@@ -1,4 +1,4 @@
-* mode_ideal  --  mode bench stimulus around an ideal amplifier of known settling
+* mode_ideal  --  mode bench stimulus around ideal amplifiers of known settling
 * ============================================================================
 * mode_ideal.sp  --  known answer: exponential gain and bias after each change
 * ============================================================================
@@ -11,7 +11,7 @@
 * gain      300 ns       0.3654 us       100 ns     0.0988 us
 * bias      150 ns       0.1589 us       500 ns     0.5594 us
 
-.param t_listen=101.05n t_full=1301.05n
+.param t_change=101.05n
 .param gain_full=5.62341 gain_listen=3.98107
 .param bias_full=0.49 bias_listen=0.52
 .param tau_gain_listen=300n tau_gain_full=100n
@@ -24,30 +24,49 @@ RIN   rfin  mid   50
 BOUT  rfout 0     v = {bias} + {gain}*(v(rfin) - v(mid))
 .ends ideal_amp
 
+* changing amplifier, gain and bias set by the nodes of its mode
+.subckt changing_amp rfin rfout gain bias
+VMID  mid   0     0.53
+RIN   rfin  mid   50
+BOUT  rfout 0     v = v(bias) + v(gain)*(v(rfin) - v(mid))
+RLOAD rfout 0     2k
+.ends changing_amp
+
 * ----------------------------------------------------------------------------
-* Amplifier that changes mode
+* Amplifier changing from full to listen mode
 * ----------------------------------------------------------------------------
 
 RS    port  src   50
 VIN   port  0     sin(0 6.325m 868meg)
 CBLK  src   rfin  100p
 CPAD  rfin  0     200f
-VMID  mid   0     0.53
-RIN   rfin  mid   50
+XDUT  rfin  rfout gain bias changing_amp
 
 * mode select, recorded only
-VLP   lp    0     pwl(0 0 101n 0 101.1n 1.2 1301n 1.2 1301.1n 0)
+VLP   lp    0     pwl(0 0 101n 0 101.1n 1.2)
 
-BGAIN gain  0     v = time < t_listen ? gain_full :
-+ (time < t_full ?
-+   gain_listen + (gain_full - gain_listen)*exp(-(time - t_listen)/tau_gain_listen) :
-+   gain_full + (gain_listen - gain_full)*exp(-(time - t_full)/tau_gain_full))
-BBIAS bias  0     v = time < t_listen ? bias_full :
-+ (time < t_full ?
-+   bias_listen + (bias_full - bias_listen)*exp(-(time - t_listen)/tau_bias_listen) :
-+   bias_full + (bias_listen - bias_full)*exp(-(time - t_full)/tau_bias_full))
-BOUT  rfout 0     v = v(bias) + v(gain)*(v(rfin) - v(mid))
-RLOAD rfout 0     2k
+BGAIN gain  0     v = time < t_change ? gain_full :
++ gain_listen + (gain_full - gain_listen)*exp(-(time - t_change)/tau_gain_listen)
+BBIAS bias  0     v = time < t_change ? bias_full :
++ bias_listen + (bias_full - bias_listen)*exp(-(time - t_change)/tau_bias_listen)
+
+* ----------------------------------------------------------------------------
+* Amplifier changing from listen to full mode
+* ----------------------------------------------------------------------------
+
+RS_B  port_b src_b 50
+VINB  port_b 0    sin(0 6.325m 868meg)
+CBLKB src_b rfin_b 100p
+CPADB rfin_b 0    200f
+XBACK rfin_b rfout_b gain_b bias_b changing_amp
+
+* mode select, recorded only
+VLPB  lp_b  0     pwl(0 1.2 101n 1.2 101.1n 0)
+
+BGAINB gain_b 0   v = time < t_change ? gain_listen :
++ gain_full + (gain_listen - gain_full)*exp(-(time - t_change)/tau_gain_full)
+BBIASB bias_b 0   v = time < t_change ? bias_listen :
++ bias_full + (bias_listen - bias_full)*exp(-(time - t_change)/tau_bias_full)
 
 * ----------------------------------------------------------------------------
 * Copies held in each mode
@@ -66,21 +85,23 @@ CPADL rfin_l 0    200f
 XLSN  rfin_l rfout_l ideal_amp gain={gain_listen} bias={bias_listen}
 
 .control
-tran 50p 2.50105u 0 100p
+tran 50p 1.30105u 0 100p
 let vin = v(rfin)
 let vout = v(rfout)
+let vin_back = v(rfin_b)
+let vout_back = v(rfout_b)
+let lp_back = v(lp_b)
 let vin_full = v(rfin_f)
 let vout_full = v(rfout_f)
 let vin_listen = v(rfin_l)
 let vout_listen = v(rfout_l)
 set wr_singlescale
 set wr_vecnames
-wrdata mode_tran.dat vin vout v(lp) vin_full vout_full vin_listen vout_listen
+wrdata mode_tran.dat vin vout v(lp) vin_back vout_back lp_back vin_full vout_full vin_listen vout_listen
 
-let t_listen = 101.05e-9
-let t_full = 1301.05e-9
+let t_change = 101.05e-9
 let f_tone = 868e6
-echo "t_listen t_full f_tone" > mode_ref.dat
-echo "$&t_listen $&t_full $&f_tone" >> mode_ref.dat
+echo "t_change f_tone" > mode_ref.dat
+echo "$&t_change $&f_tone" >> mode_ref.dat
 .endc
 .end
