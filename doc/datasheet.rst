@@ -37,7 +37,7 @@ The signal path and the blocks are shown below.
                                         M5 PMOS source (vbp2, filtered)
 
    lna_core  lna_match and lna_cancel, drawn from the kit's PCells
-   lna_bias  beta multiplier with its listen-mode segment, start-up, mirrors and filters
+   lna_bias  beta multiplier with its listen-mode segment, start-up, mirrors, filter resistors
    lna_ctrl  kit buffers and power-down clamps, driven by pd, fs and lp
    lna_wake  wake-up sequencer (SystemVerilog), outside the macro
 
@@ -45,9 +45,10 @@ A listen mode, selected by lp, raises the beta multiplier's resistor by a
 switched segment, so every current of the core about halves while the input
 stays matched and the noise stays cancelled (section 6).
 
-The macro is 262.0 by 346.9 um, with the core at the bottom, the bias above
+The macro is 271.3 by 341.7 um, with the core at the bottom, the bias above
 it and the control block at the top (section 9, doc/layout_notes.rst). At
-typical it draws 12.96 mA from 1.2 V in full mode and 6.41 mA in listen mode.
+typical it draws 12.96 mA from 1.2 V in full mode and 6.41 mA in listen mode
+on the leaves' view, and 12.23 mA in full mode with the wires' resistance.
 
 .. image:: plots/kerf_lna_layout.png
    :width: 60%
@@ -129,16 +130,16 @@ run.
 Characteristic                              Limit        Whole macro,    Three leaves,   Source
                                                          wires' R        capacitance
 ==========================================  ===========  ==============  ==============  ======
-Noise figure, 300 to 960 MHz, worst         3.3 dB max   2.63 dB         @NF@         noise
-Noise figure, worst of 10 mismatch samples  3.3 dB max                   @NFM@         noise
-Voltage gain, rfin pin to loaded rfout      12 to 18 dB  14.04-14.51 dB  @GAIN@  ac
-S11, 300 to 960 MHz, worst                  -7 dB max    -10.33 dB       @S11@       ac
-S12 and S22 in the band, worst (dB)                      -39.9, -13.4    @S1222@    sp
-Rollett K, 10 MHz to 10 GHz, least          1 min        4.89            @K@            sp
-IIP3, 866 and 870 MHz, from the model       -10 dBm min                  @IIP3@       model
-Model against transistors, NF at 868 MHz    0.3 dB max                   @MNF@        model
-Transient tone gain after wake-up           12 to 18 dB                  @TONE@        wake
-Supply power, amplifier on                  16 mW max                    @POWER@       power
+Noise figure, 300 to 960 MHz, worst         3.3 dB max   2.63 dB         2.22 dB         noise
+Noise figure, worst of 10 mismatch samples  3.3 dB max                   2.31 dB         noise
+Voltage gain, rfin pin to loaded rfout      12 to 18 dB  14.04-14.51 dB  15.11-15.43 dB  ac
+S11, 300 to 960 MHz, worst                  -7 dB max    -10.33 dB       -13.05 dB       ac
+S12 and S22 in the band, worst (dB)                      -39.9, -13.4    -44.2, -12.9    sp
+Rollett K, 10 MHz to 10 GHz, least          1 min        4.89            3.96            sp
+IIP3, 866 and 870 MHz, from the model       -10 dBm min                  -5.27 dBm       model
+Model against transistors, NF at 868 MHz    0.3 dB max                   0.002 dB        model
+Transient tone gain after wake-up           12 to 18 dB                  15.14 dB        wake
+Supply power, amplifier on                  16 mW max                    15.56 mW        power
 ==========================================  ===========  ==============  ==============  ======
 
 The transistors' own two-tone IIP3 at tt lies between -6.29 and -5.01 dBm
@@ -188,9 +189,23 @@ The three leaves' figures at every corner in full mode are given below,
 from the release run on commit @LEAVES@. S12 and S22 are their worst in the
 band (sp bench, both ports of 50 ohm coupled through 10 nF).
 
-@LEAVESTABLE@
+==================================  =========  =========  =========  =========  =========
+Three leaves, full mode             tt         ss_cold    ss_hot     ff_cold    ff_hot
+==================================  =========  =========  =========  =========  =========
+Noise figure, worst (dB)            2.22       2.16       2.53       2.23       2.31
+Gain, least (dB)                    15.11      14.11      14.61      15.05      15.72
+Gain, greatest (dB)                 15.43      14.52      15.10      15.26      15.96
+S11, worst (dB)                     -13.05     -11.41     -10.11     -14.32     -14.04
+S12, worst (dB)                     -44.2      -42.4      -41.2      -45.6      -45.6
+S22, worst (dB)                     -12.9      -14.8      -13.3      -11.8      -10.8
+Rollett K, least                    3.96       4.32       3.25       4.39       3.76
+IIP3, model (dBm)                   -5.27      -9.21      -6.32      -5.24      -0.38
+Model NF error at 868 MHz (dB)      0.002      0.007      0.005      0.003      0.001
+Tone gain after wake-up (dB)        15.14      14.16      14.67      15.07      15.74
+Supply current (mA)                 12.96      8.34       11.08      14.77      19.02
+==================================  =========  =========  =========  =========  =========
 
-The least margin on the leaves' view is the model's IIP3 at ss_cold, @IIP3MARGIN@ dB
+The least margin on the leaves' view is the model's IIP3 at ss_cold, 0.79 dB
 above its limit. The transistors' own two-tone there reads -8.97 dBm with
 -40 dBm in each tone, but -10.20 dBm with -25 dBm, 0.2 dB below the limit
 that the model meets, because higher-order products add to the third-order
@@ -212,14 +227,14 @@ once a finger and adds about 0.5 pF at X (doc/design_notes.rst, note 14);
 it is run with capacitance only and with the wires' resistance (``make
 macro-corners`` on commit 0025820).
 
-=================================  ==============  ==============  ==============  ==============  ==============  ==============
-Figure                             Leaves, tt      Leaves, ss_hot  Macro C, tt     Macro C, ss_hot Macro RC, tt    Macro RC, ss_hot
-=================================  ==============  ==============  ==============  ==============  ==============  ==============
-Noise figure, worst                @VNF@   2.38 dB         2.72 dB         2.63 dB         3.00 dB
-Gain, least and greatest           @VGAIN@   14.58-15.03 dB  14.05-14.73 dB  14.04-14.51 dB  13.44-14.18 dB
-S11, worst                         @VS11@   -10.82 dB       -8.78 dB        -10.33 dB       -8.39 dB
-Rollett K, least                   @VK@   3.70            3.05            4.89            3.82
-=================================  ==============  ==============  ==============  ==============  ==============  ==============
+========================  ================  ================  ================  ================  ================  ================
+Figure                    Leaves, tt        Leaves, ss_hot    Macro C, tt       Macro C, ss_hot   Macro RC, tt      Macro RC, ss_hot
+========================  ================  ================  ================  ================  ================  ================
+Noise figure, worst       2.22 dB           2.53 dB           2.38 dB           2.72 dB           2.63 dB           3.00 dB
+Gain, least and greatest  15.11-15.43 dB    14.61-15.10 dB    14.58-15.03 dB    14.05-14.73 dB    14.04-14.51 dB    13.44-14.18 dB
+S11, worst                -13.05 dB         -10.11 dB         -10.82 dB         -8.78 dB          -10.33 dB         -8.39 dB
+Rollett K, least          3.96              3.25              3.70              3.05              4.89              3.82
+========================  ================  ================  ================  ================  ================  ================
 
 The wires' resistance costs 0.25 to 0.28 dB of NF and 0.50 to 0.61 dB of the
 least gain at the five corners in full mode, and 0.39 and 0.52 dB of S11 at
@@ -289,13 +304,17 @@ above the pin-to-output gain of the ac bench.
 ----------
 
 The plots below are made by ``make plots`` (tools/plots.py) on commit
-1ce5728, before the layout changes of doc/design_notes.rst, note 42, which
-move the leaves' figures by a few hundredths, from the
-ac, noise, sp, wake, mode and listen-mode benches on the three extracted
-leaves. NF is computed by meas/noise_figure.py and S11 and K by
-meas/twoport.py. The S11 curve of the sp bench, whose ports are coupled
-through 10 nF, reads 0.2 to 1.3 dB below the judged figure of the ac bench
-behind the 100 pF DC block, and the plot also draws the ac bench's curve at tt.
+c40a319. The curves of NF, gain, S11 and K, and those of the listen mode in
+section 6, are swept on the whole macro with the wires' resistance (every
+finger a device) at the five corners; the wake-up and mode-change
+transients of sections 6 and 7 run on the three extracted leaves, as the
+main configuration's rows do. NF is computed by meas/noise_figure.py and S11
+and K by meas/twoport.py. The S11 curve of the sp bench, whose ports are
+coupled through 10 nF, reads 0.1 to 1.0 dB below the judged figure of the ac
+bench behind the 100 pF DC block, and the plot also draws the ac bench's
+curve at tt. The mode-change plot predates the mode bench's present form,
+in which one copy of the macro changes into listen mode and one back to
+full mode at the same instant.
 
 .. image:: plots/kerf_lna_nf.png
 .. image:: plots/kerf_lna_gain.png
@@ -550,49 +569,59 @@ pin, so a mode change is modelled by a change of card.
 
 The macro is drawn as one cell, kerf_lna, that holds the three leaves as
 instances, each drawn by its own script on the kit's PCells and, for the
-control block, the kit's standard cells (doc/layout_notes.rst). The bias
-lines run in Metal3 channels along the west and east sides, and vdd and vss
-in 6 um TopMetal1 straps on both sides, vss outermost. rfin enters from the
-east on TopMetal2, rfout leaves to the west on Metal2, and pd, fs and lp
-enter from the north, far from both. ``make macro`` draws the macro and
-writes its LEF abstract (build/lef/kerf_lna.lef), in which every metal but
-the pins is an obstruction over the whole outline.
+control block, the kit's standard cells (doc/layout_notes.rst). The core
+holds the bias lines' filter capacitors in a band over its vdd rail and M4's
+replica over R3, so that every line that sets an RF device's current is
+grounded beside that device. The bias lines run in Metal3 channels along the
+west and east sides, and vdd and vss in 8 um TopMetal1 straps on both sides,
+vss outermost, with TopMetal2 over the west pair. rfin enters from the east
+on TopMetal2, rfout leaves to the west on Metal2, and pd, fs and lp enter
+from the north, far from both. ``make macro`` draws the macro and writes its
+LEF abstract (build/lef/kerf_lna.lef), in which every metal but the pins is
+an obstruction over the whole outline, each supply strap is a pin over its
+whole length, and each signal pin carries its antenna gate and diffusion
+areas.
 
 The blocks' sizes and checks are given below, from ``signoff run`` of each
-block's configuration on commit 931730a. The wiring capacitance is Magic's
-extraction of each cell, capacitance only.
+block's configuration on commit @CFG@. The wiring capacitance is Magic's
+extraction of each cell, capacitance only for the leaves and with the
+wires' resistance for the macro.
 
 ==========  ==================  ================  ==========  ==============================  ================
 Block       Size (um)           Configuration     DRC         LVS                             Wiring
 ==========  ==================  ================  ==========  ==============================  ================
-lna_core    203.9 x 132.7       lna_core.toml     no error    24 devices and 12 ports match   1272 fF
-lna_bias    204.0 x 171.8       lna_bias.toml     no error    34 devices and 12 ports match   796 fF
+lna_core    203.9 x 213.2       lna_core.toml     no error    31 devices and 13 ports match   1652 fF
+lna_bias    204.0 x 86.1        lna_bias.toml     no error    27 devices and 12 ports match   559 fF
 lna_ctrl    21.9 x 11.6         lna_ctrl.toml     no error    22 devices and 15 ports match   25 fF
-kerf_lna    262.0 x 346.9       kerf_lna_macro    no error    80 devices and 7 ports match    2408 fF
+kerf_lna    271.3 x 341.7       kerf_lna_macro    no error    80 devices and 7 ports match    2595 fF
 ==========  ==================  ================  ==========  ==============================  ================
 
 signoff's LEF check finds the abstract true of the layout: its size, 7 pins
 each on its own net's metal, and no metal under neither a pin nor an
-obstruction. Density and antenna rules are not run (signoff runs density
-rules only on cells marked as finished tiles).
+obstruction. signoff runs no antenna rules on an analog block, so ``make
+antenna`` runs the kit's antenna deck on the macro in CI, and finds no
+violation: an n+ diffusion of 0.48 by 0.48 um on X under the rfin landing
+(0.25 fF) clears M1's gates, which C2's plate on the top metals had taken
+to a ratio of 421 against 200. No-fill markers cover the core, every MIM and
+resistor and the RF wires. signoff/kerf_lna_filled.toml judges a copy after
+the kit's filler (``make filled``) as a finished tile: DRC and LVS pass but
+for six global density minima, which signoff/pending lists (Activ 22.5%,
+Metal1 to Metal4 20.1 to 25.1% against 35%, GatPoly 12.9% against 15%).
 
 .. include:: macro_pins.rst
 
 Each drawn block has one row of its own at tt, ss_hot and ff_cold, on its
-own extraction with the other leaves from their schematics, and the macro
-has four on the whole extracted macro, with the wires' resistance and split
-fingers. The table gives them.
+own extraction with the other leaves from their schematics. The macro's
+rows, on the whole macro with the wires' resistance at tt, ss_cold, ss_hot
+and ff_hot in both modes, are those of section 4.2. The table gives the
+leaves' rows.
 
 ================  ========================================  ===========  ==============  ==============  ==============
 Row               Figure                                    Limit        tt              ss_hot          ff_cold
 ================  ========================================  ===========  ==============  ==============  ==============
-core_gain         gain, lna_core as drawn                   12 to 18 dB  14.60-15.02 dB  14.09-14.72 dB  14.52-14.80 dB
-bias_startup      start-up current, lna_bias as drawn       4 mA min     12.96 mA        11.08 mA        14.77 mA
+core_gain         gain, lna_core as drawn                   12 to 18 dB  14.58-15.03 dB  14.05-14.73 dB  14.51-14.81 dB
+bias_startup      start-up current, lna_bias as drawn       4 mA min     12.94 mA        11.07 mA        14.73 mA
 ctrl_pd_current   power-down current, lna_ctrl as drawn     5 uA max     0.058 uA        0.097 uA        0.060 uA
-macro_gain        gain, whole macro                         12 to 18 dB  12.69-13.84 dB  12.13-13.53 dB  12.48-13.53 dB
-macro_s11         S11, whole macro                          -7 dB max    -8.71 dB        -7.16 dB        -10.66 dB
-macro_nf          noise figure, whole macro                 3.3 dB max   3.30 dB         3.61 dB, open   3.18 dB
-macro_stability   Rollett K, whole macro                    1 min        3.13            2.81            3.77
 ================  ========================================  ===========  ==============  ==============  ==============
 
 10. Planted faults
@@ -603,7 +632,7 @@ project, and each is a slip that a designer could make. A fault in a drawn
 block patches its layout script as well as its netlist, and its build draws
 and extracts the block again, so that the simulated netlist holds the fault
 (design review L4). The table gives what caught each in the release run on
-commit 931730a and in the macro's run.
+commit @REL@ and in the macro's run.
 
 ======================  ===========  ====================================================  ============================================
 Fault                   Where        Slip                                                  Result
@@ -626,13 +655,4 @@ so.
 11. Open items
 ==============
 
-``signoff run signoff/kerf_lna.toml --release`` gave SIGNOFF PASS on commit
-931730a, with every row of the specification met on the three leaves'
-extractions. Those are capacitance only and leave out the wiring between
-the leaves. On the whole macro with the wires' resistance the noise figure
-at ss_hot is 3.61 dB against 3.3 dB, which signoff/pending lists, and
-``signoff run signoff/kerf_lna_macro.toml`` reads SIGNOFF OPEN for it. The
-layout review's findings that were not acted on are in
-doc/design_review.rst, section 8: local decoupling of vbp2 and vcas, the
-antenna ratio on M1's gates (which signoff does not run), fill and density,
-and finger-edge matching.
+@OPEN@

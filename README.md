@@ -93,7 +93,92 @@ signoff/pending with their best figures (doc/design_notes.rst, notes 47 and
 below -7.34 dB at ss_hot, and the drawn gates' estimated resistance adds
 0.08 dB of NF (datasheet section 4.4).
 
-@LEAVES_SECTION@
+The second table gives each row of the specification on the three leaves'
+extractions, as the main configuration judges them: Magic's capacitance
+extraction of lna_core, lna_bias and lna_ctrl, MOS fingers joined by
+tools/merge_fingers.py, which leaves out the wiring between the leaves and
+every wire's resistance. The figures are from `signoff run
+signoff/kerf_lna.toml --release` on commit @REL@, which gave @RELVERDICT@. The
+model rows come from the Verilog-A model that the model bench fits at each
+corner in that run, and the sequencer rows from Icarus and the OpenROAD flow
+in the same run. signoff prints "met on the schematic" for the wake-up and
+mode-change rows, because their benches drive the sequencer through kit
+gates (sg13g2_buf_1, sg13g2_or2_1) that are simulated from the kit's
+netlists; every block of the macro is extracted there too. The datasheet
+(doc/datasheet.rst) gives every corner.
+
+| Row, three leaves with capacitance only | Limit | tt | Worst |
+|---|---|---|---|
+| Noise figure, 300 to 960 MHz | 3.3 dB max | 2.22 dB | 2.53 dB (ss_hot) |
+| Noise figure, worst of 10 mismatch samples | 3.3 dB max | 2.31 dB | (tt only) |
+| Voltage gain, pin to loaded output | 12 to 18 dB | 15.11 to 15.43 dB | 14.11 dB (ss_cold), 15.96 dB (ff_hot) |
+| S11, 300 to 960 MHz | -7 dB max | -13.05 dB | -10.11 dB (ss_hot) |
+| Rollett K, 10 MHz to 10 GHz | 1 min | 3.96 | 3.25 (ss_hot) |
+| Transient tone gain after wake-up, whole circuit | 12 to 18 dB | 15.14 dB | 14.16 dB (ss_cold) |
+| Gain within 1 dB after release | 1 us max | 0.235 us | 0.333 us (ss_hot) |
+| Output bias within 2% after release | 1 us max | 0.255 us | 0.529 us (ss_hot) |
+| Supply current after start-up, lesser of a slow ramp and the zero-current state | 4 mA min | 12.96 mA | 8.34 mA (ss_cold) |
+| Supply power, amplifier on | 16 mW max | 15.56 mW | (tt only) |
+| Power-down current | 5 uA max | | 3.51 uA (ff_hot only) |
+| IIP3 at 868 MHz, 4 MHz spacing, from the model | -10 dBm min | -5.27 dBm | -9.21 dBm (ss_cold) |
+| Model against transistors, NF at 868 MHz | 0.3 dB max | 0.002 dB | (tt only) |
+| Sequencer testbench, failed checks | 0 | 0 | (Icarus) |
+| Reset test, unknown outputs | 0 | 0 | (Icarus) |
+| Sequencer slack after the flow, setup and hold, slow and fast | 0 ns min | 0.125 ns (hold, fast) | |
+| Sequencer routing and antenna violations | 0 | 0 | |
+| Noise figure at typical (stretch) | 2.8 dB max | 2.22 dB | |
+| S11 (stretch) | -10 dB max | -13.05 dB | -10.11 dB (ss_hot) |
+
+The listen mode (lp high) and the checks of the cancellation and the
+coupling corners are the project's own rows, in signoff/kerf_lna.toml beside
+the included limits. The table gives them from the same run.
+
+| Row, three leaves with capacitance only | Limit | tt | Worst |
+|---|---|---|---|
+| Supply power, listen mode | 8 mW max | 7.70 mW | (tt only) |
+| Noise figure, listen mode | 4.0 dB max | 3.03 dB | 3.35 dB (ss_hot) |
+| Noise figure, listen mode, worst of 10 mismatch samples | 4.0 dB max | 3.09 dB | (tt only) |
+| Voltage gain, listen mode | 9 to 18 dB | 13.62 to 14.28 dB | 12.34 dB (ss_cold), 14.97 dB (ff_hot) |
+| S11, listen mode | -7 dB max | -11.37 dB | -8.84 dB (ss_hot) |
+| Rollett K, listen mode | 1 min | 4.98 | 4.59 (ff_hot) |
+| Supply current after start-up, listen mode | 2 mA min | 6.41 mA | 4.05 mA (ss_cold) |
+| Mode change, gain within 1 dB and bias within 2%, both directions | 1 us max | 0.078 us | 0.157 us (ss_hot) |
+| Wake-up into listen mode, gain and bias | 1 us max | 0.255, 0.255 us | 0.392 us (ss_cold), 0.607 us (ss_hot) |
+| Residue of M1's noise referred to X, 300 and 960 MHz, full mode | 0.55, 0.65 max | 0.18, 0.29 | 0.39, 0.49 (ss_hot) |
+| Same, listen mode | 0.60, 0.75 max | 0.22, 0.35 | 0.43, 0.56 (ss_hot) |
+| Gain drop to 30 MHz, full and listen mode | 0.5 dB max | 0.06, 0.04 dB | 0.23, 0.22 dB (ff_cold) |
+
+Every drawn leaf has a configuration of its own (signoff/lna_core.toml,
+lna_bias.toml, lna_ctrl.toml) with DRC, LVS and one row on the block as
+drawn; signoff/kerf_lna_macro.toml checks DRC, LVS and the LEF abstract of
+the whole macro beside its rows, and signoff/kerf_lna_filled.toml judges a
+copy of the macro after the kit's filler as a finished tile. @CFGVERDICTS@
+The kit's antenna deck finds no violation on the macro (`make antenna`, run
+in CI, since signoff runs no antenna rules on an analog block); an n+
+diffusion of 0.48 by 0.48 um on X under the rfin landing clears M1's gates.
+The filled copy misses six of the kit's global density minima, because the
+no-fill markers over the core, the capacitors, the resistors and the RF
+wires cover about half of the tile (signoff/pending).
+
+The transistors' input 1 dB compression point is -10.61 dBm at tt, -10.41
+dBm at ss_cold and -12.95 dBm at ss_hot in full mode and -10.16 dBm at tt in
+listen mode (`make compression` on commit 931730a, three extracted leaves,
+before the layout changes of this release, doc/compression.rst). The
+transistors' own two-tone IIP3 at ss_cold reads -10.20 dBm with -25 dBm in
+each tone (`make twotone` on commit 3237b2a, doc/iip3_transistors.rst), 0.2
+dB below the limit that the model meets, set by the follower M3's current
+at the tones' peaks (`make headroom` on commit 9140064, doc/iip3_headroom.rst,
+doc/design_notes.rst, note 33). None of the three was run again on this
+layout, nor were `make crossings` and `make mismatch-hot` (doc/crossings.rst,
+doc/mismatch_hot.rst, on commit b71c888).
+
+Every planted fault is caught: startup_device_missing by the startup row
+and i3_feed_narrow by the model's IIP3 row, each with the bias's layout
+script patched alike and its extraction rebuilt; m5r_source_open by LVS in
+signoff/lna_core.toml; pins_pd_fs_swapped by LVS in
+signoff/kerf_lna_macro.toml; sync_one_flop by the logic testbench;
+rf_half_width by the cancellation row at 960 MHz; and fs3_gate_polarity by
+the coupling row.
 
 ## 3. Set-up and use
 
