@@ -123,7 +123,7 @@ The table gives each row of the specification at tt, 1.2 V and 27 C, in full
 mode. The whole macro's figures are from ``make macro-corners`` on commit
 0025820 (doc/macro_corners.rst) and its sp bench there. The three leaves'
 figures are from ``signoff run signoff/kerf_lna.toml --release`` on commit
-@LEAVES@, and the model figures from the Verilog-A model fitted at tt in that
+4125ad8, and the model figures from the Verilog-A model fitted at tt in that
 run.
 
 ==========================================  ===========  ==============  ==============  ======
@@ -186,7 +186,7 @@ listen mode, 0.74 dB. The supply current is taken in the sp bench at the
 operating point, where the wires' drops take 2 to 6% from it.
 
 The three leaves' figures at every corner in full mode are given below,
-from the release run on commit @LEAVES@. S12 and S22 are their worst in the
+from the release run on commit 4125ad8. S12 and S22 are their worst in the
 band (sp bench, both ports of 50 ohm coupled through 10 nF).
 
 ==================================  =========  =========  =========  =========  =========
@@ -321,6 +321,12 @@ full mode at the same instant.
 .. image:: plots/kerf_lna_s11.png
 .. image:: plots/kerf_lna_stability.png
 
+The tables of sections 4.7 to 8 give per-corner figures of the release run
+on commit 931730a, before the layout changes of this release. The release
+run on commit 4125ad8 moved the typical and worst figures of their rows by
+at most 0.08 dB and 0.01 of the residue, and the wake-up and mode-change
+times not at all (README, section 2).
+
 4.7 Cancellation and coupling corners
 -------------------------------------
 
@@ -407,9 +413,9 @@ IIP3, model (dBm)                                 -7.00      -9.97      -7.11   
 Model NF error at 868 MHz (dB)                    0.015      0.023      0.017      0.013      0.011
 ===================================  ===========  =========  =========  =========  =========  =========
 
-The mode bench switches lp under a -40 dBm tone at 101 ns and back at
-1601 ns, and compares the macro with two copies held in full and listen
-mode in the same transient. The mode change settles within 0.16 us without
+The mode bench changes lp at 101 ns under a -40 dBm tone on two macros at
+once, one from full into listen mode and one back, and compares each with
+copies held in full and listen mode in the same transient of 1.3 us. The mode change settles within 0.16 us without
 the fast-settle hold, so lna_wake does not take part in it
 (doc/design_notes.rst, note 31). A wake-up into listen mode is run by the
 listen_wake bench, the wake bench with lp high. signoff notes that its
@@ -583,7 +589,7 @@ whole length, and each signal pin carries its antenna gate and diffusion
 areas.
 
 The blocks' sizes and checks are given below, from ``signoff run`` of each
-block's configuration on commit @CFG@. The wiring capacitance is Magic's
+block's configuration on commit 3099429. The wiring capacitance is Magic's
 extraction of each cell, capacitance only for the leaves and with the
 wires' resistance for the macro.
 
@@ -632,18 +638,18 @@ project, and each is a slip that a designer could make. A fault in a drawn
 block patches its layout script as well as its netlist, and its build draws
 and extracts the block again, so that the simulated netlist holds the fault
 (design review L4). The table gives what caught each in the release run on
-commit @REL@ and in the macro's run.
+commit 4125ad8 and in the macro's run.
 
 ======================  ===========  ====================================================  ============================================
 Fault                   Where        Slip                                                  Result
 ======================  ===========  ====================================================  ============================================
 startup_device_missing  circuit      start-up device MS3 left out of the beta multiplier   caught by startup, 0.24 mA at ss_cold
-i3_feed_narrow          circuit      vbp2r feed XMO3 at 2 um in place of 20 um             caught by the model's iip3, -14.11 dBm at ss_cold
+i3_feed_narrow          circuit      vbp2r feed XMO3 at 2 um in place of 20 um             caught by the model's iip3, -13.96 dBm at ss_cold
 m5r_source_open         layout       s5r line drawn to the first M5R part only             caught by LVS (signoff/lna_core.toml)
 pins_pd_fs_swapped      layout       the macro's pins pd and fs drawn on each other's      caught by LVS (signoff/kerf_lna_macro.toml)
                                      input of the control block
 sync_one_flop           logic        pd taken from the first synchroniser flop             caught by the logic testbench, 8 failed checks
-rf_half_width           circuit      R_F at half its width, netlist and layout             caught by cancel_960, residue 1.05 at ss_hot
+rf_half_width           circuit      R_F at half its width, netlist and layout             caught by cancel_960, residue 1.06 at ss_hot
 fs3_gate_polarity       circuit      FS3's PMOS driven by fs rather than fs_b              caught by coupling, drop 2.19 dB at ff_hot
 ======================  ===========  ====================================================  ============================================
 
@@ -655,4 +661,30 @@ so.
 11. Open items
 ==============
 
-@OPEN@
+The main configuration's rows are met on the three leaves' extractions, and
+the macro's rows on the whole macro with the wires' resistance, at every
+corner in both modes. ``signoff run signoff/kerf_lna.toml --release`` gave
+SIGNOFF PASS on commit 4125ad8, and ``signoff run`` gave SIGNOFF PASS for
+signoff/kerf_lna_macro.toml, lna_core.toml, lna_bias.toml and lna_ctrl.toml
+on commit 3099429. signoff/kerf_lna_filled.toml reads SIGNOFF OPEN on the
+filled copy's density. The items below stay open in signoff/pending, each
+with its best figure.
+
+- The wires' cost against the same macro with capacitance only misses the
+  budgets of 0.2 dB of NF, 0.5 dB of gain and 0.3 dB of S11 in full mode
+  (section 4.3), and wire resistors carry 11.8% of the output noise at 960
+  MHz, tt, against 10%, after three recorded layout attempts
+  (doc/design_notes.rst, note 47).
+- The rfin pin reaches M1's gates through 1.73 ohm against 1 ohm, about
+  half of it M1's own gate contacts and cuts.
+- M1's current on the wire-resistance view is 5.8% below the schematic's at
+  tt, mostly because the bias's own feed is lower on that view (note 48).
+- The filled copy misses six global density minima (section 9).
+- signoff runs no antenna rules on an analog block; ``make antenna`` stands
+  in and finds no violation.
+
+Not run on this layout: ``make compression``, ``make twotone``, ``make
+headroom``, ``make crossings`` and ``make mismatch-hot``, whose records are
+from earlier commits and say so. The finger-edge matching of the layout
+review (doc/design_review.rst, section 8, M6) is not made.
+

@@ -1123,3 +1123,28 @@ benches, whose known-answer runs are earlier notes, and reads the figures
 that signoff judged. Its tests take the worst of unequal values in both
 orders and fail on a missing row or a garbled table
 (tests/test_macro_corners.py).
+
+50. Shorter wake, mode and model runs
+=====================================
+
+CI spent most of the main configuration's time in four benches: the mode
+bench (about 600 s a corner), the two wake benches (230 to 530 s) and the
+model's two-tone (about 180 s). ngspice lowers trtol from 7 to 1 in any deck
+that holds XSPICE devices, and its log says so ("Reducing trtol to 1"); a
+plain RC circuit with one static adc_bridge took 12164 steps in place of
+6025. The wake benches now set xtrtol to 7, take at most a 50 ps step
+(100 ps read the tone gain up to 0.24 dB low) and stop 1.2 us after the
+release, the 1 us limit and the 200 ns over which the final values are
+taken. The mode bench changes two macros at one instant, one into listen
+mode and one back to full, each against its own copies, in 1.3 us. The
+model's two-tone runs at a 20 ps step, 0.001 dB off a 5 ps run at tt in
+full mode and 0.021 dB in listen mode; ``make headroom`` keeps 10 ps, so its
+records stay valid. On ``signoff run signoff/kerf_lna.toml -j 3`` (commit
+234970b against 40e5085) every row's figure was unchanged but the tone gain
+after wake-up (at most 0.020 dB) and the model's IIP3 (at most 0.016 dB),
+and the spec group took 1002 s in place of 2476 s. The new mode measurement
+was run on tests/cases/mode_ideal.sp, two ideal amplifiers of known time
+constants, and read 0.372, 0.157, 0.098 and 0.568 us against 0.365, 0.159,
+0.099 and 0.559 us computed, as the old bench did. No shorter row catches
+i3_feed_narrow: on a patched copy every ac, noise, sp, cancel, power and
+startup row was met at the five corners, so it stays on the IIP3 row.

@@ -98,7 +98,7 @@ extractions, as the main configuration judges them: Magic's capacitance
 extraction of lna_core, lna_bias and lna_ctrl, MOS fingers joined by
 tools/merge_fingers.py, which leaves out the wiring between the leaves and
 every wire's resistance. The figures are from `signoff run
-signoff/kerf_lna.toml --release` on commit @REL@, which gave @RELVERDICT@. The
+signoff/kerf_lna.toml --release` on commit 4125ad8, which gave SIGNOFF PASS. The
 model rows come from the Verilog-A model that the model bench fits at each
 corner in that run, and the sequencer rows from Icarus and the OpenROAD flow
 in the same run. signoff prints "met on the schematic" for the wake-up and
@@ -152,7 +152,12 @@ Every drawn leaf has a configuration of its own (signoff/lna_core.toml,
 lna_bias.toml, lna_ctrl.toml) with DRC, LVS and one row on the block as
 drawn; signoff/kerf_lna_macro.toml checks DRC, LVS and the LEF abstract of
 the whole macro beside its rows, and signoff/kerf_lna_filled.toml judges a
-copy of the macro after the kit's filler as a finished tile. @CFGVERDICTS@
+copy of the macro after the kit's filler as a finished tile. On commit 3099429
+`signoff run` gave SIGNOFF PASS for the macro's configuration (every row of
+both modes met at its four corners, DRC clean, LVS of 80 devices and 7
+ports, the LEF true of the layout, its planted fault caught) and for the
+three leaves' configurations, and SIGNOFF OPEN for the filled copy, on its
+density.
 The kit's antenna deck finds no violation on the macro (`make antenna`, run
 in CI, since signoff runs no antenna rules on an analog block); an n+
 diffusion of 0.48 by 0.48 um on X under the rfin landing clears M1's gates.
@@ -199,7 +204,7 @@ model compiled by OpenVAF) before its work. A bare `make` lists every target.
 
 | Command | What it runs |
 |---|---|
-| `make typical` | every ngspice bench once at tt, with `signoff sim`, one after another (193 s on a clean clone of commit df36c35, before the listen mode; it has not been timed since, and the mode bench alone takes about 5 minutes at tt) |
+| `make typical` | every ngspice bench once at tt, with `signoff sim`, one after another (193 s on a clean clone of commit df36c35, before the listen mode; it has not been timed since; the mode bench, the longest, took 265 s at tt alone on commit ba7213e) |
 | `make test` | pytest, the sequencer testbench, `signoff run` on each configuration in signoff/ and the kit's antenna deck on the macro (`make antenna`) |
 
 Other targets run one job: `make layout` (the three leaves), `make
@@ -228,7 +233,14 @@ judged figures in spec/table.md and spec/values.csv. DRC and LVS reports of
 each drawn block land in build/signoff/lna_core/, lna_bias/, lna_ctrl/,
 kerf_lna_macro/ and kerf_lna_filled/.
 
-@CI_SECTION@
+CI runs `.ci/run`, which installs make if it is missing, removes build/, calls
+`make test` with an empty HOME and prints its own wall time as its last line.
+`make test` runs pytest, the sequencer testbench, `signoff run` on each of
+the six configurations in signoff/ and the kit's antenna deck (`make
+antenna`), and accepts SIGNOFF PASS, or SIGNOFF OPEN where every failure is
+on the pending list. The macro's configuration runs its eight rows at tt,
+ss_cold, ss_hot and ff_hot, and each planted fault rebuilds only the leaf
+that its patch draws. @CIRUN@
 
 ## 4. Files
 
