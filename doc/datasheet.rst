@@ -304,7 +304,7 @@ above the pin-to-output gain of the ac bench.
 ----------
 
 The plots below are made by ``make plots`` (tools/plots.py) on commit
-c40a319. The curves of NF, gain, S11 and K, and those of the listen mode in
+4125ad8 and its text-only successor. The curves of NF, gain, S11 and K, and those of the listen mode in
 section 6, are swept on the whole macro with the wires' resistance (every
 finger a device) at the five corners; the wake-up and mode-change
 transients of sections 6 and 7 run on the three extracted leaves, as the
@@ -312,9 +312,7 @@ main configuration's rows do. NF is computed by meas/noise_figure.py and S11
 and K by meas/twoport.py. The S11 curve of the sp bench, whose ports are
 coupled through 10 nF, reads 0.1 to 1.0 dB below the judged figure of the ac
 bench behind the 100 pF DC block, and the plot also draws the ac bench's
-curve at tt. The mode-change plot predates the mode bench's present form,
-in which one copy of the macro changes into listen mode and one back to
-full mode at the same instant.
+curve at tt.
 
 .. image:: plots/kerf_lna_nf.png
 .. image:: plots/kerf_lna_gain.png
