@@ -72,16 +72,16 @@ vdd        supply              1.08 to 1.32 V
 vss        supply              ground
 =========  =========  =======  ======================================================
 
-=========  =========  ======================================================
+=========  =========  ======================================================================
 lna_wake   Direction  Description
-=========  =========  ======================================================
+=========  =========  ======================================================================
 clk        input      32 MHz clock
 rst_n      input      reset, active low, acts as pd_req
 pd_req     input      power-down request, active high, asynchronous
 pd         output     to the macro, asserted at once, released after two flops
 fs         output     to the macro, falls 8 cycles after pd
-ready      output     rises 4 cycles after fs falls
-=========  =========  ======================================================
+ready      output     rises 4 cycles after fs falls, once the gain has settled (section 7)
+=========  =========  ======================================================================
 
 3. Operating conditions
 =======================
@@ -451,6 +451,11 @@ Supply current after start-up, lesser of two      4 mA min     12.96 mA        8
 Power-down current, ff_hot, 1.32 V, 85 C          5 uA max                     3.51 uA
 ===============================================  ===========  ==============  ==============
 
+ready marks the end of the count. The gain is within 1 dB of its final
+value by then at every corner, but the output bias can take longer to come
+within 2%, until 0.529 us after release at ss_hot in full mode and 0.607 us
+in listen mode (section 6).
+
 The wake-up is slower than with the bias from its schematic (0.294 and
 0.450 us at ss_hot), because the drawn bias carries 34 fF on the start-up
 node st, which the weak MS1 must charge before the loop starts
@@ -516,6 +521,13 @@ full mode. On the release run (commit 931730a) the gain error is at most
 0.042 dB in full mode and 0.069 dB in listen mode, and the S11 error at most
 0.16 and 0.33 dB, over the band at every corner. The fit was checked on the
 model itself with known parameters (tests/test_model_fit.py).
+
+The model is fitted on the main configuration's view, the three leaves with
+capacitance only and their fingers joined. At tt the whole macro with the
+wires' resistance reads 0.41 dB more NF and about 1 dB less gain than that
+view (section 4.3: the macro from ``make macro-corners`` on commit 0025820,
+the leaves from the release run on commit 4125ad8), and a system simulation
+of the drawn macro should allow for that.
 
 The table gives the fitted parameters of each corner and mode in that run.
 

@@ -9,11 +9,11 @@ integrator will see, the noise figure is 2.63 dB at typical and 3.00 dB at
 worst, and S11 is -10.3 dB at typical, with every row met at the five
 corners in both modes. The macro runs from 1.08 to 1.32 V over -40 to 85 C
 and wakes from power-down in less than 1 us under its own sequencer, which
-holds the coupling networks in a fast-settle state until the bias is up. A
-listen mode (pin lp) halves the supply power to 7.7 mW at typical while the
-input stays matched and the noise stays cancelled, for the part of a listen
-window spent looking for a preamble. The macro is 271.3 by 341.7 um, with a
-LEF abstract for the chip's integrator.
+holds the coupling networks in a fast-settle state for 8 clock cycles after
+pd falls. A listen mode (pin lp) halves the supply power to 7.7 mW at
+typical while the input stays matched and the noise stays cancelled, for the
+part of a listen window spent looking for a preamble. The macro is 271.3 by
+341.7 um, with a LEF abstract for the chip's integrator.
 
 ## 1. Block diagram
 
@@ -100,9 +100,13 @@ tools/merge_fingers.py, which leaves out the wiring between the leaves and
 every wire's resistance. The figures are from `signoff run
 signoff/kerf_lna.toml --release` on commit 4125ad8, which gave SIGNOFF PASS. The
 model rows come from the Verilog-A model that the model bench fits at each
-corner in that run, and the sequencer rows from Icarus and the OpenROAD flow
-in the same run. signoff prints "met on the schematic" for the wake-up and
-mode-change rows, because their benches drive the sequencer through kit
+corner in that run, on this view; at tt the whole macro with the wires'
+resistance reads 0.41 dB more NF and about 1 dB less gain than this view
+(first table, `make macro-corners` on commit 0025820; datasheet section
+4.3), which a system simulation of the drawn macro should allow for. The
+sequencer rows come from Icarus and the OpenROAD flow in the same run.
+signoff prints "met on the schematic" for the wake-up and mode-change rows,
+because their benches drive the sequencer through kit
 gates (sg13g2_buf_1, sg13g2_or2_1) that are simulated from the kit's
 netlists; every block of the macro is extracted there too. The datasheet
 (doc/datasheet.rst) gives every corner.
