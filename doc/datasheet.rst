@@ -454,7 +454,8 @@ Power-down current, ff_hot, 1.32 V, 85 C          5 uA max                     3
 ready marks the end of the count. The gain is within 1 dB of its final
 value by then at every corner, but the output bias can take longer to come
 within 2%, until 0.529 us after release at ss_hot in full mode and 0.607 us
-in listen mode (section 6).
+in listen mode (section 6; release run on commit 931730a, three leaves
+extracted with capacitance only).
 
 The wake-up is slower than with the bias from its schematic (0.294 and
 0.450 us at ss_hot), because the drawn bias carries 34 fF on the start-up
