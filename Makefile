@@ -87,7 +87,7 @@ $(BUILD)/extracted/%_joined.spice: $(BUILD)/gds/%.gds tools/merge_fingers.py cel
 # Macro
 # ----------------------------------------------------------------------------
 
-.PHONY: macro macro-plot macro-pins antenna filled density
+.PHONY: macro macro-plot macro-pins antenna wide-space filled density
 
 macro: $(BUILD)/gds/kerf_lna.gds $(BUILD)/lef/kerf_lna.lef ## place and wire the leaves, write the LEF abstract
 
@@ -111,6 +111,11 @@ $(BUILD)/lef:
 # signoff runs no antenna rules on an analog cell, so the kit's deck does
 antenna: macro ## the kit's antenna rules on the macro, failing on any violation
 	$(PYTHON_EXE) tools/kit_deck.py antenna $(BUILD)/gds/kerf_lna.gds kerf_lna $(BUILD)/antenna
+
+# the kit's deck does not report two wide lines too close (tools/wide_space.py)
+wide-space: macro filled ## the kit's spacing rules beside wide lines on the leaves, the macro and its filled copy
+	$(PYTHON_EXE) tools/wide_space.py $(foreach leaf,$(LEAVES),$(BUILD)/gds/$(leaf).gds $(leaf)) \
+		$(BUILD)/gds/kerf_lna.gds kerf_lna $(BUILD)/gds/kerf_lna_filled.gds kerf_lna
 
 # the copy that signoff/kerf_lna_filled.toml judges as a finished tile
 filled: $(BUILD)/gds/kerf_lna_filled.gds ## the kit's filler on a copy of the macro

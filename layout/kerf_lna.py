@@ -27,6 +27,7 @@ PITCH     = 1.3
 RUN_PITCH = 1.2      # Metal2 runs between the bias and the control block
 MARGIN    = 4.0      # below the core and above the control block
 RF_WIDTH  = 5.0      # rfin on TopMetal2, wide enough for four TopVia2 cuts
+TM2_WIDE_SPACE = 5.0 # TopMetal2 beside a line wider than 5 um (TM2.bR)
 
 # West channel tracks, outermost first. Lines that reach the control block
 # lie outermost, so that the runs between the bias and the control block
@@ -416,12 +417,15 @@ def build(folder):
     # and rfin leaves on TopMetal2 over the east ones, which keep TopMetal1
     # alone. On vss it runs the whole height, and its cuts fill the
     # stretches that the rails' own cuts leave free. On vdd it stops short of
-    # the vss rails that cross it on TopMetal2.
+    # the vss rails that cross it on TopMetal2, and keeps TM2_WIDE_SPACE
+    # from the vss line, the kit's space beside a TopMetal2 line wider than
+    # 5 um over a run of more than 50 um (TM2.bR), so it is 5 um wide.
     x1, x2 = straps["vss"][0]
     rect("TopMetal2", x1, 0.0, x2, height)
     for low, high in free(x1, x2, height, "TopVia2", 1.06):
         cuts("TopVia2", x1 + 0.5, low, x2 - 0.5, high, grid=False)
     x1, x2 = straps["vdd"][0]
+    x1 = max(x1, straps["vss"][0][1] + TM2_WIDE_SPACE)
     for low, high in free(x1, x2, height, "TopMetal2", 2.0):
         rect("TopMetal2", x1, low, x2, high)
         if high - low > 2.0:

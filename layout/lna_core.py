@@ -397,7 +397,11 @@ def draw_source(xm, rows):
             rect("Metal2", x1 + 0.1, d_band[1], x2 - 0.1, d_band[3])
             bar = m.gate("top")
             rect("Metal2", x1 + 0.1, bar[1], x2 - 0.1, bar[3])
-            (a1, a2), (b1, b2) = (x1 + 0.15, x1 + 0.55), (x2 - 0.55, x2 - 0.15)
+            # straps 0.39 um wide, kept the kit's space beside a line wider
+            # than 0.39 um (Mn.e, 0.24 um) apart
+            (a1, a2), (b1, b2) = (x1 + 0.15, x1 + 0.54), (x2 - 0.54, x2 - 0.15)
+            if b1 - a2 < 0.24 - 1e-6:
+                raise ValueError("%s: straps %.2f um apart" % (letter, b1 - a2))
 
             # diode: vbp2r comes up in Metal4 over the rfout tracks, then
             # Metal3 joins drain and gate
@@ -662,7 +666,11 @@ def draw_band(p, vdd_rail):
     # a stack onto the vcas line's run to the west edge
     plate = caps["CCS"][0]
     vcas = rows["vcas"]
-    drop = (11.0, vcas[1], 27.0, vcas[1] + 1.28)
+    # its top kept 0.24 um below the vbp2r line, the kit's space beside a
+    # line wider than 0.39 um (Mn.e), with room for one TopVia1 cut
+    drop = (11.0, vcas[1], 27.0, snap(rows["vbp2r_line"][0] - 0.24))
+    if drop[3] - drop[1] < 1.26 - 1e-6:
+        raise ValueError("vcas drop: %.2f um high holds no TopVia1 cut" % (drop[3] - drop[1]))
     clear("vcas drop west of the rows", p["xc"] - 3.2 - 0.6, drop[2])
     stack("Metal2", "TopMetal1", *drop)
     rect("TopMetal1", drop[0], drop[1], drop[2], plate[1] + 1.0)

@@ -79,6 +79,10 @@ run_tests() {
     # the kit's antenna deck, which signoff does not run on an analog cell
     make -s antenna || status=1
 
+    # the kit's spacing rules beside wide lines, where its deck misses pairs
+    # of wide lines
+    make -s wide-space || status=1
+
     echo
     echo "Open items (signoff/pending):"
     # grep finds nothing in an empty list, which is no failure
