@@ -619,7 +619,11 @@ obstruction. signoff runs no antenna rules on an analog block, so ``make
 antenna`` runs the kit's antenna deck on the macro in CI, and finds no
 violation: an n+ diffusion of 0.48 by 0.48 um on X under the rfin landing
 (0.25 fF) clears M1's gates, which C2's plate on the top metals had taken
-to a ratio of 421 against 200. No-fill markers cover the core, every MIM and
+to a ratio of 421 against 200. The kit's DRC deck reports no pair of wide
+lines closer than its spacing beside wide lines (M1.e, M1.f, M2.e to M5.e,
+M2.f to M5.f, TM2.bR), so ``make wide-space`` runs those rules in CI on the
+three leaves, the macro and its filled copy, and finds no violation on
+commit 2ff1bc1. No-fill markers cover the core, every MIM and
 resistor and the RF wires. signoff/kerf_lna_filled.toml judges a copy after
 the kit's filler (``make filled``) as a finished tile: DRC and LVS pass but
 for six global density minima, which signoff/pending lists (Activ 22.5%,
@@ -693,6 +697,12 @@ with its best figure.
 - The filled copy misses six global density minima (section 9).
 - signoff runs no antenna rules on an analog block; ``make antenna`` stands
   in and finds no violation.
+
+Breaks of the kit's rules that signoff's verdict does not show are listed
+under known issues in section 2 of the README; none is open. The kit's DRC deck reports no pair of
+wide lines closer than its spacing beside wide lines, and ``make
+wide-space``, which stands in for those rules, finds no violation on commit
+2ff1bc1 (section 9).
 
 Not run on this layout: ``make compression``, ``make twotone``, ``make
 headroom``, ``make crossings`` and ``make mismatch-hot``, whose records are

@@ -1148,3 +1148,25 @@ constants, and read 0.372, 0.157, 0.098 and 0.568 us against 0.365, 0.159,
 0.099 and 0.559 us computed, as the old bench did. No shorter row catches
 i3_feed_narrow: on a patched copy every ac, noise, sp, cancel, power and
 startup row was met at the five corners, so it stays on the IIP3 row.
+
+51. Spacing beside wide lines
+=============================
+
+The kit's deck checks its eleven spacing rules beside wide lines (M1.e,
+M1.f, M2.e to M5.e, M2.f to M5.f and TM2.bR) as a separation of the metal
+from its own wide part, with KLayout's shielding on. tools/wide_space.py
+makes the same check with shielding off and the values of the kit's rule
+table (sg13g2_tech_default.json). tests/cases/wide_space_layout.py draws
+one violation of each of M1.e, M3.e, M2.f and TM2.bR, each beside pairs
+that pass (lines not wider than the limit, lines far enough apart, runs too
+short, TopMetal2 under the inductor marker). The check reads exactly the
+four at their centres and nothing on the passing pairs, and fails on a
+missing cell, layout or rule table (tests/test_wide_space.py). The kit's
+deck (run_drc.py with --no_density) on the same case reports the M1.e and
+M2.f cases, a wide line beside a narrow one, and neither the M3.e nor the
+TM2.bR case, two wide lines. In the layout the rules set the replica
+columns' straps in the M5 row, the top of the vcas drop and the width of
+vdd's TopMetal2 on the west strap (doc/layout_notes.rst, sections 7 and
+10). ``make wide-space`` finds no violation on the three leaves, the macro
+and its filled copy on commit 2ff1bc1, and ``signoff run
+signoff/kerf_lna_macro.toml`` on the same layout gave SIGNOFF PASS.

@@ -304,6 +304,21 @@ script.
    * - vbp2r port open (LVS)
      - The port line ended before the first replica column.
      - It runs on to the vbp2r line.
+   * - Metal3 straps 0.22 um apart in the M5 row's replica columns (M3.e,
+       ``make wide-space``)
+     - The diode strap and the source riser, each 0.40 um wide, shared a
+       column 1.32 um wide.
+     - Both straps are 0.39 um wide and 0.24 um apart.
+   * - vcas drop 0.22 um below the vbp2r line on Metal4 (M4.e, ``make
+       wide-space``)
+     - The drop's stack was 1.28 um high over a run of 16 um.
+     - Its top keeps 0.24 um from the line, which leaves 1.26 um, room for
+       its one TopVia1 cut.
+   * - vdd's TopMetal2 on the macro's west strap 2 um from vss's (TM2.bR,
+       ``make wide-space``)
+     - It lay over the whole 8 um vdd strap, beside the 8 um vss line over
+       runs of 65 and 250 um.
+     - It starts 5 um from the vss line and is 5 um wide.
 
 8. lna_bias
 ===========
@@ -414,7 +429,9 @@ vdd and vss run in 8 um TopMetal1 straps on both sides, vss outermost, from
 the south edge to the north edge, and each leaf's rails are carried out to
 them on their highest metal other than Metal3. The west straps also carry
 TopMetal2, the whole height on vss and between the crossing vss rails on
-vdd; the east ones do not, because rfin leaves over them on TopMetal2. M2A's
+vdd; the east ones do not, because rfin leaves over them on TopMetal2. vdd's
+TopMetal2 is 5 um wide and 5 um from vss's, the kit's space beside a
+TopMetal2 line wider than 5 um over a run of more than 50 um (TM2.bR). M2A's
 source band, the core's largest current, is carried up to a TopMetal2 sheet
 over the rows and out of the core's west edge to the vss strap, and a vss
 apron on Metal1 to Metal5 and TopMetal2 under the core joins the bottom rail

@@ -168,6 +168,22 @@ diffusion of 0.48 by 0.48 um on X under the rfin landing clears M1's gates.
 The filled copy misses six of the kit's global density minima, because the
 no-fill markers over the core, the capacitors, the resistors and the RF
 wires cover about half of the tile (signoff/pending).
+The kit's DRC deck, which signoff runs, reports no pair of wide metal lines
+that lie closer than its spacing beside wide lines (M1.e, M1.f, M2.e to
+M5.e, M2.f to M5.f and TM2.bR; doc/design_notes.rst, note 51).
+`make wide-space` runs those eleven rules with the kit's values in CI on the
+three leaves, the macro and its filled copy, and finds no violation on
+commit 2ff1bc1.
+
+### Known issues
+
+What breaks the kit's rules or the project's own limits but does not show
+in signoff's verdict is listed here, by the name of the check that finds
+it. None is open: on commit 2ff1bc1 `make wide-space` finds no violation
+of the spacing beside wide lines, lna_core/M3.e, lna_core/M4.e,
+kerf_lna/M3.e, kerf_lna/M4.e and kerf_lna/TM2.bR among them, on the
+leaves, the macro or its filled copy. What signoff's verdict shows as
+missed is in signoff/pending.
 
 The transistors' input 1 dB compression point is -10.61 dBm at tt, -10.41
 dBm at ss_cold and -12.95 dBm at ss_hot in full mode and -10.16 dBm at tt in
@@ -209,7 +225,7 @@ model compiled by OpenVAF) before its work. A bare `make` lists every target.
 | Command | What it runs |
 |---|---|
 | `make typical` | every ngspice bench once at tt, with `signoff sim`, one after another (193 s on a clean clone of commit df36c35, before the listen mode; it has not been timed since; the mode bench, the longest, took 265 s at tt alone on commit ba7213e) |
-| `make test` | pytest, the sequencer testbench, `signoff run` on each configuration in signoff/ and the kit's antenna deck on the macro (`make antenna`) |
+| `make test` | pytest, the sequencer testbench, `signoff run` on each configuration in signoff/, the kit's antenna deck on the macro (`make antenna`) and the kit's spacing beside wide lines on the leaves, the macro and its filled copy (`make wide-space`) |
 
 Other targets run one job: `make layout` (the three leaves), `make
 extracted`, `make macro` (the macro's GDS and build/lef/kerf_lna.lef),
@@ -227,9 +243,10 @@ doc/macro_corners.rst), `make wire-check` (the resistance of the RF paths),
 `make noise-share CORNER=tt MODE=full` (the largest noise contributors and the
 wires' share), `make supply-check` (M4's and M4R's supplies and M1's current
 against the schematic), `make gate-resistance` and `make pad-capacitance`.
-`make antenna` runs the kit's antenna deck on the macro, `make filled` the
-kit's filler on a copy, and `make density` the kit's density deck on that
-copy.
+`make antenna` runs the kit's antenna deck on the macro, `make wide-space`
+the kit's spacing rules beside wide lines on the leaves, the macro and its
+filled copy, `make filled` the kit's filler on a copy, and `make density`
+the kit's density deck on that copy.
 
 signoff writes each run under build/signoff/CONFIG/ (build/signoff/CONFIG.sim.BENCH/
 for `signoff sim`), with every bench's deck and log in spec/BENCH/CORNER/ and the
@@ -269,6 +286,6 @@ The project is laid out by function.
 | model/ | the Verilog-A model, its fit and the model bench, and the transistor two-tone |
 | meas/, tests/ | measurement scripts (noise figure, intercept, two-port, wake-up) and the pytest tests, with tests/cases/ and planted faults in tests/faults/ |
 | flow/ | the OpenROAD flow of lna_wake, its constraints and its report reader |
-| tools/ | set-up script, crossing runs, finger joining of the extraction, the macro's five-corner record, wire resistance and measurements, the kit's antenna and density decks, plot generator |
+| tools/ | set-up script, crossing runs, finger joining of the extraction, the macro's five-corner record, wire resistance and measurements, the kit's antenna and density decks, the kit's spacing beside wide lines, plot generator |
 | signoff/ | the main configuration, one of each drawn block, one of the macro and one of its filled copy, the copied limits and the pending list |
 | doc/ | datasheet, design review, design notes, layout notes, the macro at five corners, flow, crossings, mismatch at ss_hot, two-tone IIP3, plots |
