@@ -121,7 +121,7 @@ one device each (section 4.3).
 
 The table gives each row of the specification at tt, 1.2 V and 27 C, in full
 mode. The whole macro's figures are from ``make macro-corners`` on commit
-0025820 (doc/macro_corners.rst) and its sp bench there. The three leaves'
+071cf45 (doc/macro_corners.rst) and its sp bench there. The three leaves'
 figures are from ``signoff run signoff/kerf_lna.toml --release`` on commit
 4125ad8, and the model figures from the Verilog-A model fitted at tt in that
 run.
@@ -132,10 +132,10 @@ Characteristic                              Limit        Whole macro,    Three l
 ==========================================  ===========  ==============  ==============  ======
 Noise figure, 300 to 960 MHz, worst         3.3 dB max   2.63 dB         2.22 dB         noise
 Noise figure, worst of 10 mismatch samples  3.3 dB max                   2.31 dB         noise
-Voltage gain, rfin pin to loaded rfout      12 to 18 dB  14.04-14.51 dB  15.11-15.43 dB  ac
-S11, 300 to 960 MHz, worst                  -7 dB max    -10.33 dB       -13.05 dB       ac
+Voltage gain, rfin pin to loaded rfout      12 to 18 dB  14.03-14.51 dB  15.11-15.43 dB  ac
+S11, 300 to 960 MHz, worst                  -7 dB max    -10.32 dB       -13.05 dB       ac
 S12 and S22 in the band, worst (dB)                      -39.9, -13.4    -44.2, -12.9    sp
-Rollett K, 10 MHz to 10 GHz, least          1 min        4.89            3.96            sp
+Rollett K, 10 MHz to 10 GHz, least          1 min        4.88            3.96            sp
 IIP3, 866 and 870 MHz, from the model       -10 dBm min                  -5.27 dBm       model
 Model against transistors, NF at 868 MHz    0.3 dB max                   0.002 dB        model
 Transient tone gain after wake-up           12 to 18 dB                  15.14 dB        wake
@@ -152,7 +152,7 @@ listen mode).
 --------------------
 
 The whole macro's figures with the wires' resistance are given below at
-every corner in both modes, from ``make macro-corners`` on commit 0025820
+every corner in both modes, from ``make macro-corners`` on commit 071cf45
 (doc/macro_corners.rst, which gives the capacitance-only view of the same
 macro beside them). Gain is given as its least and greatest value in the
 band.
@@ -161,13 +161,13 @@ band.
 Whole macro, full mode              tt         ss_cold    ss_hot     ff_cold    ff_hot
 ==================================  =========  =========  =========  =========  =========
 Noise figure, worst (dB)            2.63       2.54       3.00       2.41       2.71
-Gain, least (dB)                    14.04      13.06      13.44      13.94      14.62
-Gain, greatest (dB)                 14.51      13.67      14.18      14.27      15.00
-S11, worst (dB)                     -10.33     -9.23      -8.39      -11.91     -11.06
+Gain, least (dB)                    14.03      13.05      13.44      13.94      14.62
+Gain, greatest (dB)                 14.51      13.67      14.17      14.27      15.00
+S11, worst (dB)                     -10.32     -9.23      -8.39      -11.91     -11.06
 S12, worst (dB)                     -39.9      -38.3      -36.5      -41.4      -41.2
-S22, worst (dB)                     -13.4      -14.3      -13.1      -12.6      -11.7
-Rollett K, least                    4.89       5.15       3.82       5.53       4.74
-Supply current (mA)                 12.23      7.83       10.53      13.76      17.97
+S22, worst (dB)                     -13.4      -14.2      -13.1      -12.6      -11.8
+Rollett K, least                    4.88       5.13       3.82       5.51       4.74
+Supply current (mA)                 12.23      7.82       10.52      13.75      17.96
 ==================================  =========  =========  =========  =========  =========
 
 ==================================  =========  =========  =========  =========  =========
@@ -176,8 +176,8 @@ Whole macro, listen mode            tt         ss_cold    ss_hot     ff_cold    
 Noise figure, worst (dB)            3.42       3.44       3.80       3.16       3.42
 Gain, least (dB)                    12.63      11.35      12.36      12.65      13.50
 Gain, greatest (dB)                 13.56      12.59      13.64      13.34      14.19
-S11, worst (dB)                     -9.51      -8.21      -7.74      -11.37     -10.47
-Rollett K, least                    5.92       6.54       5.36       6.64       5.58
+S11, worst (dB)                     -9.51      -8.21      -7.74      -11.37     -10.46
+Rollett K, least                    5.91       6.52       5.37       6.62       5.59
 ==================================  =========  =========  =========  =========  =========
 
 Every row of the macro is met at the five corners in both modes, and the
@@ -225,18 +225,18 @@ own model of a multi-finger device. signoff's extraction of the whole macro
 writes each finger as a device, so the kit's model counts the outer fringe
 once a finger and adds about 0.5 pF at X (doc/design_notes.rst, note 14);
 it is run with capacitance only and with the wires' resistance (``make
-macro-corners`` on commit 0025820).
+macro-corners`` on commit 071cf45).
 
 ========================  ================  ================  ================  ================  ================  ================
 Figure                    Leaves, tt        Leaves, ss_hot    Macro C, tt       Macro C, ss_hot   Macro RC, tt      Macro RC, ss_hot
 ========================  ================  ================  ================  ================  ================  ================
 Noise figure, worst       2.22 dB           2.53 dB           2.38 dB           2.72 dB           2.63 dB           3.00 dB
-Gain, least and greatest  15.11-15.43 dB    14.61-15.10 dB    14.58-15.03 dB    14.05-14.73 dB    14.04-14.51 dB    13.44-14.18 dB
-S11, worst                -13.05 dB         -10.11 dB         -10.82 dB         -8.78 dB          -10.33 dB         -8.39 dB
-Rollett K, least          3.96              3.25              3.70              3.05              4.89              3.82
+Gain, least and greatest  15.11-15.43 dB    14.61-15.10 dB    14.58-15.03 dB    14.05-14.73 dB    14.03-14.51 dB    13.44-14.17 dB
+S11, worst                -13.05 dB         -10.11 dB         -10.82 dB         -8.78 dB          -10.32 dB         -8.39 dB
+Rollett K, least          3.96              3.25              3.70              3.05              4.88              3.82
 ========================  ================  ================  ================  ================  ================  ================
 
-The wires' resistance costs 0.25 to 0.28 dB of NF and 0.50 to 0.61 dB of the
+The wires' resistance costs 0.11 to 0.28 dB of NF and 0.50 to 0.61 dB of the
 least gain at the five corners in full mode, and 0.39 and 0.52 dB of S11 at
 ss_hot and ss_cold, against budgets of 0.2, 0.5 and 0.3 dB
 (doc/macro_corners.rst). These budgets were missed after three recorded
@@ -526,7 +526,7 @@ model itself with known parameters (tests/test_model_fit.py).
 The model is fitted on the main configuration's view, the three leaves with
 capacitance only and their fingers joined. At tt the whole macro with the
 wires' resistance reads 0.41 dB more NF and about 1 dB less gain than that
-view (section 4.3: the macro from ``make macro-corners`` on commit 0025820,
+view (section 4.3: the macro from ``make macro-corners`` on commit 071cf45,
 the leaves from the release run on commit 4125ad8), and a system simulation
 of the drawn macro should allow for that.
 

@@ -65,7 +65,7 @@ gives each signal pin's antenna gate and diffusion areas.
 
 The first table gives the whole macro on signoff's extraction with the
 wires' resistance, every finger a device, at the five corners in both modes,
-from `make macro-corners` on commit 0025820 (doc/macro_corners.rst, where the
+from `make macro-corners` on commit 071cf45 (doc/macro_corners.rst, where the
 same macro with capacitance only stands beside it). The rows are those of
 signoff/kerf_lna_macro.toml, at the specification's limits in full mode and
 at the main configuration's listen-mode limits. CI judges them at tt,
@@ -74,13 +74,13 @@ ss_cold, ss_hot and ff_hot; `make macro-corners` adds ff_cold.
 | Row, whole macro with wire resistance | Limit | tt | Worst |
 |---|---|---|---|
 | Noise figure, 300 to 960 MHz | 3.3 dB max | 2.63 dB | 3.00 dB (ss_hot) |
-| Voltage gain, pin to loaded output | 12 to 18 dB | 14.04 to 14.51 dB | 13.06 dB (ss_cold), 15.00 dB (ff_hot) |
-| S11, 300 to 960 MHz | -7 dB max | -10.33 dB | -8.39 dB (ss_hot) |
-| Rollett K, 10 MHz to 10 GHz | 1 min | 4.89 | 3.82 (ss_hot) |
+| Voltage gain, pin to loaded output | 12 to 18 dB | 14.03 to 14.51 dB | 13.05 dB (ss_cold), 15.00 dB (ff_hot) |
+| S11, 300 to 960 MHz | -7 dB max | -10.32 dB | -8.39 dB (ss_hot) |
+| Rollett K, 10 MHz to 10 GHz | 1 min | 4.88 | 3.82 (ss_hot) |
 | Noise figure, listen mode | 4.0 dB max | 3.42 dB | 3.80 dB (ss_hot) |
 | Voltage gain, listen mode | 9 to 18 dB | 12.63 to 13.56 dB | 11.35 dB (ss_cold), 14.19 dB (ff_hot) |
 | S11, listen mode | -7 dB max | -9.51 dB | -7.74 dB (ss_hot) |
-| Rollett K, listen mode | 1 min | 5.92 | 5.36 (ss_hot) |
+| Rollett K, listen mode | 1 min | 5.91 | 5.37 (ss_hot) |
 
 Against the same macro with capacitance only, the wires cost 0.21 to 0.28 dB
 of NF and 0.50 to 0.61 dB of gain in full mode, over the budgets of 0.2 and
@@ -102,7 +102,7 @@ signoff/kerf_lna.toml --release` on commit 4125ad8, which gave SIGNOFF PASS. The
 model rows come from the Verilog-A model that the model bench fits at each
 corner in that run, on this view; at tt the whole macro with the wires'
 resistance reads 0.41 dB more NF and about 1 dB less gain than this view
-(first table, `make macro-corners` on commit 0025820; datasheet section
+(first table, `make macro-corners` on commit 071cf45; datasheet section
 4.3), which a system simulation of the drawn macro should allow for. The
 sequencer rows come from Icarus and the OpenROAD flow in the same run.
 signoff prints "met on the schematic" for the wake-up and mode-change rows,
