@@ -257,17 +257,19 @@ kerf_lna_macro/ and kerf_lna_filled/.
 CI runs `.ci/run`, which installs make if it is missing, removes build/, calls
 `make test` with an empty HOME and prints its own wall time as its last line.
 `make test` runs pytest, the sequencer testbench, `signoff run` on each of
-the six configurations in signoff/ and the kit's antenna deck (`make
-antenna`), and accepts SIGNOFF PASS, or SIGNOFF OPEN where every failure is
+the six configurations in signoff/, the kit's antenna deck (`make
+antenna`) and the kit's spacing beside wide lines (`make wide-space`), and
+accepts SIGNOFF PASS, or SIGNOFF OPEN where every failure is
 on the pending list. The macro's configuration runs its eight rows at tt,
 ss_cold, ss_hot and ff_hot, and each planted fault rebuilds only the leaf
-that its patch draws. On a clean clone of commit 144bb35 with 8 cores, an empty HOME
-and a bare environment, CI passed in 1049 s: pytest 398 passed, the testbench
+that its patch draws. On a clean clone of commit 1168cd4 with 8 cores, an empty HOME
+and a bare environment, CI passed in 1050 s: pytest 404 passed, the testbench
 27 checks, `signoff run signoff/kerf_lna.toml` SIGNOFF PASS (spec group
-423 s, planted faults 364 s; the lock item reads not applicable in a clone
+379 s, planted faults 358 s; the lock item reads not applicable in a clone
 with nothing beside it), kerf_lna_macro.toml, lna_core.toml, lna_bias.toml
 and lna_ctrl.toml SIGNOFF PASS, kerf_lna_filled.toml SIGNOFF OPEN on its
-listed density, and `make antenna` no violation. `signoff run
+listed density, `make antenna` no violation and `make wide-space` no
+violation on the three leaves, the macro and its filled copy. `signoff run
 signoff/kerf_lna.toml --release -j 5` on commit 4125ad8, in the working
 checkout with the lock beside it, gave SIGNOFF PASS with every row met on the
 three extracted leaves and every planted fault caught, in 16 minutes (spec
