@@ -632,8 +632,9 @@ The layout was redrawn in three recorded attempts (doc/design_notes.rst,
 notes 47 and 48), and the targets were run again on commit 0025820. On
 commit 071cf45, with the spacing of sections 7 and 10, ``make wire-check``,
 ``make supply-check`` and ``make noise-share CORNER=tt MODE=full`` read the
-same figures as below (wires 11.97% and 11.79% at 300 and 960 MHz, NF 2.486
-and 2.627 dB; M1's current -5.82% at tt and -5.40% at ss_hot); listen mode,
+same resistances, currents and wire shares as below (wires 11.97% and 11.79%
+at 300 and 960 MHz, M1's current -5.82% at tt and -5.40% at ss_hot), and NF
+2.486 and 2.627 dB against 2.486 and 2.626 dB; listen mode,
 ``make gate-resistance`` and ``make pad-capacitance`` were not run again. The
 noise shares at tt are given below, from ``make noise-share CORNER=tt
 MODE=full`` and ``MODE=listen``, with every wire net above 0.5% and the
